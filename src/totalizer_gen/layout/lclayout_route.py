@@ -1,0 +1,221 @@
+# ------------------------------------------------------------------
+#  lclayout_route.py : one cell through lclayout, bounded by counts
+# ------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import spice, template
+from ..errors import CellError
+from . import layers
+
+# ------------------------------------------------------------------
+#  Limits
+# ------------------------------------------------------------------
+ROUTE_ITERATIONS = 20
+PLACEMENT_CANDIDATES = 1
+
+# Guard only: a run past this fails the cell and never switches route.
+# It stays under the build's own layout guard so this message is the one seen.
+WALL_CLOCK_LIMIT = 240
+
+TECH = Path(__file__).with_name("sky130a_tech.py")
+SOURCE = Path(__file__).resolve().parents[2]
+PLACEMENTS = SOURCE.parent / "layout" / "placements"
+LOG = "lclayout.log"
+LOG_LINES = 12
+
+# lclayout tells the kinds apart by the first letter of the model, and its
+# own LVS names the extracted devices NMOS and PMOS, so the aliases must
+# match those names or every run ends in an LVS failure.
+ALIASES = {"nmos": template.NFET, "pmos": template.PFET}
+MODELS = {model: alias for alias, model in ALIASES.items()}
+
+DEVICE = re.compile(r"^[XM](\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.IGNORECASE)
+PARAMETER = re.compile(r"^([A-Za-z]+)=(\S+)$")
+
+
+# ------------------------------------------------------------------
+#  Netlist aliases
+# ------------------------------------------------------------------
+
+def _parameters(text, line):
+    found = {}
+    for word in text.split():
+        match = PARAMETER.match(word)
+        if not match:
+            raise CellError(f"cannot read parameter {word!r} in netlist line {line!r}")
+        found[match[1].lower()] = match[2]
+    if not {"w", "l"} <= set(found):
+        raise CellError(f"netlist line {line!r} gives no w and l")
+    return found
+
+
+def _device(line, models):
+    match = DEVICE.match(line)
+    if not match or match[6] not in models:
+        raise CellError(f"netlist line {line!r} is no device of a known model")
+    return match
+
+
+def alias_netlist(text):
+    """Kit devices become MOS lines of nmos and pmos, in microns with a unit."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped[0] in "*.":
+            lines.append(line)
+            continue
+        if stripped[0] == "+":
+            raise CellError(f"continuation line {line!r} is not handled")
+        match = _device(stripped, MODELS)
+        name, drain, gate, source, body, model, rest = match.groups()
+        values = _parameters(rest, line)
+        extra = "".join(f" {key}={value}" for key, value in values.items() if key not in ("w", "l"))
+        lines.append(f"M{name} {drain} {gate} {source} {body} {MODELS[model]} "
+                     f"W={values['w']}u L={values['l']}u{extra}")
+    return "\n".join(lines) + "\n"
+
+
+def restore_models(text):
+    """The aliases back to the kit's device subcircuits, in plain microns."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped[0] in "*.":
+            lines.append(line)
+            continue
+        match = _device(stripped, ALIASES)
+        name, drain, gate, source, body, alias, rest = match.groups()
+        values = _parameters(rest, line)
+        width, length = (values[key].removesuffix("u") for key in ("w", "l"))
+        extra = "".join(f" {key}={value}" for key, value in values.items() if key not in ("w", "l"))
+        lines.append(f"X{name} {drain} {gate} {source} {body} {ALIASES[alias]} w={width} l={length}{extra}")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------
+#  Run
+# ------------------------------------------------------------------
+
+def _command():
+    beside = Path(sys.executable).with_name("lclayout")
+    found = beside if beside.exists() else shutil.which("lclayout")
+    return [str(found)] if found else ["lclayout"]
+
+
+def _tail(path, count=LOG_LINES):
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError:
+        return "(no log written)"
+    return "\n".join(lines[-count:]) if lines else "(log is empty)"
+
+
+def _failure(cell, log, stderr, route_iterations, placement_candidates):
+    text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
+    if "LVS check failed" in text:
+        return f"{cell}: lclayout's own LVS failed\n{_tail(log)}"
+    if "reached maximum iterations" in text or "Out of placement candidates" in text \
+            or "Failed to create layout" in text:
+        return (f"{cell}: lclayout found no layout within {route_iterations} route iterations "
+                f"and {placement_candidates} placement candidates\n{_tail(log)}")
+    last = "\n".join(stderr.splitlines()[-LOG_LINES:])
+    return f"{cell}: lclayout crashed\n{_tail(log)}\n{last}"
+
+
+def run(cell, netlist, folder, placement, *, command=None,
+        route_iterations=ROUTE_ITERATIONS, placement_candidates=PLACEMENT_CANDIDATES,
+        wall_clock_limit=WALL_CLOCK_LIMIT):
+    """Lay out `cell` from the kit-named SPICE text `netlist` in run folder `folder`.
+
+    The placement JSON is read if present, else written by lclayout.
+    Returns the GDS path, or raises CellError naming the cell.
+    """
+    folder = Path(folder).resolve()
+    placement = Path(placement).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    placement.parent.mkdir(parents=True, exist_ok=True)
+    aliased = folder / f"{cell}.sp"
+    aliased.write_text(alias_netlist(netlist))
+    log = folder / LOG
+    log.unlink(missing_ok=True)
+    gds = folder / f"{cell}.gds"
+    gds.unlink(missing_ok=True)
+    stored = placement.exists()
+
+    arguments = [*(command or _command()),
+                 "--cell", cell, "--netlist", str(aliased), "--tech", str(TECH),
+                 "--output-dir", str(folder), "--placement-file", str(placement),
+                 "--route-max-iter", str(route_iterations),
+                 "--place-max-candidates", str(placement_candidates),
+                 "--log", str(log)]
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(SOURCE), environment.get("PYTHONPATH")]))
+
+    try:
+        done = subprocess.run(arguments, cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=wall_clock_limit)
+    except FileNotFoundError:
+        raise CellError(f"{cell}: lclayout executable {arguments[0]!r} not found") from None
+    except subprocess.TimeoutExpired:
+        raise CellError(f"{cell}: lclayout gave no result within the {wall_clock_limit} s guard; "
+                        f"the route is not switched\n{_tail(log)}") from None
+    finally:
+        if not gds.exists() and not stored:
+            placement.unlink(missing_ok=True)
+
+    if done.returncode != 0:
+        raise CellError(_failure(cell, log, done.stderr, route_iterations, placement_candidates))
+    if not gds.exists():
+        raise CellError(f"{cell}: lclayout ended without writing {gds.name}\n{_tail(log)}")
+    return gds
+
+
+# ------------------------------------------------------------------
+#  Build entry
+# ------------------------------------------------------------------
+
+KEPT = [layers.DIFF, layers.POLY, layers.LICON, layers.LI1, layers.MCON, layers.MET1]
+
+
+def raw_cell(gds, cell, target):
+    """Drawn shapes only, with no text, and the signal pin points from lclayout's li1 labels."""
+    source = db.Layout()
+    source.read(str(gds))
+    if not source.has_cell(cell):
+        raise CellError(f"{cell}: {gds} holds no cell {cell}")
+    top = source.cell(cell)
+    outline = db.Region(top.shapes(source.layer(*layers.BOUNDARY))).bbox()
+    if outline.empty() or outline.width() % template.SITE_WIDTH or outline.height() != template.HEIGHT:
+        raise CellError(f"{cell}: lclayout's outline {outline} is not whole sites of the template height")
+
+    points = {}
+    for shape in top.shapes(source.layer(*layers.LI1_LABEL)).each():
+        if shape.is_text() and shape.text_string not in template.SUPPLY_PORTS:
+            points[shape.text_string] = (shape.text_pos.x, shape.text_pos.y)
+
+    layout = db.Layout()
+    layout.dbu = source.dbu
+    clean = layout.create_cell(cell)
+    for layer in KEPT:
+        clean.shapes(layout.layer(*layer)).insert(db.Region(top.shapes(source.layer(*layer))))
+    layout.write(str(target))
+    return target, outline.width() // template.SITE_WIDTH, points
+
+
+def draw(entry, found, devices, folder):
+    """The build's call: (raw GDS, sites, signal pin points, role)."""
+    text = spice.subcircuit(entry.name, found.ports, devices)
+    gds = run(entry.name, text, Path(folder) / "lclayout", PLACEMENTS / f"{entry.name}.json")
+    target, sites, points = raw_cell(gds, entry.name, Path(folder) / f"{entry.name}.raw.gds")
+    missing = sorted((set(found.inputs) | set(found.outputs)) - set(points))
+    if missing:
+        raise CellError(f"{entry.name}: lclayout left no li1 label for {', '.join(missing)}")
+    return target, sites, points, found.role

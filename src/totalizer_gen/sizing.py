@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------
+#  sizing.py : series-stack sizing rule and the template's width cap
+# ------------------------------------------------------------------
+"""Each device is the unit width times its series count times its stage's
+factor, rounded up to the grid and raised to the least width. The output
+stage's factor is the cell's drive."""
+
+import math
+from dataclasses import dataclass
+
+from . import template
+from .errors import CellError
+from .topology import devices as wired
+
+
+@dataclass(frozen=True)
+class Sized:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: int
+    fingers: int
+    series: int
+    stage: int
+
+    @property
+    def finger_width(self):
+        return max(round_up(self.width / self.fingers), template.LEAST_WIDTH)
+
+
+def round_up(value):
+    return math.ceil(round(value, 6) / template.GRID) * template.GRID
+
+
+def width_of(unit, series, factor):
+    return max(round_up(unit * series * factor), template.LEAST_WIDTH)
+
+
+def fingers_of(kind, width):
+    """Equal fingers, none wider than the template's widest."""
+    return math.ceil(width / template.WIDEST_FINGER[kind])
+
+
+def stage_factor(found, number, drive):
+    last = number == len(found.stages) - 1
+    return drive if last else found.stages[number].factor
+
+
+def columns(devices):
+    """Poly columns a stage needs: the larger of its nfet and pfet finger counts."""
+    by_stage = {}
+    for device in devices:
+        counts = by_stage.setdefault(device.stage, {"n": 0, "p": 0})
+        counts[device.kind] += device.fingers
+    return [max(counts.values()) for _, counts in sorted(by_stage.items())]
+
+
+def sites_needed(devices):
+    """Sites of the drawn cell: a column a site, a site between stages, a site at each end."""
+    stages = columns(devices)
+    if not stages:
+        return 1
+    return sum(stages) + len(stages) - 1 + 2
+
+
+def fit(name, sites):
+    if sites > template.MAX_SITES:
+        raise CellError(f"{name} needs {sites} sites, over the template's cap of {template.MAX_SITES} "
+                        f"({template.um(template.width_of(template.MAX_SITES))} um)")
+    return sites
+
+
+def size(found, drive, unit=template.UNIT_PAIR, name=None, drawn=True):
+    """Sized devices of a function at a drive factor. A cell to be drawn is refused past the width cap."""
+    name = name or f"{found.name}_{drive}"
+    units = {"n": unit[0], "p": unit[1]}
+    result = []
+    for device in wired(found):
+        factor = stage_factor(found, device.stage, drive)
+        width = width_of(units[device.kind], device.series, factor)
+        fingers = fingers_of(device.kind, width)
+        result.append(Sized(**{key: getattr(device, key) for key in
+                               ("name", "kind", "drain", "gate", "source", "body", "series", "stage")},
+                            width=width, fingers=fingers))
+    if drawn:
+        fit(name, sites_needed(result))
+    return result

@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------
+#  topology.py : cell functions as series-parallel transistor networks
+# ------------------------------------------------------------------
+"""A stage's pull-down network is a series-parallel expression of gate
+inputs; its pull-up network is the dual. Series lists run from the output
+node towards the rail."""
+
+from dataclasses import dataclass, field
+
+from .errors import CellError
+
+
+@dataclass(frozen=True)
+class Series:
+    parts: tuple
+
+
+@dataclass(frozen=True)
+class Parallel:
+    parts: tuple
+
+
+def series(*parts):
+    return Series(tuple(parts))
+
+
+def parallel(*parts):
+    return Parallel(tuple(parts))
+
+
+def dual(network):
+    if isinstance(network, str):
+        return network
+    if isinstance(network, Series):
+        return Parallel(tuple(dual(part) for part in network.parts))
+    return Series(tuple(dual(part) for part in network.parts))
+
+
+@dataclass(frozen=True)
+class Stage:
+    output: str
+    pull_down: object
+    factor: float = 1.0
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    series: int
+    stage: int
+
+
+@dataclass(frozen=True)
+class Function:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    drives: tuple
+    stages: tuple = ()
+    logic: dict = field(default_factory=dict)
+    role: str = "logic"
+
+    @property
+    def ports(self):
+        """Ports in the kit's order: inputs, supplies, outputs."""
+        supplies = ("VGND", "VPWR") if self.role == "tap" else ("VGND", "VNB", "VPB", "VPWR")
+        return (*self.inputs, *supplies, *self.outputs)
+
+
+# ------------------------------------------------------------------
+#  Functions of the plan
+# ------------------------------------------------------------------
+
+FUNCTIONS = {
+    "INV": Function("INV", ("A",), ("Y",), (1, 4), (Stage("Y", "A"),), {"Y": "!A"}),
+    "TAP": Function("TAP", (), (), (1,), role="tap"),
+}
+
+
+def function(name):
+    if name not in FUNCTIONS:
+        raise CellError(f"unknown function {name!r}; the library offers {', '.join(sorted(FUNCTIONS))}")
+    return FUNCTIONS[name]
+
+
+def cell_name(name, drive):
+    found = function(name)
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive not in found.drives:
+        offered = ", ".join(map(str, found.drives))
+        raise CellError(f"{name} has no drive {drive!r}; it offers {offered}")
+    return name if found.role == "tap" else f"{name}_{drive}"
+
+
+# ------------------------------------------------------------------
+#  Series counts
+# ------------------------------------------------------------------
+
+def longest(network):
+    """Devices in the longest conducting path through the network."""
+    if isinstance(network, str):
+        return 1
+    if isinstance(network, Series):
+        return sum(longest(part) for part in network.parts)
+    return max(longest(part) for part in network.parts)
+
+
+def leaves(network, path=()):
+    """(gate, position path) of every device, in drawing order."""
+    if isinstance(network, str):
+        yield network, path
+        return
+    for index, part in enumerate(network.parts):
+        yield from leaves(part, (*path, index))
+
+
+def series_count(network, path):
+    """Devices in the longest conducting path that holds the device at `path`."""
+    if isinstance(network, str):
+        return 1
+    index, rest = path[0], path[1:]
+    through = series_count(network.parts[index], rest)
+    if isinstance(network, Series):
+        return through + sum(longest(part) for number, part in enumerate(network.parts) if number != index)
+    return through
+
+
+def _wire(network, top, bottom, make, kind, stage, names):
+    """Devices of the network between nodes top and bottom."""
+    if isinstance(network, str):
+        return [make(network, top, bottom)]
+    devices = []
+    if isinstance(network, Parallel):
+        for part in network.parts:
+            devices += _wire(part, top, bottom, make, kind, stage, names)
+        return devices
+    nodes = [top] + [names(kind, stage) for _ in network.parts[1:]] + [bottom]
+    for part, upper, lower in zip(network.parts, nodes, nodes[1:]):
+        devices += _wire(part, upper, lower, make, kind, stage, names)
+    return devices
+
+
+def devices(found):
+    """Every transistor of the function, with its series count, stage by stage."""
+    result, counter = [], {"n": 0, "p": 0, "node": 0}
+
+    def names(kind, stage):
+        counter["node"] += 1
+        return f"{kind}{stage}_{counter['node']}"
+
+    for number, stage in enumerate(found.stages):
+        for kind, network, rail in (("n", stage.pull_down, "VGND"), ("p", dual(stage.pull_down), "VPWR")):
+            counts = iter([series_count(network, path) for _, path in leaves(network)])
+            body = "VNB" if kind == "n" else "VPB"
+
+            def make(gate, top, bottom, kind=kind, body=body, counts=counts, number=number):
+                counter[kind] += 1
+                name = f"M{kind.upper()}{counter[kind] - 1}"
+                return Device(name, kind, top, gate, bottom, body, next(counts), number)
+
+            result += _wire(network, stage.output, rail, make, kind, number, names)
+    return result

@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------
+#  test_sizing.py : series-stack rule, width cap and least width
+# ------------------------------------------------------------------
+
+import re
+from types import SimpleNamespace
+
+import pytest
+
+from totalizer_gen import sizing, spice, template
+from totalizer_gen.errors import CellError
+from totalizer_gen.topology import Function, Stage, function, parallel, series
+
+INV = function("INV")
+LEAST = (template.LEAST_WIDTH, template.LEAST_WIDTH)
+
+# Lab case: Y = !(A + B C)
+AOI21 = Function("AOI21", ("A", "B", "C"), ("Y",), (1,), (Stage("Y", parallel("A", series("B", "C"))),))
+
+
+def widths(devices):
+    return {(device.kind, device.gate): device.width for device in devices}
+
+
+# ------------------------------------------------------------------
+#  Series-stack rule
+# ------------------------------------------------------------------
+
+def test_aoi21_lab_case_widths():
+    devices = sizing.size(AOI21, 5, unit=(1000, 3000), drawn=False)
+    assert len(devices) == 6
+    assert widths(devices) == {
+        ("n", "A"): 5000, ("n", "B"): 10000, ("n", "C"): 10000,
+        ("p", "A"): 30000, ("p", "B"): 30000, ("p", "C"): 30000,
+    }
+
+
+# ------------------------------------------------------------------
+#  Width cap
+# ------------------------------------------------------------------
+
+def test_fit_accepts_exactly_the_cap():
+    assert sizing.fit("WIDE_X", template.MAX_SITES) == template.MAX_SITES
+
+
+def test_fit_refuses_one_site_past_the_cap_naming_the_cell():
+    with pytest.raises(CellError, match="WIDE_X"):
+        sizing.fit("WIDE_X", template.MAX_SITES + 1)
+
+
+def cap_drive():
+    """Largest INV drive whose folded nfet still fits: a site at each end, a column a finger."""
+    fingers = template.MAX_SITES - 2
+    return fingers * template.WIDEST_FINGER["n"] // template.LEAST_WIDTH
+
+
+def test_inv_at_cap_drive_is_exactly_48_sites():
+    devices = sizing.size(INV, cap_drive(), unit=LEAST)
+    assert sizing.sites_needed(devices) == template.MAX_SITES
+
+
+def test_inv_one_step_past_cap_drive_is_refused_naming_the_cell():
+    drive = cap_drive() + 1
+    assert sizing.sites_needed(sizing.size(INV, drive, unit=LEAST, drawn=False)) == template.MAX_SITES + 1
+    with pytest.raises(CellError, match=f"INV_{drive}"):
+        sizing.size(INV, drive, unit=LEAST)
+
+
+# ------------------------------------------------------------------
+#  Least width
+# ------------------------------------------------------------------
+
+def test_tiny_drive_is_raised_to_least_width():
+    devices = sizing.size(INV, 0.1)
+    assert [device.width for device in devices] == [template.LEAST_WIDTH] * 2
+    assert [device.finger_width for device in devices] == [template.LEAST_WIDTH] * 2
+
+
+@pytest.mark.parametrize("width", [415, 422], ids=["under_least", "off_grid"])
+def test_device_line_refuses_bad_width(width):
+    device = SimpleNamespace(name="MN0", kind="n", drain="Y", gate="A", source="VGND", body="VNB",
+                             finger_width=width, fingers=1)
+    with pytest.raises(CellError, match="MN0"):
+        spice.device_line(device)
+
+
+def test_built_schematics_hold_no_width_under_least(built):
+    found = [float(value) for path in sorted((built / "spice").glob("*.spice"))
+             for value in re.findall(r"\bw=(\S+)", path.read_text())]
+    assert found, "no device widths in the built schematics"
+    assert min(found) >= template.LEAST_WIDTH / 1000

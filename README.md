@@ -1,0 +1,51 @@
+# totalizer_gen
+
+totalizer_gen generates standard cells for the SkyWater 130 nm process (sky130A). From a function and a drive it sizes a cell by the series-stack rule, draws it on one 12-track template, extracts it, and writes its SPICE schematic, GDS and LEF. Characterisation at tt and ss, Liberty, Verilog and datasheets follow in later releases. The library is aimed at adders (half adder, full adder, 4:2 compressor) tuned for the least energy per operation at 1.8 V, with the inverters, buffer, tie, fills and tap needed to place and route them.
+
+## 1. Set-up
+
+The machine must provide Python 3.11, GNU Make, Magic, Netgen, KLayout, ngspice 45, the sky130A kit under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it to build and test. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
+
+Two commands build and test the library:
+
+    make library     # every cell of cells.toml into build/, then extraction
+    make test        # rebuilds the library, runs the unit tests and signoff run signoff/totalizer.toml
+
+The first call of either creates `.venv` with the Python packages of `pyproject.toml`. `make test` prints `signoff/pending`, the list of what is not met or not built yet.
+
+## 2. Commands
+
+Table 1 lists the make targets.
+
+| target       | action                                                                         |
+|--------------|--------------------------------------------------------------------------------|
+| `library`    | builds every listed cell (schematic, GDS, LEF), the site LEF, extraction and the route report |
+| `cell`       | builds one listed cell, as in `make cell CELL=INV DRIVE=1`                     |
+| `views`      | copies the built schematics, LEF and route report to `cells/`, `lef/` and `doc/` |
+| `test`       | `library`, then the unit tests and `signoff run`                               |
+| `clean`      | removes `build/`                                                               |
+
+The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library` and `totalizer-gen report routes`. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
+
+## 3. Layout
+
+| item                   | value                                            |
+|------------------------|--------------------------------------------------|
+| height                 | 4.08 um, 12 tracks of 0.34 um                    |
+| site                   | `totalizer_12t`, 0.46 by 4.08 um                 |
+| rails                  | met1, 0.48 um, VGND at the bottom, VPWR at the top |
+| pins                   | li1, each over a track crossing                  |
+| devices                | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, W of 0.42 um or more |
+| widest cell            | 48 sites                                         |
+
+Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file, or the project's own gdstk generator. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. `doc/layout_routes.md` gives each cell's route and the reason for it.
+
+## 4. Folders
+
+| folder        | content                                                        |
+|---------------|----------------------------------------------------------------|
+| `src/totalizer_gen/` | template, topology, sizing, SPICE and LEF writers, layout routes |
+| `cells/`, `lef/` | committed schematics and abstracts, copies of the built ones |
+| `signoff/`    | sign-off configuration, the locked limits, the pending list     |
+| `tests/`      | unit tests, `cases/` for inputs written here                    |
+| `doc/`        | layout routes, design review, budgets                           |
