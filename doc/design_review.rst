@@ -4,7 +4,7 @@ Design review
 1. Findings of the plan's review
 --------------------------------
 
-The plan was reviewed before any cell was drawn, and fifteen failing cases (F1 to F15) were found. Table 1 keeps each case with its severity, the fix taken into the plan and the test or run that covers it. A case whose part is not built yet is covered by nothing so far, and its part stands in ``signoff/pending``.
+Before any cell was drawn, a review of the plan found fifteen failing cases (F1 to F15). Table 1 keeps each case with its severity, the fix taken into the plan and the test or run that covers it. A case whose part is not built yet is covered by nothing so far, and its part stands in ``signoff/pending``.
 
 .. list-table:: Table 1. Findings F1 to F15
    :header-rows: 1
@@ -90,3 +90,29 @@ The plan was reviewed before any cell was drawn, and fifteen failing cases (F1 t
      - medium
      - The least width is 0.42 um for both kinds.
      - ``tests/test_sizing.py`` (no width under 0.42 um sized or written)
+
+2. Cases of the second review
+-----------------------------
+
+A second review of the plan raised three cases by reading alone. Each was simulated once at tt, 1.8 V, 25 C with the kit's models, on 2026-12-19, by the decks and commands of the energy probes in ``benches/probes`` (their README gives every figure with its command). All three held. None of the parts they bear on is built yet, so each rule below is the requirement that part is built to, and each case stands in ``signoff/pending`` until it is. Table 2 gives the cases.
+
+.. list-table:: Table 2. Second review, cases R1 to R3
+   :header-rows: 1
+   :widths: 6 36 30 30
+
+   * - id
+     - case, as simulated
+     - rule for the part when built
+     - state
+   * - R1
+     - The 28-transistor mirror adder at unit 0.42/0.42, inner factor 1/2, draws 18.5 fJ per operation by the plan's definition without parasitics (17.8 fJ from VPWR, as in the plan), against the limit of 20.4 fJ. Diffusion areas estimated for a 0.46 um poly pitch raise it to 20.9 fJ, and an estimated 2.7 fF of wiring to 22.1 fJ. With the parallel A, B, CIN group at SUMb instead of the COUTb device, it is 20.5 fJ before any parasitic. The parasitic figures are estimates, not extraction.
+     - Before FA_1 is characterised, the competing adder topologies, the transmission-gate adder among them, are drawn and extracted, and FA_1's topology is chosen by extracted energy against 20.4 fJ. A mirror adder keeps the COUTb device next to SUMb in the sum stage.
+     - holds; not built yet (FA_1, energy study)
+   * - R2
+     - In the kit's fa_1 with B = 1, CIN = 0 and 40 fF on both outputs, A rising draws 140.5 fJ from VPWR, of which 129.6 fJ charges COUT's load and 10.9 fJ is internal. The plan's rule stores 10.9 fJ in the A to COUT rise table and 140.5 fJ in the A to SUM fall table, so a power tool that adds both tables and both nets' switching energy reports 280.9 fJ, twice what is drawn.
+     - The characteriser subtracts the load energy of every output that rises in the change, shares the remainder among the switching outputs' tables by side state (``when``), and a test requires the tables of one change to add up to its measured internal energy. The split is checked against the bound of sign-off's ``arcs`` on each pin's rise plus fall energy once it runs.
+     - holds; not built yet (characteriser)
+   * - R3
+     - Over the 56 changes of the kit's fa_1, 1 fF added to each input moves the plan's energy per operation by 0.015 fJ (integration error) and moves VPWR plus VDD times the charge each input source delivers on its rises by 2.774 fJ, against 2.777 fJ expected. By that definition the kit's fa_1 draws 29.2 fJ, not 20.5 fJ.
+     - The energy report and the ``energy`` bench count, for both cells, VPWR energy plus VDD times the charge each input source delivers on a rise and nothing on a fall. The kit's figures of the plan's table 10 are recomputed by that definition before the study is run.
+     - holds; not built yet (energy report)

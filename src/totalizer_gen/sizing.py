@@ -6,25 +6,18 @@ factor, rounded up to the grid and raised to the least width. The output
 stage's factor is the cell's drive."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
 from . import template
 from .errors import CellError
+from .topology import Device
 from .topology import devices as wired
 
 
 @dataclass(frozen=True)
-class Sized:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    width: int
-    fingers: int
-    series: int
-    stage: int
+class Sized(Device):
+    width: int = 0
+    fingers: int = 1
 
     @property
     def finger_width(self):
@@ -82,9 +75,7 @@ def size(found, drive, unit=template.UNIT_PAIR, name=None, drawn=True):
         factor = stage_factor(found, device.stage, drive)
         width = width_of(units[device.kind], device.series, factor)
         fingers = fingers_of(device.kind, width)
-        result.append(Sized(**{key: getattr(device, key) for key in
-                               ("name", "kind", "drain", "gate", "source", "body", "series", "stage")},
-                            width=width, fingers=fingers))
+        result.append(Sized(**asdict(device), width=width, fingers=fingers))
     if drawn:
         fit(name, sites_needed(result))
     return result

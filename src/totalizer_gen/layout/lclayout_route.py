@@ -64,8 +64,8 @@ def _device(line, models):
     return match
 
 
-def alias_netlist(text):
-    """Kit devices become MOS lines of nmos and pmos, in microns with a unit."""
+def _rewrite(text, models, write):
+    """Each device line of the netlist, rewritten; other lines as they are."""
     lines = []
     for line in text.splitlines():
         stripped = line.strip()
@@ -74,30 +74,25 @@ def alias_netlist(text):
             continue
         if stripped[0] == "+":
             raise CellError(f"continuation line {line!r} is not handled")
-        match = _device(stripped, MODELS)
-        name, drain, gate, source, body, model, rest = match.groups()
+        name, drain, gate, source, body, model, rest = _device(stripped, models).groups()
         values = _parameters(rest, line)
         extra = "".join(f" {key}={value}" for key, value in values.items() if key not in ("w", "l"))
-        lines.append(f"M{name} {drain} {gate} {source} {body} {MODELS[model]} "
-                     f"W={values['w']}u L={values['l']}u{extra}")
+        lines.append(write(f"{name} {drain} {gate} {source} {body}", model, values, extra))
     return "\n".join(lines) + "\n"
+
+
+def alias_netlist(text):
+    """Kit devices become MOS lines of nmos and pmos, in microns with a unit."""
+    return _rewrite(text, MODELS, lambda nodes, model, values, extra:
+                    f"M{nodes} {MODELS[model]} W={values['w']}u L={values['l']}u{extra}")
 
 
 def restore_models(text):
     """The aliases back to the kit's device subcircuits, in plain microns."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped[0] in "*.":
-            lines.append(line)
-            continue
-        match = _device(stripped, ALIASES)
-        name, drain, gate, source, body, alias, rest = match.groups()
-        values = _parameters(rest, line)
+    def write(nodes, alias, values, extra):
         width, length = (values[key].removesuffix("u") for key in ("w", "l"))
-        extra = "".join(f" {key}={value}" for key, value in values.items() if key not in ("w", "l"))
-        lines.append(f"X{name} {drain} {gate} {source} {body} {ALIASES[alias]} w={width} l={length}{extra}")
-    return "\n".join(lines) + "\n"
+        return f"X{nodes} {ALIASES[alias]} w={width} l={length}{extra}"
+    return _rewrite(text, ALIASES, write)
 
 
 # ------------------------------------------------------------------
