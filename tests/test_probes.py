@@ -36,6 +36,15 @@ def test_supply_energy_of_rc_step_is_c_v_squared(tmp_path):
     assert measures["e_stored"] == pytest.approx(RC_SUPPLY_ENERGY / 2, rel=0.02)
 
 
+def test_input_rise_charge_and_net_energy_of_a_pin(tmp_path):
+    # walk56 takes a source's charge as minus its integrated current; VDD Q is C V^2, the net C V^2 / 2.
+    measures = walk56.run(copy_deck("rc_check.cir", tmp_path), tmp_path / "rc.log")
+    charge = -measures["q_pin"]
+    assert charge / 1.8 == pytest.approx(10e-15, rel=0.02)
+    assert 1.8 * charge == pytest.approx(RC_SUPPLY_ENERGY, rel=0.02)
+    assert measures["e_pin"] == pytest.approx(RC_SUPPLY_ENERGY / 2, rel=0.02)
+
+
 def test_measure_that_never_crosses_fails(tmp_path):
     deck = copy_deck("rc_check.cir", tmp_path)
     deck.write_text(deck.read_text().replace(".end", ".meas tran never when v(out)=5 rise=1\n.end"))
@@ -46,12 +55,12 @@ def test_measure_that_never_crosses_fails(tmp_path):
 def test_ngspice_error_fails(tmp_path):
     deck = copy_deck("rc_check.cir", tmp_path)
     deck.write_text(deck.read_text().replace("R1    in out 10k", "R1    in out"))
-    with pytest.raises(RuntimeError):
+    with pytest.raises(RuntimeError, match="ngspice reported"):
         walk56.run(deck, tmp_path / "rc.log")
 
 
 def test_missing_deck_fails(tmp_path):
-    with pytest.raises(RuntimeError):
+    with pytest.raises(RuntimeError, match="no deck"):
         walk56.run(tmp_path / "absent.cir", tmp_path / "absent.log")
 
 

@@ -16,8 +16,8 @@ from .topology import devices as wired
 
 @dataclass(frozen=True)
 class Sized(Device):
-    width: int = 0
-    fingers: int = 1
+    width: int
+    fingers: int
 
     @property
     def finger_width(self):

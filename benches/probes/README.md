@@ -16,7 +16,7 @@ Table 1. Definitions
 | (b)   | (a) plus the net energy delivered by the three input sources (the plan's definition, section 8)                |
 | (c)   | (a) plus, for every input that rises in the change, 1.8 V times the charge its source delivers (the reviewer's) |
 
-The energy integration was checked against a hand calculation in `rc_check.cir`, where a 1.8 V step charges 10 fF through 10 kOhm. Table 2 shows the result.
+The energy integration was checked against a hand calculation in `rc_check.cir`, where a 1.8 V step charges 10 fF through 10 kOhm, and a 50 ps ramp drives a second 10 fF straight, as the testbench drives its inputs. Table 2 shows the result; the last two rows were added on 2026-12-19 at 21:39 UTC by the command below.
 
 Table 2. Integration check
 
@@ -24,6 +24,8 @@ Table 2. Integration check
 |--------------------------|----------|-----------|---------|
 | energy from the source   | 32.40 fJ | 32.350 fJ | -0.15 % |
 | energy stored in the cap | 16.20 fJ | 16.200 fJ | 0.00 %  |
+| ramp's charge over 1.8 V (pin capacitance) | 10.00 fF | 10.000 fF | 0.00 % |
+| ramp's net energy (definition (b) of a pin) | 16.20 fJ | 16.216 fJ | +0.10 % |
 
 The unit test `tests/test_probes.py` repeats this check in every CI run, within 2 %, together with the walk's coverage of the 56 pairs and the driver's failure on an ngspice error, a measure that never triggers and a garbled value.
 
