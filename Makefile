@@ -4,14 +4,15 @@
 
 VENV     := .venv
 PYTHON   := $(VENV)/bin/python
-GEN      := $(VENV)/bin/totalizer-gen
+# The package is run from src/ so that a patched copy of the project runs its own code.
+GEN      := PYTHONPATH=src $(PYTHON) -m totalizer_gen.cli
 CONFIG   := signoff/totalizer.toml
 CELL     ?= INV
 DRIVE    ?= 1
 STAMP     = date +%s
 SPENT     = echo "$(1): $$(( $$($(STAMP)) - $$start )) s"
 
-.PHONY: venv library cell extract views report test unit signoff clean
+.PHONY: venv library cell extract characterise liberty views report lab energy-check test unit signoff clean
 
 # ------------------------------------------------------------------
 #  Tools
@@ -32,7 +33,7 @@ $(VENV)/installed: pyproject.toml
 
 library: venv
 	@start=$$($(STAMP)); $(GEN) library && $(call SPENT,layout)
-	@$(MAKE) --no-print-directory extract report
+	@$(MAKE) --no-print-directory extract characterise liberty report
 
 cell: venv
 	$(GEN) cell $(CELL) --drive $(DRIVE)
@@ -40,13 +41,25 @@ cell: venv
 extract:
 	@start=$$($(STAMP)); signoff extract $(CONFIG) && $(call SPENT,extraction)
 
+characterise: venv
+	@start=$$($(STAMP)); $(GEN) characterise && $(call SPENT,characterisation)
+
+liberty: venv
+	@start=$$($(STAMP)); $(GEN) views && $(call SPENT,liberty and verilog)
+
 report: venv
 	@$(GEN) report routes
 
+lab: venv
+	@start=$$($(STAMP)); $(GEN) report lab && $(call SPENT,lab comparison)
+
 # Committed views are copies of the built ones; sign-off's rebuilt check holds them equal.
 views: library
+	mkdir -p lib verilog
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 	cp build/report/layout_routes.md doc/layout_routes.md
 
 # ------------------------------------------------------------------
@@ -54,13 +67,16 @@ views: library
 # ------------------------------------------------------------------
 
 unit: venv
-	@start=$$($(STAMP)); $(PYTHON) -m pytest -q && $(call SPENT,unit tests)
+	@start=$$($(STAMP)); PYTHONPATH=src $(PYTHON) -m pytest -q && $(call SPENT,unit tests)
+
+energy-check: venv
+	@start=$$($(STAMP)); $(GEN) check energy && $(call SPENT,energy check)
 
 signoff:
 	@start=$$($(STAMP)); signoff run $(CONFIG); status=$$?; $(call SPENT,signoff run); exit $$status
 
 test: library
-	@$(MAKE) --no-print-directory unit signoff
+	@$(MAKE) --no-print-directory unit energy-check lab signoff
 	@echo "--- signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 
 clean:

@@ -19,12 +19,12 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - The simulated slowest and fastest changes of the lab's AOI21 are not the lab's four cases, so picking by simulation alone misses them.
      - high
      - The case pass picks by the conducting network's resistance, deeper series worse at a tie, and prints the simulated extremes beside the picks.
-     - not built yet (characteriser)
+     - ``tests/test_cases.py`` (the lab's AOI21 picks are the lab's networks and hold its four patterns; the picker with unequal values in both orders, a depth tie and a full tie); characterisation document, sections 5 and 6
    * - F2
      - A halved internal-power table passes a comparison of two records made before the Liberty writer runs, and passes ``arcs``, which bounds rise plus fall only to a factor of 1.35.
      - high
      - The energy check reads each table back from the written Liberty and compares it with a separate transient within 5 %.
-     - not built yet (Liberty writer, energy check)
+     - the ``[[fault]]`` ``internal_power_halved`` in ``signoff/totalizer.toml``, with ``totalizer-gen check energy`` as its command, caught in ``signoff run``
    * - F3
      - FA_1's carry-bar cut in the topology floats a gate in schematic and layout alike; ``lvs`` passes and ngspice stops on a singular matrix.
      - high
@@ -34,12 +34,12 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - A 7 by 7 grid over every single-input change takes about 22 min on two cores.
      - high
      - The grid is split by slew across the cores, and its size is fixed from a two-core measurement.
-     - not built yet (characteriser)
+     - the two-core measurements in ``doc/budgets.rst``, section 2, which fixed the 5 by 5 grid; the projection still misses its line and is listed in ``signoff/pending``
    * - F5
      - A fault build through Make re-characterises the library, and the new Liberty then matches the faulty cell.
      - high
      - A fault's build remakes only its cell, up to ``signoff extract``; the committed Liberty is judged against it.
-     - not built yet (faults)
+     - in part: the ``internal_power_halved`` fault rewrites only the Liberty from the stored records and characterises nothing again; the faults that remake a cell come with FA_1 and FA_4
    * - F6
      - At the 0.42/0.63 unit pair FA_1's margin on the kit's fa_1 (1.5 %) is under the 5 % agreement of the energy runs.
      - high
@@ -84,7 +84,7 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - 152 internal-power check decks reload the models 152 times.
      - medium
      - All check decks of a corner run in one ngspice session.
-     - not built yet (energy check)
+     - the energy check's time in ``doc/budgets.rst``, section 1 (one session a corner, the corners in parallel)
    * - F15
      - The installed models have no bin for ``nfet_01v8`` or ``pfet_01v8_hvt`` under 0.42 um at L = 0.15 um.
      - medium
@@ -111,7 +111,7 @@ A second review of the plan raised three cases by reading alone. Each was simula
    * - R2
      - In the kit's fa_1 with B = 1, CIN = 0 and 40 fF on both outputs, A rising draws 140.5 fJ from VPWR, of which 129.6 fJ charges COUT's load and 10.9 fJ is internal. The plan's rule stores 10.9 fJ in the A to COUT rise table and 140.5 fJ in the A to SUM fall table, so a power tool that adds both tables and both nets' switching energy reports 280.9 fJ, twice what is drawn.
      - The characteriser subtracts the load energy of every output that rises in the change, shares the remainder among the switching outputs' tables by side state (``when``), and a test requires the tables of one change to add up to its measured internal energy. The split is checked against the bound of sign-off's ``arcs`` on each pin's rise plus fall energy once it runs.
-     - holds; not built yet (characteriser)
+     - holds; built in the characteriser (characterisation document, section 3), with ``tests/test_characterise.py`` requiring the tables of one two-output change to add up to its internal energy. No built cell has two outputs yet, so sign-off's ``arcs`` has judged the split on INV_1 only
    * - R3
      - Over the 56 changes of the kit's fa_1, 1 fF added to each input moves the plan's energy per operation by 0.015 fJ (integration error) and moves VPWR plus VDD times the charge each input source delivers on its rises by 2.774 fJ, against 2.777 fJ expected. By that definition the kit's fa_1 draws 29.2 fJ, not 20.5 fJ.
      - The energy report and the ``energy`` bench count, for both cells, VPWR energy plus VDD times the charge each input source delivers on a rise and nothing on a fall. The kit's figures of the plan's table 10 are recomputed by that definition before the study is run.

@@ -21,12 +21,22 @@ def parser():
 
     every = commands.add_parser("library", help="build every cell of cells.toml and the site LEF")
 
+    timing = commands.add_parser("characterise", help="characterise the listed cells at every corner")
+    timing.add_argument("names", nargs="*", metavar="CELL")
+    timing.add_argument("--corner", action="append", help="one corner only (repeatable)")
+    timing.add_argument("--workers", type=int, help="parallel ngspice sessions (default: the cores)")
+
+    views = commands.add_parser("views", help="write Liberty and Verilog from the characterisation records")
+
+    check = commands.add_parser("check", help="run an own check")
+    check.add_argument("kind", choices=["energy"])
+
     made = commands.add_parser("report", help="write a report")
-    made.add_argument("kind", choices=["routes"])
+    made.add_argument("kind", choices=["routes", "lab"])
     made.add_argument("--signoff", default="build/signoff/totalizer/report.json",
                       help="sign-off report whose figures are quoted")
 
-    for command in (one, every, made):
+    for command in (one, every, timing, views, check, made):
         command.add_argument("--kit", default=build.KIT)
         command.add_argument("--cells", default="cells.toml")
         command.add_argument("--out", default="build")
@@ -45,6 +55,33 @@ def run(arguments):
         for name, seconds in build.library(arguments.cells, arguments.out, arguments.kit).items():
             print(f"{name:8} {seconds:6.2f} s")
         print(f"layout of the listed cells: {time.monotonic() - started:.1f} s")
+    elif arguments.command == "characterise":
+        from .characterise import library
+        build.check_kit(arguments.kit)
+        found = library.characterise(arguments.cells, arguments.out, arguments.names or None,
+                                     arguments.corner, arguments.workers)
+        for path in found["cases"]:
+            print(path.read_text())
+        print(f"characterisation: {found['sessions']} ngspice sessions on {found['workers']} workers, "
+              f"{found['characterisation']:.1f} s")
+    elif arguments.command == "views":
+        from . import views
+        for path in views.write(arguments.cells, arguments.out):
+            print(f"wrote {path}")
+    elif arguments.command == "check":
+        from . import energy_check
+        build.check_kit(arguments.kit)
+        lines, failed = energy_check.run(f"{arguments.out}/lib", f"{arguments.out}/extracted",
+                                         f"{arguments.out}/energy_check")
+        print("\n".join(lines))
+        return 1 if failed else 0
+    elif arguments.command == "report" and arguments.kind == "lab":
+        from . import lab
+        build.check_kit(arguments.kit)
+        lines, _ = lab.report(f"{arguments.out}/lab")
+        target = report.write_lab(lines, arguments.out)
+        print("\n".join(lines))
+        print(f"wrote {target}")
     elif arguments.command == "report":
         path = report.routes(arguments.cells, arguments.out, arguments.signoff)
         print(f"wrote {path}")

@@ -1,0 +1,183 @@
+Characterisation
+================
+
+1. Method
+---------
+
+Every listed cell with an output is characterised on the netlist that ``signoff extract`` writes (``build/extracted/CELL.spice``), with the kit's models from ``libs.tech/combined/sky130.lib.spice``, at the two corners of the specification. ``totalizer-gen characterise`` (``make characterise``) writes one record a cell and corner to ``build/char/CORNER/CELL.json``, and ``totalizer-gen views`` (``make liberty``) writes the Liberty of each corner and each cell's Verilog from those records. Table 1 gives the corners, which are read from the specification's limits file.
+
+.. list-table:: Table 1. Corners
+   :header-rows: 1
+
+   * - corner
+     - models
+     - supply
+     - temperature
+   * - tt_025C_1v80
+     - tt
+     - 1.80 V
+     - 25 C
+   * - ss_100C_1v60
+     - ss
+     - 1.60 V
+     - 100 C
+
+Table 2 gives the measurement conventions, which are written into the Liberty header.
+
+.. list-table:: Table 2. Conventions
+   :header-rows: 1
+
+   * - item
+     - value
+   * - delay
+     - 50 % of the input to 50 % of the output
+   * - slew
+     - 20 % to 80 %, slew derate 1.0
+   * - input waveform
+     - straight ramp from rail to rail, lasting the slew divided by 0.6
+   * - grid
+     - 5 slews, 0.01 to 1.5 ns, by 5 loads, 0.5 to 40 fF times the drive, both geometric, rounded to 5 significant figures. The size was fixed from the measurement in the budgets document, section 2
+   * - datasheet point
+     - the middle of both axes, 0.12247 ns and 4.4721 fF times the drive, a grid point at any odd size
+   * - output load
+     - the grid's load on every output at once
+   * - wells
+     - VPB tied to VPWR and VNB to VGND, so well currents count in VPWR
+   * - time step
+     - at most a tenth of the input ramp and at most 10 ps
+   * - simulator
+     - ngspice 45 in batch mode, one thread (``set num_threads=1``), one run folder a session
+
+2. Sessions
+-----------
+
+A grid session loads the models once and runs one transient per grid point, stepping the slew and load with ``alterparam`` and ``reset``. In each transient the inputs walk an Eulerian circuit over every change of a single input (2 changes for INV_1, 24 for a three-input cell, 160 for a five-input one), so every output change of every side state is measured at every grid point. Each change holds a window of the full ramp plus 1 ns plus 100 ns per pF of load. At the end of its window every output must lie within 5 % of the supply of the value that the cell's function gives, or the session fails naming the change, so a window too short for a slow corner, or a netlist that does not do what its function says, stops the build.
+
+The grid of a cell and corner is split by slew into as many sessions as there are cores, and a further session a cell and corner runs the case pass and the leakage. All sessions go through one ``concurrent.futures`` thread pool sized to the cores, each in its own folder under ``build/char/CORNER/CELL/``. Waveforms are written with ``wrdata`` and measured in Python. A crossing that is not there, a waveform line that does not parse, an ngspice error line, a non-zero exit, and a control script that stops before its last line each fail the run with the deck named, and none of them gives a zero.
+
+3. Tables
+---------
+
+The delay of an arc (input, output, output edge) at a grid point is that of the slowest side state, so the Liberty carries no ``when`` on timing. The slew table holds the largest slew over the same side states, which need not be the slowest delay's.
+
+Internal energy follows the plan's table 7 and finding R2. For each change, the energy drawn from VPWR over its window is reduced by C V\ :sup:`2` of the load of every output that rises, and by leakage over the window (the mean of the start and end states' leakage). What is left is shared equally among the outputs that switch and stored in each one's table for that input, side state (``when``) and edge, so the tables of one change add up to its measured internal energy. A change that switches no output is stored in the input pin's own table, taken at the middle load. Energies are in pJ (pF times V squared).
+
+Leakage is the VPWR power of a separate instance of the cell, held at each input state by DC sources, from an operating point in the case session, and stored as ``leakage_power`` with ``when``. Pin capacitance is the charge that the input's source delivers over its window, divided by the supply, at the datasheet point, as the mean over the side states, for the rise and the fall apart. ``capacitance`` is the mean of the two.
+
+4. Energy check
+---------------
+
+``totalizer-gen check energy`` (``make energy-check``) reads every internal-power table back from the written Liberty files in ``build/lib`` and compares the entry at the datasheet point (the middle index) with a change simulated on its own. Each check is written as its own subcircuit deck (``build/energy_check/CORNER/checkN.cir``) holding its own supply, input sources set to the table's ``when`` state, the cell and the loads. The side inputs and the start state are taken from the Liberty's ``when`` and function, the edge of the related pin from the function. The corner's session includes every check deck and runs them in one transient, so the models are loaded once a corner, and the two corners run in parallel. The simulated internal energy follows the rule of section 3, with the leakage read back from the Liberty. A table passes when it lies within 5 % of the simulation. A Liberty file that is missing, holds no internal-power table or cannot be parsed fails the check.
+
+The planted fault ``internal_power_halved`` (``tests/faults/internal_power_halved.patch``) halves INV_1's A to Y rise table in the Liberty writer. Its build rewrites the Liberty from the stored records only, and the energy check is its command.
+
+5. Case pass
+------------
+
+The case pass runs at the datasheet point, in one session a cell and corner, and walks every ordered pair of distinct input vectors, several inputs changing together where the pair asks it. It picks the worst and best case of each output edge by the lab's method (ECE334 Lab 3, section P2(a)). A change is classed by the network that conducts at its end in the stage that drives the output. The network's resistance is the sum of 1/W over series devices, combined as conductances over parallel ones, from the sized widths. The worst case ends on the highest resistance, a deeper series path counting as worse at a tie, and the best on the lowest. Networks equal in both are returned together. Each pick is returned as its network with every change that ends on it and each change's simulated delay (50 % of the inputs, which switch together, to 50 % of the output). The simulated slowest and fastest changes are printed beside the picks, in ``build/char/CORNER/CELL.cases.txt`` and on the console.
+
+For INV_1 each edge has one network and one change, so worst and best coincide. At the datasheet point the fall takes 73.0 ps at tt and 105.0 ps at ss, and the rise 158.4 ps and 226.9 ps (``make characterise``, 2026-12-20).
+
+For a cell with inner stages the stage that drives the output is an inverter, so every change of an edge ends on the same network. Classing the inner stages comes with HA_1 and FA_1, and stands in the pending list until then.
+
+6. The lab's AOI21
+------------------
+
+The lab's AOI21 (Y = !(A + B C), ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` at L = 0.5 um, widths 5, 10, 10 and 30, 30, 30 um by the sizing rule, 1.5 pF) was walked through all 56 ordered changes at tt, with 60 ps input slews, by ``totalizer-gen report lab`` on 2026-12-20. Table 3 gives the picks. Vectors are written as A B C.
+
+.. list-table:: Table 3. AOI21 picks by the lab's method
+   :header-rows: 1
+
+   * - pick
+     - network (sum of 1/W per um, depth)
+     - changes ending on it, simulated 50 % delay
+     - lab's pattern
+   * - worst fall
+     - B-C (0.2, 2), beating A alone (0.2, 1) at the tie
+     - 000 to 011 1366.9 ps, 001 to 011 1317.4 ps, 010 to 011 1331.9 ps
+     - 001 to 011 (a = 0, c = 1, b rising)
+   * - best fall
+     - A | B-C (0.1, 2)
+     - 000 to 111 680.7 ps, 001 to 111 671.0 ps, 010 to 111 678.6 ps
+     - 000 to 111 (all rising together)
+   * - worst rise
+     - A-B and A-C, tied (0.0667, 2)
+     - to 001 from 011, 100, 101, 110, 111: 2353.4, 2247.2, 2263.1, 2337.5, 2360.6 ps; to 010 from the same: 2405.0, 2225.0, 2299.4, 2336.6, 2413.0 ps
+     - 011 to 001 (c = 1, b falling)
+   * - best rise
+     - A-(B | C) (0.05, 2)
+     - to 000 from 011, 100, 101, 110, 111: 1766.2, 1673.6, 1695.8, 1749.5, 1776.8 ps
+     - 100 to 000 (b = c = 0, a falling)
+
+Each of the lab's four patterns is among the changes returned for its pick, which ``tests/test_cases.py`` requires. The simulated extremes are other changes in three of the four cases. Table 4 sets them beside the lab's patterns.
+
+.. list-table:: Table 4. Simulated extremes beside the lab's patterns
+   :header-rows: 1
+
+   * - edge
+     - lab's pattern
+     - simulated slowest
+     - simulated fastest
+   * - fall
+     - worst 001 to 011, 1317.4 ps; best 000 to 111, 680.7 ps
+     - 000 to 011, 1366.9 ps
+     - 001 to 111, 671.0 ps
+   * - rise
+     - worst 011 to 001, 2353.4 ps; best 100 to 000, 1673.6 ps
+     - 111 to 010, 2413.0 ps
+     - 100 to 000, 1673.6 ps
+
+The resistance model leaves out the charge that the starting vector leaves on the node between series devices, and the coupling of the switching gates to the output. Neither effect was separated in this run. In this run A alone rising (000 to 100, 1338.6 ps) is slower than B rising with C = 1 (001 to 011, 1317.4 ps), although B-C is the deeper network. 001 to 111 is faster than 000 to 111, and 111 to 001 slower than 011 to 001. The plan's probe (architecture section 6) found the same three orders with other input edges (1537 against 1238 ps, 724 against 782 ps, 2683 against 2606 ps). Its fourth, 011 to 000 faster than 100 to 000 (2030 against 2066 ps), is reversed here (1766.2 against 1673.6 ps). The gaps are a few percent and differ between the two benches, so a pick made from the simulated extremes would move with the bench, while the network picks do not.
+
+7. Lab comparison
+-----------------
+
+``totalizer-gen report lab`` (``make lab``, in every CI run) simulates the lab's unit inverter (Wn = 1, Wp = 3, L = 0.5 um) at 0.3 pF and the AOI21 at 1.5 pF, and prints the 10 to 90 % output transitions beside the lab's figures (ECE334 Lab 3, sections L1 and L2). They are compared only and set no pass mark. Table 5 gives the run of 2026-12-20.
+
+.. list-table:: Table 5. Lab comparison, tt, 1.8 V, 25 C, 60 ps input slews
+   :header-rows: 1
+
+   * - circuit
+     - case
+     - pattern
+     - simulated
+     - lab
+     - ratio
+   * - unit inverter, 0.3 pF
+     - tr
+     - 1 to 0
+     - 3785 ps
+     - 3906 ps
+     - 0.969
+   * - unit inverter, 0.3 pF
+     - tf
+     - 0 to 1
+     - 2465 ps
+     - 2397 ps
+     - 1.028
+   * - AOI21, 1.5 pF
+     - worst fall
+     - 001 to 011
+     - 2392 ps
+     - 2078 ps
+     - 1.151
+   * - AOI21, 1.5 pF
+     - best fall
+     - 000 to 111
+     - 1196 ps
+     - 1092 ps
+     - 1.095
+   * - AOI21, 1.5 pF
+     - worst rise
+     - 011 to 001
+     - 4104 ps
+     - 4150 ps
+     - 0.989
+   * - AOI21, 1.5 pF
+     - best rise
+     - 100 to 000
+     - 3029 ps
+     - 3231 ps
+     - 0.938
+
+The lab does not state its input edges, and its figures come from its own reference extraction, so agreement within about 15 % is what can be expected.

@@ -1,0 +1,240 @@
+# ------------------------------------------------------------------
+#  energy_check.py : internal-power tables against separate transients
+# ------------------------------------------------------------------
+"""Every internal-power table of the written Liberty is read back and
+compared, at the datasheet point, with a change simulated on its own."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty
+from .characterise import bench, corners, logic, measure, ngspice, sessions
+from .errors import CellError
+
+TOLERANCE = 0.05
+START = 1e-9
+DONE = "CHECKS DONE"
+
+
+@dataclass(frozen=True)
+class Check:
+    number: int
+    cell: str
+    pin: str
+    output: str
+    when: str
+    edge: str
+    slew: float
+    load: float
+    table: float
+    inputs: tuple
+    outputs: tuple
+    ports: tuple
+    functions: dict
+    leakage: dict
+
+    @property
+    def label(self):
+        arc = f"{self.pin} to {self.output}" if self.output else f"{self.pin} alone"
+        return f"{self.cell} {arc} {self.edge}" + (f" when {self.when}" if self.when else "")
+
+
+def side_values(when, inputs, where):
+    values = {}
+    for term in filter(None, when.split("&")):
+        name = term.lstrip("!")
+        if name not in inputs:
+            raise CellError(f"{where}: when {when!r} names {name}, which is no input")
+        values[name] = 0 if term.startswith("!") else 1
+    return values
+
+
+def input_edge(check):
+    """The edge of the related pin that makes the table's output edge."""
+    if not check.output:
+        return check.edge
+    side = side_values(check.when, check.inputs, check.label)
+    tree = logic.parse(check.functions[check.output])
+    low, high = (logic.evaluate(tree, {**side, check.pin: value}) for value in (0, 1))
+    if low == high:
+        raise CellError(f"{check.label}: {check.output} does not follow {check.pin} in that state")
+    return check.edge if high > low else ("fall" if check.edge == "rise" else "rise")
+
+
+def states(check):
+    """(start, end) input values of the check's change."""
+    side = side_values(check.when, check.inputs, check.label)
+    rising = input_edge(check) == "rise"
+    start = {name: side.get(name, 0) for name in check.inputs}
+    start[check.pin], end = int(not rising), dict(start)
+    end[check.pin] = int(rising)
+    missing = [name for name in check.inputs if name != check.pin and name not in side]
+    if missing:
+        raise CellError(f"{check.label}: when {check.when!r} leaves {', '.join(missing)} unset")
+    return start, end
+
+
+def leakage_of(cell, group):
+    found = {}
+    for entry in group.children("leakage_power"):
+        try:
+            found[entry.attributes.get("when", "")] = float(entry.attributes["value"]) * 1e-9
+        except (KeyError, ValueError):
+            raise CellError(f"{entry.where()}: leakage_power of {cell} has no value") from None
+    return found
+
+
+def state_leakage(check, values):
+    text = logic.condition({name: values[name] for name in check.inputs})
+    if text not in check.leakage:
+        raise CellError(f"{check.label}: the Liberty has no leakage_power when {text}")
+    return check.leakage[text]
+
+
+def grid_middle_load(path, name, tables):
+    """Middle load of the cell's grid, at which the input tables were taken."""
+    loads = [table["index_2"] for table in tables if table["index_2"] is not None]
+    if not loads:
+        raise CellError(f"{path}: {name} has no output power table to give its grid's loads")
+    return loads[0][len(loads[0]) // 2]
+
+
+def checks_of(path, netlists):
+    """Every internal-power table of one Liberty file, at its middle index."""
+    tree = liberty.read(path)
+    found = []
+    for name, group in liberty.cells(tree).items():
+        tables = liberty.power_tables(group)
+        if not tables:
+            continue
+        pins = {pin.argument: pin for pin in group.children("pin")}
+        inputs = tuple(pin for pin, entry in pins.items() if entry.attributes.get("direction") == "input")
+        outputs = tuple(pin for pin, entry in pins.items() if entry.attributes.get("direction") == "output")
+        functions = {pin: pins[pin].attributes["function"] for pin in outputs if "function" in pins[pin].attributes}
+        if set(functions) != set(outputs):
+            raise CellError(f"{path}: an output of {name} has no function")
+        middle_load = grid_middle_load(path, name, tables)
+        for table in tables:
+            row = len(table["index_1"]) // 2
+            if table["index_2"] is None:
+                value, load = table["values"][0][row], middle_load
+                pin, output = table["pin"], ""
+            else:
+                column = len(table["index_2"]) // 2
+                value, load = table["values"][row][column], table["index_2"][column]
+                pin, output = table["related_pin"], table["pin"]
+                if not pin:
+                    raise CellError(f"{path}: a power table of {name}/{output} has no related_pin")
+            found.append(Check(len(found), name, pin, output, table["when"], table["edge"],
+                               table["index_1"][row], load, value, inputs, outputs,
+                               bench.subckt_ports(netlists / f"{name}.spice", name), functions,
+                               leakage_of(name, group)))
+    if not found:
+        raise CellError(f"{path}: no internal-power table to check")
+    return found
+
+
+def circuit(check, vdd, netlists):
+    """The check's own circuit: supply, inputs, cell and loads, as a subcircuit file."""
+    start, end = states(check)
+    ramp = bench.ramp_of(check.slew * 1e-9)
+    lines = [f"* check {check.number}: {check.label}, slew {check.slew} ns, load {check.load} pF",
+             f".subckt check{check.number}", f"Vvpwr vpwr 0 {vdd:g}", "Vvgnd vgnd 0 0"]
+    for pin in check.inputs:
+        old, new = start[pin] * vdd, end[pin] * vdd
+        wave = f"pwl(0 {old:g} {START:.6e} {old:g} {START + ramp:.6e} {new:g})" if old != new else f"{old:g}"
+        lines.append(f"V{pin.lower()} {bench.node(pin)} 0 {wave}")
+    mapped = [bench.node(port) if port in (*check.inputs, *check.outputs) else bench.RAILS[port] for port in check.ports]
+    lines.append(f"Xdut {' '.join(mapped)} {check.cell}")
+    lines += [f"Cload_{output.lower()} {bench.node(output)} 0 {check.load * 1e-12:.6e}" for output in check.outputs]
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def window(check):
+    return sessions.step_of(check.slew, check.load)
+
+
+def session(checks, corner, folder, netlists):
+    """One ngspice session holding every check circuit of a corner, in one transient."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"energy check at {corner['name']}", f".lib {ngspice.models()} {corner['process']}",
+             f".temp {corner['temp']:g}"]
+    for cell in sorted({check.cell for check in checks}):
+        lines.append(f".include {(netlists / f'{cell}.spice').resolve()}")
+    for check in checks:
+        deck = folder / f"check{check.number}.cir"
+        deck.write_text(circuit(check, corner["vdd"], netlists))
+        lines += [f".include {deck.name}", f"Xcheck{check.number} check{check.number}"]
+    stop = START + max(window(check) for check in checks)
+    most = min(min(bench.ramp_of(check.slew * 1e-9) for check in checks) / 10, 10e-12)
+    vectors = []
+    for check in checks:
+        vectors.append(f"i(v.xcheck{check.number}.vvpwr)")
+        vectors += [f"v(xcheck{check.number}.{bench.node(output)})" for output in check.outputs]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran {most:.3e} {stop:.6e} 0 {most:.3e}", f"wrdata checks.txt {' '.join(vectors)}",
+              f"echo {DONE}", ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", folder, "checks", DONE)
+    return ngspice.read_table(folder / "checks.txt")
+
+
+def simulated(check, table, vdd):
+    """Internal energy of the check's change by the characteriser's rule, in pJ."""
+    start, end = states(check)
+    time = np.asarray(table["time"])
+    span = window(check)
+    power = -vdd * np.asarray(table[f"i(v.xcheck{check.number}.vvpwr)"])
+    energy = measure.energy(time, power, START, START + span)
+    before, after, switching, rising = {}, {}, [], 0
+    for output in check.outputs:
+        tree = logic.parse(check.functions[output])
+        before[output], after[output] = int(logic.evaluate(tree, start)), int(logic.evaluate(tree, end))
+        wave = np.asarray(table[f"v(xcheck{check.number}.{bench.node(output)})"])
+        for at, want in ((START, before[output]), (START + span, after[output])):
+            if abs(np.interp(at, time, wave) - want * vdd) > 0.05 * vdd:
+                raise CellError(f"{check.label}: {output} is not at {want} at {at:.3e} s")
+        if before[output] != after[output]:
+            switching.append(output)
+            rising += after[output]
+    if check.output and check.output not in switching:
+        raise CellError(f"{check.label}: {check.output} does not switch in the check's change")
+    if not check.output and switching:
+        raise CellError(f"{check.label}: an input table's change switches {', '.join(switching)}")
+    leak = (state_leakage(check, start) + state_leakage(check, end)) / 2 * span
+    internal = energy - rising * check.load * 1e-12 * vdd ** 2 - leak
+    return internal / max(1, len(switching)) * 1e12
+
+
+def compare(table_value, simulated_value, tolerance=TOLERANCE):
+    """Relative error of the table against the simulation; a simulated zero can't be compared."""
+    if simulated_value == 0:
+        raise CellError("the simulated energy is exactly zero, so no relative error can be formed")
+    error = (table_value - simulated_value) / abs(simulated_value)
+    return error, abs(error) <= tolerance
+
+
+def run(lib_folder, netlists, out, corner_names=None):
+    """Report lines and the count of failed tables over every corner's Liberty, one
+    session a corner, the corners in parallel."""
+    lib_folder, netlists, out = Path(lib_folder), Path(netlists), Path(out)
+    chosen = [corner for corner in corners.read() if not corner_names or corner["name"] in corner_names]
+    paths = [lib_folder / f"totalizer__{corner['name']}.lib" for corner in chosen]
+    found = [checks_of(path, netlists) for path in paths]
+    tables = sessions.run_all([(session, (checks, corner, out / corner["name"], netlists))
+                               for checks, corner in zip(found, chosen)])
+    lines, failed, total = [], 0, 0
+    for corner, path, checks, table in zip(chosen, paths, found, tables):
+        lines.append(f"{path}: {len(checks)} internal-power tables at {corner['name']}")
+        for check in checks:
+            value = simulated(check, table, corner["vdd"])
+            error, good = compare(check.table, value)
+            failed += not good
+            total += 1
+            lines.append(f"  {'PASS' if good else 'FAIL'}  {check.label:<40} slew {check.slew:<8g} load {check.load:<10g}"
+                         f" table {check.table * 1e3:9.4f} fJ  simulated {value * 1e3:9.4f} fJ  {error * 100:+7.2f} %")
+    lines.append(f"energy check: {total - failed} of {total} tables within {TOLERANCE * 100:g} %")
+    return lines, failed

@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------
+#  test_characterise.py : walks, measures, energy split and sessions
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from totalizer_gen.characterise import bench, grid, logic, measure, ngspice, power, record, walks
+from totalizer_gen.characterise.changes import Change
+from totalizer_gen.errors import CellError
+
+VDD = 1.8
+RC_ENERGY = 10e-15 * VDD ** 2
+
+
+# ------------------------------------------------------------------
+#  Walks
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("inputs", [1, 2, 3, 5])
+def test_single_change_walk_holds_every_one_input_change_once(inputs):
+    path = walks.single_changes(inputs)
+    pairs = list(zip(path, path[1:]))
+    expected = {(v, v ^ (1 << k)) for v in range(1 << inputs) for k in range(inputs)}
+    assert len(pairs) == inputs * (1 << inputs) == len(expected)
+    assert set(pairs) == expected
+
+
+def test_all_pairs_walk_holds_every_ordered_pair_once():
+    path = walks.all_pairs(3)
+    pairs = list(zip(path, path[1:]))
+    assert len(pairs) == 56
+    assert set(pairs) == {(a, b) for a in range(8) for b in range(8) if a != b}
+
+
+def test_walk_that_misses_an_edge_is_refused():
+    with pytest.raises(CellError, match="misses"):
+        walks.eulerian([(0, 1), (1, 0), (1, 2)], 3)
+
+
+# ------------------------------------------------------------------
+#  Grid
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("size", [5, 7])
+def test_datasheet_point_is_a_grid_point_at_the_geometric_middle(size):
+    found = grid.grid(2, size)
+    assert found.slews[0] == 0.01 and found.slews[-1] == 1.5
+    assert found.loads[0] == pytest.approx(0.001) and found.loads[-1] == pytest.approx(0.08)
+    assert found.datasheet == (found.slews[size // 2], found.loads[size // 2])
+    assert found.datasheet[0] == pytest.approx((0.01 * 1.5) ** 0.5, rel=1e-4)
+
+
+def test_even_grid_is_refused():
+    with pytest.raises(CellError, match="middle"):
+        grid.grid(1, 6)
+
+
+# ------------------------------------------------------------------
+#  Functions
+# ------------------------------------------------------------------
+
+def test_majority_and_parity_evaluate_over_every_vector():
+    carry, total = logic.parse("(A&B)|(A&CIN)|(B&CIN)"), logic.parse("A^B^CIN")
+    for vector in range(8):
+        values = dict(zip(("A", "B", "CIN"), walks.bits(vector, 3)))
+        assert logic.evaluate(carry, values) == (sum(values.values()) >= 2)
+        assert logic.evaluate(total, values) == (sum(values.values()) % 2 == 1)
+
+
+@pytest.mark.parametrize("text", ["A&", "(A|B", "A$B", "A B)"])
+def test_garbled_function_is_refused(text):
+    with pytest.raises(CellError):
+        logic.parse(text)
+
+
+def test_sense_of_inverter_and_xor():
+    inverter = bench.Cell("INV_1", None, (), ("A",), ("Y",), {"Y": "!A"})
+    xor = bench.Cell("X", None, (), ("A", "B"), ("Y", "Z"), {"Y": "A^B", "Z": "A&B"})
+    assert record.sense(inverter, "A") == {"Y": "negative_unate"}
+    assert record.sense(xor, "A") == {"Y": "non_unate", "Z": "positive_unate"}
+
+
+# ------------------------------------------------------------------
+#  Waveform measures
+# ------------------------------------------------------------------
+
+def ramp(rising):
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.clip((time - 0.2e-9) / 0.5e-9, 0, 1) * VDD
+    return time, (value if rising else VDD - value)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_of_a_straight_ramp(rising):
+    time, value = ramp(rising)
+    middle, slew = measure.edge(time, value, VDD, rising, 0, 1e-9)
+    assert middle == pytest.approx(0.45e-9, rel=1e-6)
+    assert slew == pytest.approx(0.3e-9, rel=1e-6)
+
+
+def test_edge_that_never_crosses_fails():
+    time, value = ramp(True)
+    with pytest.raises(measure.MeasureError, match="does not fall"):
+        measure.edge(time, value, VDD, False, 0, 1e-9)
+
+
+def test_window_with_no_samples_fails():
+    time, value = ramp(True)
+    with pytest.raises(measure.MeasureError, match="fewer than two samples"):
+        measure.energy(time, value, 2e-9, 3e-9)
+
+
+# ------------------------------------------------------------------
+#  Energy split
+# ------------------------------------------------------------------
+
+def two_output_change():
+    change = Change(1, 3, {"A": 1, "B": 1}, {"B": "rise"}, window=2e-9, energy=40e-15)
+    change.outputs = {"Y": {"edge": "rise", "delay": 1e-10, "slew": 1e-10},
+                      "Z": {"edge": "fall", "delay": 2e-10, "slew": 1e-10}}
+    return change
+
+
+def test_tables_of_one_change_add_up_to_its_internal_energy():
+    change, load, leakage = two_output_change(), 5e-15, {1: 2e-12, 3: 4e-12}
+    shares = power.split(change, load, VDD, leakage)
+    expected = 40e-15 - load * VDD ** 2 - 3e-12 * 2e-9
+    assert sum(energy for _, energy in shares.values()) == pytest.approx(expected, rel=1e-12)
+    assert shares == {"Y": ("rise", pytest.approx(expected / 2)), "Z": ("fall", pytest.approx(expected / 2))}
+
+
+def test_a_falling_output_is_not_charged_its_load():
+    change = two_output_change()
+    change.outputs["Y"]["edge"] = "fall"
+    shares = power.split(change, 5e-15, VDD, {1: 0.0, 3: 0.0})
+    assert sum(energy for _, energy in shares.values()) == pytest.approx(40e-15)
+
+
+# ------------------------------------------------------------------
+#  ngspice runs
+# ------------------------------------------------------------------
+
+def rc_waves(cases, folder):
+    ngspice.run((cases / "rc_energy.cir").read_text(), folder, "rc")
+    table = ngspice.read_table(folder / "rc.txt")
+    time = np.asarray(table["time"])
+    return time, -np.asarray(table["v(in)"]) * np.asarray(table["i(vstep)"])
+
+
+def test_supply_energy_of_an_rc_rise_is_c_v_squared_and_of_its_fall_nothing(cases, tmp_path):
+    # Half of C V^2 would be a stored-energy integral; a swapped window would give the fall's near zero.
+    time, supplied = rc_waves(cases, tmp_path)
+    rise = measure.energy(time, supplied, 1e-9, 3e-9)
+    fall = measure.energy(time, supplied, 3e-9, 5e-9)
+    assert rise == pytest.approx(RC_ENERGY, rel=0.02)
+    assert abs(fall) < 0.02 * RC_ENERGY
+
+
+def test_ngspice_error_fails(cases, tmp_path):
+    deck = (cases / "rc_energy.cir").read_text().replace("R1    in out 10k", "R1    in out")
+    with pytest.raises(ngspice.SimulationError, match="ngspice"):
+        ngspice.run(deck, tmp_path, "rc")
+
+
+def test_session_that_stops_early_fails(cases, tmp_path):
+    deck = (cases / "rc_energy.cir").read_text().replace("echo SESSION DONE\n", "")
+    with pytest.raises(ngspice.SimulationError, match="stopped before its end"):
+        ngspice.run(deck, tmp_path, "rc")
+
+
+def test_garbled_waveform_line_fails(cases):
+    with pytest.raises(ngspice.SimulationError, match="line 3"):
+        ngspice.read_table(cases / "garbled_wave.txt")
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no waveform"):
+        ngspice.read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("printed", ["", "leak0 = 1.2e-12\nleak1 = 3.4x-12\n"], ids=["missing", "garbled"])
+def test_printed_value_missing_or_garbled_fails(printed):
+    with pytest.raises(ngspice.SimulationError, match="leak1"):
+        ngspice.read_values(printed, ["leak0", "leak1"])

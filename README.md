@@ -1,15 +1,15 @@
 # totalizer_gen
 
-totalizer_gen generates standard cells for the SkyWater 130 nm process (sky130A). From a function and a drive it sizes a cell by the series-stack rule, draws it on one 12-track template, extracts it, and writes its SPICE schematic, GDS and LEF. Characterisation at tt and ss, Liberty, Verilog and datasheets follow in later releases. The library is aimed at adders (half adder, full adder, 4:2 compressor) tuned for the least energy per operation at 1.8 V, with the inverters, buffer, tie, fills and tap needed to place and route them.
+totalizer_gen generates standard cells for the SkyWater 130 nm process (sky130A). From a function and a drive it sizes a cell by the series-stack rule, draws it on one 12-track template, extracts it, characterises the extracted netlist in ngspice at tt and ss, and writes its SPICE schematic, GDS, LEF, Liberty and Verilog. Datasheets follow in a later release. The library is aimed at adders (half adder, full adder, 4:2 compressor) tuned for the least energy per operation at 1.8 V, with the inverters, buffer, tie, fills and tap needed to place and route them.
 
 ## 1. Set-up
 
-The machine must provide Python 3.11, GNU Make, Magic, Netgen, KLayout, ngspice 45, the sky130A kit under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it to build and test. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
+The machine must provide Python 3.11, GNU Make, Magic, Netgen, KLayout, ngspice 45, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it to build and test. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
 
 Two commands build and test the library:
 
-    make library     # every cell of cells.toml into build/, then extraction
-    make test        # rebuilds the library, runs the unit tests and signoff run signoff/totalizer.toml
+    make library     # every cell of cells.toml into build/, extraction, characterisation, Liberty and Verilog
+    make test        # rebuilds the library, runs the unit tests, the energy check, the lab comparison and signoff run
 
 The first call of either creates `.venv` with the Python packages of `pyproject.toml`. `make test` prints `signoff/pending`, the list of what is not met or not built yet.
 
@@ -19,13 +19,17 @@ Table 1 lists the make targets.
 
 | target       | action                                                                         |
 |--------------|--------------------------------------------------------------------------------|
-| `library`    | builds every listed cell (schematic, GDS, LEF), the site LEF, extraction and the route report |
+| `library`    | builds every listed cell (schematic, GDS, LEF), the site LEF, extraction, characterisation, Liberty, Verilog and the route report |
 | `cell`       | builds one listed cell, as in `make cell CELL=INV DRIVE=1`                     |
-| `views`      | copies the built schematics, LEF and route report to `cells/`, `lef/` and `doc/` |
-| `test`       | `library`, then the unit tests and `signoff run`                               |
+| `characterise` | characterises the extracted cells at both corners into `build/char/`, with the case pass |
+| `liberty`    | writes `build/lib/totalizer__CORNER.lib` and `build/verilog/CELL.v` from the records |
+| `energy-check` | compares every internal-power table of the written Liberty with a separate transient |
+| `lab`        | simulates the reference lab's inverter and AOI21 and prints them beside the lab's figures |
+| `views`      | copies the built schematics, LEF, Liberty, Verilog and route report to `cells/`, `lef/`, `lib/`, `verilog/` and `doc/` |
+| `test`       | `library`, then the unit tests, the energy check, the lab comparison and `signoff run` |
 | `clean`      | removes `build/`                                                               |
 
-The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library` and `totalizer-gen report routes`. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
+The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes` and `totalizer-gen report lab`. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
 
 ## 3. Layout
 
@@ -44,8 +48,9 @@ Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout w
 
 | folder        | content                                                        |
 |---------------|----------------------------------------------------------------|
-| `src/totalizer_gen/` | template, topology, sizing, SPICE and LEF writers, layout routes |
-| `cells/`, `lef/` | committed schematics and abstracts, copies of the built ones |
+| `src/totalizer_gen/` | template, topology, sizing, SPICE, LEF, Liberty and Verilog writers, layout routes, characteriser, energy check, lab comparison |
+| `cells/`, `lef/`, `lib/`, `verilog/` | committed schematics, abstracts, Liberty and Verilog, copies of the built ones |
+| `benches/`    | probes for the plan's review and the characterisation time bench |
 | `signoff/`    | sign-off configuration, the locked limits, the pending list     |
-| `tests/`      | unit tests, `cases/` for inputs written here                    |
-| `doc/`        | layout routes, design review, budgets                           |
+| `tests/`      | unit tests, `cases/` for inputs written here, `faults/` for planted faults |
+| `doc/`        | layout routes, characterisation, design review, budgets         |
