@@ -41,13 +41,17 @@ class Check:
         return f"{self.cell} {arc} {self.edge}" + (f" when {self.when}" if self.when else "")
 
 
-def side_values(when, inputs, where):
+def side_values(check):
+    """Values of every input but the check's own pin, from its `when`."""
     values = {}
-    for term in filter(None, when.split("&")):
+    for term in filter(None, check.when.split("&")):
         name = term.lstrip("!")
-        if name not in inputs:
-            raise CellError(f"{where}: when {when!r} names {name}, which is no input")
+        if name not in check.inputs or name == check.pin:
+            raise CellError(f"{check.label}: when {check.when!r} names {name}, which is no side input")
         values[name] = 0 if term.startswith("!") else 1
+    missing = [name for name in check.inputs if name != check.pin and name not in values]
+    if missing:
+        raise CellError(f"{check.label}: when {check.when!r} leaves {', '.join(missing)} unset")
     return values
 
 
@@ -55,7 +59,7 @@ def input_edge(check):
     """The edge of the related pin that makes the table's output edge."""
     if not check.output:
         return check.edge
-    side = side_values(check.when, check.inputs, check.label)
+    side = side_values(check)
     tree = logic.parse(check.functions[check.output])
     low, high = (logic.evaluate(tree, {**side, check.pin: value}) for value in (0, 1))
     if low == high:
@@ -65,15 +69,10 @@ def input_edge(check):
 
 def states(check):
     """(start, end) input values of the check's change."""
-    side = side_values(check.when, check.inputs, check.label)
     rising = input_edge(check) == "rise"
-    start = {name: side.get(name, 0) for name in check.inputs}
-    start[check.pin], end = int(not rising), dict(start)
-    end[check.pin] = int(rising)
-    missing = [name for name in check.inputs if name != check.pin and name not in side]
-    if missing:
-        raise CellError(f"{check.label}: when {check.when!r} leaves {', '.join(missing)} unset")
-    return start, end
+    start = {**side_values(check), check.pin: int(not rising)}
+    end = {**start, check.pin: int(rising)}
+    return {name: start[name] for name in check.inputs}, {name: end[name] for name in check.inputs}
 
 
 def leakage_of(cell, group):

@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------
 
 import math
-import os
 import re
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import CellError
+from .files import write_text
 
 GENERATOR = "totalizer_gen.liberty"
 RECORD_KEYS = ("cell", "corner", "area_um2", "inputs", "outputs", "functions", "ports", "grid",
@@ -55,25 +54,6 @@ THRESHOLDS = (
 def number(value):
     text = f"{value:.6g}"
     return "0" if text == "-0" else text
-
-
-def write_text(path, text):
-    """Writes through a temporary file, so a failed write leaves nothing."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, scratch = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-
-        # Widen the mode to the umask's, because mkstemp makes the file private
-        mask = os.umask(0)
-        os.umask(mask)
-        os.chmod(scratch, 0o666 & ~mask)
-        os.replace(scratch, path)
-    except BaseException:
-        Path(scratch).unlink(missing_ok=True)
-        raise
 
 
 def _group(kind, argument, body):

@@ -5,6 +5,7 @@
 from . import liberty
 from .characterise.logic import names, parse
 from .errors import CellError
+from .files import write_text
 
 GENERATOR = "totalizer_gen.verilog"
 MARKERS = {"negative_unate": "-=>", "positive_unate": "+=>", "non_unate": "=>"}
@@ -162,4 +163,4 @@ def render(cell, tree, inputs, outputs):
 
 
 def write(cell, tree, inputs, outputs, path):
-    liberty.write_text(path, render(cell, tree, list(inputs), list(outputs)))
+    write_text(path, render(cell, tree, list(inputs), list(outputs)))

@@ -2,7 +2,6 @@
 #  bench.py : the cell under test and its walk decks
 # ------------------------------------------------------------------
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -96,11 +95,11 @@ def walk_deck(cell, corner, path, runs, title, leakage=False):
     """A session that runs every transient of `runs` over the walk `path`, each written with
     wrdata to LABEL.txt, and, where asked, the leakage of every input state first."""
     vdd = corner["vdd"]
-    lines = [f"{title}", *ngspice.header(corner, f"* {cell.name} at {corner['name']}")[1:],
+    lines = [*ngspice.header(corner, title),
              f".include {Path(cell.netlist).resolve()}",
              f".param ramp={runs[0].ramp:.6e} step={runs[0].step:.6e} load={runs[0].load:.6e}"]
     for pin in cell.inputs:
-        points = [f"0 {walks.bits(path[0], len(cell.inputs))[cell.inputs.index(pin)] * vdd:g}"]
+        points = [f"0 {cell.values(path[0])[pin] * vdd:g}"]
         for change, (first, second) in enumerate(zip(path, path[1:])):
             old = cell.values(first)[pin] * vdd
             new = cell.values(second)[pin] * vdd
@@ -151,6 +150,3 @@ def columns_of(cell):
     return ([f"v({node(port)})" for port in (*cell.inputs, *cell.outputs)], "i(vvpwr)",
             {pin: f"i({source(pin)})" for pin in cell.inputs})
 
-
-def clean(name):
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)

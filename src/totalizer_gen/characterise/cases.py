@@ -10,8 +10,8 @@ a deeper series path being worse at a tie; the best on the lowest."""
 from dataclasses import dataclass, field
 
 from ..errors import CellError
-from ..topology import Parallel, Series, dual, leaves
-from . import logic, walks
+from ..topology import Series, dual, leaves
+from . import walks
 
 TIE = 1e-9
 

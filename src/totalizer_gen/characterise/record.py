@@ -2,7 +2,7 @@
 #  record.py : tables of one cell at one corner from its changes
 # ------------------------------------------------------------------
 
-from . import logic, walks
+from . import logic
 from .power import internal, split
 from ..errors import CellError
 
@@ -86,7 +86,6 @@ def assemble(cell, corner, grid, points, leakage, area):
             if senses[pin][output] and (pin, output) not in arcs:
                 raise CellError(f"{cell.name}: the function gives an arc {pin} to {output}, but no change measured it")
 
-    middle = [changes for (i, j), changes in points.items() if (i, j) == grid.middle][0]
     return {
         "generator": "totalizer_gen.characterise",
         "cell": cell.name,
@@ -106,7 +105,7 @@ def assemble(cell, corner, grid, points, leakage, area):
                         for (pin, when), tables in sorted(inputs.items(), key=lambda item: (cell.inputs.index(item[0][0]), item[0][1]))],
         "leakage": [{"when": logic.condition(cell.values(state)), "nw": watts * NANO}
                     for state, watts in sorted(leakage.items())],
-        "capacitance": capacitance(cell, single(middle), vdd),
+        "capacitance": capacitance(cell, single(points[grid.middle]), vdd),
         "changes": {f"{i},{j}": [_change(change) for change in changes] for (i, j), changes in sorted(points.items())},
     }
 

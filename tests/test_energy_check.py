@@ -1,0 +1,99 @@
+# ------------------------------------------------------------------
+#  test_energy_check.py : states, edges, tolerance and bad input
+# ------------------------------------------------------------------
+
+import pytest
+
+from totalizer_gen import energy_check
+from totalizer_gen.energy_check import Check
+from totalizer_gen.errors import CellError
+
+
+def check(output="Y", when="", edge="rise", functions=None, inputs=("A",), pin="A"):
+    functions = functions or {"Y": "(!A)"}
+    return Check(0, "CELL", pin, output, when, edge, 0.12247, 0.0044721, 0.001, inputs, tuple(functions),
+                 (*inputs, "VGND", "VNB", "VPB", "VPWR", *functions), functions, {})
+
+
+# ------------------------------------------------------------------
+#  Tolerance
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("table, good", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)],
+                         ids=["high_inside", "high_past", "low_inside", "low_past"])
+def test_five_percent_either_way(table, good):
+    error, passed = energy_check.compare(table, 1.0)
+    assert passed is good
+    assert error == pytest.approx(table - 1.0)
+
+
+def test_halved_table_fails():
+    assert energy_check.compare(0.5, 1.0)[1] is False
+
+
+def test_negative_energy_is_compared_by_its_size():
+    assert energy_check.compare(-0.96, -1.0)[1] is True
+    assert energy_check.compare(-1.06, -1.0)[1] is False
+
+
+def test_simulated_zero_can_not_be_compared():
+    with pytest.raises(CellError, match="zero"):
+        energy_check.compare(0.0, 0.0)
+
+
+# ------------------------------------------------------------------
+#  Change of each table
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge, pin_edge", [("rise", "fall"), ("fall", "rise")])
+def test_inverter_output_edge_comes_from_the_opposite_input_edge(edge, pin_edge):
+    assert energy_check.input_edge(check(edge=edge)) == pin_edge
+
+
+@pytest.mark.parametrize("side, edge, pin_edge", [("B", "rise", "fall"), ("!B", "rise", "rise"),
+                                                  ("B", "fall", "rise"), ("!B", "fall", "fall")])
+def test_xor_edge_follows_the_side_state(side, edge, pin_edge):
+    found = check(when=side, edge=edge, functions={"Y": "(A^B)"}, inputs=("A", "B"))
+    assert energy_check.input_edge(found) == pin_edge
+    start, end = energy_check.states(found)
+    assert start["B"] == end["B"] == (0 if side.startswith("!") else 1)
+    assert (start["A"], end["A"]) == ((0, 1) if pin_edge == "rise" else (1, 0))
+
+
+def test_input_table_switches_its_own_pin():
+    found = check(output="", when="!B", edge="fall", functions={"Y": "(A&B)"}, inputs=("A", "B"))
+    assert energy_check.states(found) == ({"A": 1, "B": 0}, {"A": 0, "B": 0})
+
+
+def test_when_naming_no_input_fails():
+    with pytest.raises(CellError, match="no side input"):
+        energy_check.states(check(when="C", functions={"Y": "(A^B)"}, inputs=("A", "B")))
+
+
+def test_when_leaving_a_side_input_unset_fails():
+    with pytest.raises(CellError, match="unset"):
+        energy_check.states(check(when="", functions={"Y": "(A^B)"}, inputs=("A", "B")))
+
+
+def test_output_that_does_not_follow_the_pin_fails():
+    with pytest.raises(CellError, match="does not follow"):
+        energy_check.input_edge(check(when="!B", functions={"Y": "(A&B)"}, inputs=("A", "B")))
+
+
+# ------------------------------------------------------------------
+#  Liberty files
+# ------------------------------------------------------------------
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(CellError, match="cannot be read"):
+        energy_check.checks_of(tmp_path / "totalizer__tt_025C_1v80.lib", tmp_path)
+
+
+def test_liberty_without_power_tables_fails(cases, tmp_path):
+    with pytest.raises(CellError, match="no internal-power table"):
+        energy_check.checks_of(cases / "liberty_good.lib", tmp_path)
+
+
+def test_garbled_liberty_fails(cases, tmp_path):
+    with pytest.raises(CellError, match="liberty_garbled_number"):
+        energy_check.checks_of(cases / "liberty_garbled_number.lib", tmp_path)

@@ -13,9 +13,9 @@ Each cell is drawn by the route recorded in cells.toml, and by no other.
 
 ## 2. Sign-off figures
 
-Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-20 01:22 UTC, verdict PARTIAL (build/signoff/totalizer/report.json).
+Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-20 01:43 UTC, verdict OPEN (build/signoff/totalizer/report.json).
 
 | cell | area (um2) | wiring (fF) |
 |------|------------|-------------|
-| INV_1 | not in the report | not in the report |
-| TAP | not in the report | not in the report |
+| INV_1 | 5.63 | 1.568 |
+| TAP | 1.877 | 0.4052 |
