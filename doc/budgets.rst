@@ -4,7 +4,7 @@ Budgets
 1. Measured stage times
 -----------------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-19 at 21:37 UTC, on a clean clone of commit 2f38b4c, beside the plan's budget for each stage. The library then held INV_1 and TAP.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 01:50 to 01:53 UTC, on a clean clone of commit f039261, beside the plan's budget for each stage. The library then held INV_1 and TAP.
 
 .. list-table:: Table 1. Stage times, two cores
    :header-rows: 1
@@ -14,27 +14,117 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
      - measured
      - budget
    * - installs (venv, lclayout, gdstk, klayout, numpy, pytest)
-     - 63 s
+     - 49 s
      - 3 min
    * - layout of the listed cells (INV_1, TAP)
      - under 1 s
      - 4 min
    * - extraction (``signoff extract``)
-     - 3 s
+     - 2 s
      - 1 min
-   * - unit tests (71 tests)
-     - 4 s
+   * - characterisation, INV_1 at both corners (6 ngspice sessions on 2 workers)
+     - 21 s
+     - 12 min
+   * - Liberty and Verilog
+     - 1 s
+     - (in characterisation)
+   * - unit tests (218 tests)
+     - 54 s
      - 2 min
-   * - ``signoff run`` without faults
-     - 15 s
-     - 14 min
+   * - energy check (4 tables, one session a corner) and lab comparison
+     - 7 s and 22 s
+     - 4 min with the case pass, reports and datasheets
+   * - ``signoff run`` with its one fault (the fault 19 s of it)
+     - 33 s
+     - 14 min plus 6 min for fault builds
    * - whole ``.ci/run``
-     - 85 s
+     - 189 s
      - 60 min
 
-An earlier run of the same stages on all eight cores of the machine, at 21:29 UTC on the first commit, took 76 s in all, of which 60 s were installs and 9 s ``signoff run``. Characterisation, the energy check, the block and the fault builds are not built yet, so they have no measured time.
+Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The block has no measured time yet, because it is not built.
 
-2. lclayout
+2. Characterisation time and grid size
+--------------------------------------
+
+The grid size was fixed from a measurement, as the plan's finding F4 asks. ``benches/budget/grid_time.py`` times one grid session of a cell on the core it is given, and a session that only loads the models, and reports the time a change takes beyond the load. It was run on 2026-12-20 between 01:27 and 01:38 UTC, with each run pinned to one core by ``taskset`` while other runs used other cores of the same machine, on the kit's ``sky130_fd_sc_hd__fa_1`` as extracted by ``signoff extract`` (a 28-transistor mirror adder, the size of FA_1) and on INV_1. Table 2 gives the results.
+
+.. list-table:: Table 2. Grid sessions, one core
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - grid
+     - changes
+     - session
+     - model load
+     - per change
+   * - fa_1
+     - tt
+     - 7 by 7
+     - 1176
+     - 191.4 s
+     - 9.4 s
+     - 155 ms
+   * - fa_1
+     - ss
+     - 7 by 7
+     - 1176
+     - 202.7 s
+     - 10.0 s
+     - 164 ms
+   * - fa_1
+     - tt
+     - 5 by 5
+     - 600
+     - 126.1 s
+     - 8.5 s
+     - 196 ms
+   * - fa_1
+     - ss
+     - 5 by 5
+     - 600
+     - 129.3 s
+     - 9.9 s
+     - 199 ms
+   * - INV_1
+     - tt
+     - 5 by 5
+     - 50
+     - 9.8 s
+     - 7.1 s
+     - 54 ms
+
+A change costs more on the 5 by 5 grid because the slow slews and heavy loads, whose windows are longest, are a larger share of it. About a tenth of each session is the Python measurement of the waveforms (18 s of the 191 s). A looser time step was tried on three rows of fa_1 at tt: a 100 ps step saved 18 % of the time but moved delays by up to 3.4 % and slews by up to 177 %, so the step stays at 10 ps.
+
+The projection counts the single-input changes of each core cell at every grid point and both corners, at the measured time per change, with CMPR42_1 at twice an adder's (two adders in one cell), and adds 9 s of model load for each of two grid sessions a cell and corner. Table 3 gives it for the core cells (INV_1, INV_4, BUF_2, HA_1, FA_1, FA_2, FA_4, CMPR42_1).
+
+.. list-table:: Table 3. Projected characterisation of the core cells, both corners, two cores
+   :header-rows: 1
+
+   * - grid
+     - per adder change
+     - CPU time
+     - on two cores
+     - CMPR42_1's share
+     - budget
+   * - 7 by 7
+     - 159 ms
+     - 6565 s
+     - 54.7 min
+     - 80 %
+     - 12 min
+   * - 5 by 5
+     - 198 ms
+     - 4256 s
+     - 35.5 min
+     - 80 %
+     - 12 min
+
+The 7 by 7 grid does not fit, so the library uses 5 by 5 over the same range, which each Liberty names in its header. The 5 by 5 grid does not fit its line either. The miss stands in ``signoff/pending`` as ``project:budget:characterisation``. FA_2 and FA_4 have longer windows for their heavier loads, which this projection does not count, so their share is likely larger.
+
+The case pass of the same cells, every ordered pair of vectors at the datasheet point, is projected at 4.7 min on two cores at both corners (992 changes for CMPR42_1 at 191 ms, 56 for each adder at 96 ms, the per-change time of fa_1's middle slew row), over the 4 minutes that the plan gives it together with the energy check, reports and datasheets. It is part of the same pending row.
+
+3. lclayout
 -----------
 
 One lclayout run on INV_1 took about 2 s on one core, within 20 route iterations and one placement candidate. No cell is drawn by lclayout, so CI runs none.
