@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from totalizer_gen import liberty
+from totalizer_gen.characterise import grid
 from totalizer_gen.errors import CellError
 
 CORNER = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
@@ -47,10 +48,8 @@ GARBLED_LINES = {
 # ------------------------------------------------------------------
 
 def axes(size, drive=1):
-    ratio = 150 ** (1 / (size - 1))
-    slews = [float(f"{0.01 * ratio ** k:.5g}") for k in range(size)]
-    loads = [float(f"{0.0005 * drive * 80 ** (k / (size - 1)):.5g}") for k in range(size)]
-    return slews, loads
+    found = grid.grid(drive, size)
+    return list(found.slews), list(found.loads)
 
 
 def matrix(size, seed):

@@ -160,8 +160,7 @@ def session(checks, corner, folder, netlists):
     """One ngspice session holding every check circuit of a corner, in one transient."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"energy check at {corner['name']}", f".lib {ngspice.models()} {corner['process']}",
-             f".temp {corner['temp']:g}"]
+    lines = [f"energy check at {corner['name']}", *ngspice.corner_lines(corner)]
     for cell in sorted({check.cell for check in checks}):
         lines.append(f".include {(netlists / f'{cell}.spice').resolve()}")
     for check in checks:

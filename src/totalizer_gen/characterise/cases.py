@@ -7,6 +7,7 @@ Its resistance is summed from the sized widths, series devices adding and
 parallel ones combining. The worst case ends on the highest resistance,
 a deeper series path being worse at a tie; the best on the lowest."""
 
+import itertools
 from dataclasses import dataclass, field
 
 from ..errors import CellError
@@ -35,7 +36,7 @@ class Pick:
 def conducting(network, on, widths):
     """(name, resistance, depth) of the part of `network` that conducts, or None.
     `on` tells whether a leaf's device conducts, `widths` gives its width, both by leaf index."""
-    counter = iter(range(10 ** 6))
+    counter = itertools.count()
 
     def walk(part):
         if isinstance(part, str):

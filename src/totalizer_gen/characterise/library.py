@@ -58,41 +58,38 @@ def characterise(cells_file, out, names=None, corner_names=None, workers=None, s
     chosen = logic_cells(cells_file, out, names)
     found_corners = [corner for corner in corners.read() if not corner_names or corner["name"] in corner_names]
     workers = workers or sessions.cores()
-    jobs, keys = [], []
+    jobs, keys, plan = [], [], []
     for corner in found_corners:
         for entry, spec, cell in chosen:
             grid = grids.grid(entry.drive, size)
             folder = out / "char" / corner["name"] / entry.name
+            plan.append((corner, entry, spec, cell, grid))
             for number, rows in enumerate(sessions.groups(len(grid.slews), workers)):
                 jobs.append((sessions.grid_session, (cell, corner, grid, rows, folder / f"grid{number}")))
-                keys.append(("grid", corner["name"], entry.name))
+                keys.append((corner["name"], entry.name, "grid"))
             jobs.append((sessions.case_session, (cell, corner, *grid.datasheet, folder / "cases")))
-            keys.append(("cases", corner["name"], entry.name))
-    results = sessions.run_all(jobs, workers)
+            keys.append((corner["name"], entry.name, "cases"))
+    grouped = {}
+    for key, result in zip(keys, sessions.run_all(jobs, workers)):
+        grouped.setdefault(key, []).append(result)
 
-    for corner in found_corners:
-        for entry, spec, cell in chosen:
-            grid = grids.grid(entry.drive, size)
-            points, case_changes, leakage = {}, None, None
-            for key, result in zip(keys, results):
-                if key[1:] != (corner["name"], entry.name):
-                    continue
-                if key[0] == "grid":
-                    points.update(result)
-                else:
-                    case_changes, leakage = result
-            area = area_of(out / "lef" / f"{entry.name}.lef", entry.name)
-            found = record.assemble(cell, corner, grid, points, leakage, area)
-            folder = out / "char" / corner["name"]
-            (folder / f"{entry.name}.json").write_text(json.dumps(found, indent=1) + "\n")
-            devices = sizing.size(spec, entry.drive, name=entry.name)
-            picked = cases.picks(spec, devices, case_changes)
-            lines = [f"case pass: {entry.name} at {corner['name']}, slew {grid.datasheet[0]} ns, "
-                     f"load {grid.datasheet[1]} pF", *cases.describe(spec, picked, cases.extremes(case_changes))]
-            (folder / f"{entry.name}.cases.txt").write_text("\n".join(lines) + "\n")
+    written = []
+    for corner, entry, spec, cell, grid in plan:
+        points = {}
+        for found in grouped[(corner["name"], entry.name, "grid")]:
+            points.update(found)
+        (case_changes, leakage), = grouped[(corner["name"], entry.name, "cases")]
+        area = area_of(out / "lef" / f"{entry.name}.lef", entry.name)
+        folder = out / "char" / corner["name"]
+        found = record.assemble(cell, corner, grid, points, leakage, area)
+        (folder / f"{entry.name}.json").write_text(json.dumps(found, indent=1) + "\n")
+        picked = cases.picks(spec, sizing.size(spec, entry.drive, name=entry.name), case_changes)
+        lines = [f"case pass: {entry.name} at {corner['name']}, slew {grid.datasheet[0]} ns, "
+                 f"load {grid.datasheet[1]} pF", *cases.describe(spec, picked, cases.extremes(case_changes))]
+        written.append(folder / f"{entry.name}.cases.txt")
+        written[-1].write_text("\n".join(lines) + "\n")
     return {"characterisation": time.monotonic() - started, "sessions": len(jobs), "workers": workers,
-            "cases": [out / "char" / corner["name"] / f"{entry.name}.cases.txt"
-                      for corner in found_corners for entry, _, _ in chosen]}
+            "cases": written}
 
 
 def read_records(out, corner_name):

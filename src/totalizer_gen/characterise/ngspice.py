@@ -34,13 +34,14 @@ def models():
     return path
 
 
+def corner_lines(corner):
+    """Models and temperature of a corner."""
+    return [f".lib {models()} {corner['process']}", f".temp {corner['temp']:g}"]
+
+
 def header(corner, title):
     """Title, models, temperature and supplies of a deck at a corner."""
-    return [title,
-            f".lib {models()} {corner['process']}",
-            f".temp {corner['temp']:g}",
-            f"Vvpwr vpwr 0 {corner['vdd']:g}",
-            "Vvgnd vgnd 0 0"]
+    return [title, *corner_lines(corner), f"Vvpwr vpwr 0 {corner['vdd']:g}", "Vvgnd vgnd 0 0"]
 
 
 def run(deck_text, folder, name="session", done="SESSION DONE"):

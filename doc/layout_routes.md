@@ -13,7 +13,7 @@ Each cell is drawn by the route recorded in cells.toml, and by no other.
 
 ## 2. Sign-off figures
 
-Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-20 01:43 UTC, verdict OPEN (build/signoff/totalizer/report.json).
+Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-20 01:50 UTC, verdict OPEN (build/signoff/totalizer/report.json).
 
 | cell | area (um2) | wiring (fF) |
 |------|------------|-------------|
