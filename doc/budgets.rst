@@ -124,7 +124,35 @@ The 7 by 7 grid does not fit, so the library uses 5 by 5 over the same range, wh
 
 The case pass of the same cells, every ordered pair of vectors at the datasheet point, is projected at 4.7 min on two cores at both corners (992 changes for CMPR42_1 at 191 ms, 56 for each adder at 96 ms, the per-change time of fa_1's middle slew row), over the 4 minutes that the plan gives it together with the energy check, reports and datasheets. It is part of the same pending row.
 
-3. lclayout
------------
+3. Layout
+---------
 
-One lclayout run on INV_1 took about 2 s on one core, within 20 route iterations and one placement candidate. No cell is drawn by lclayout, so CI runs none.
+The cells are laid out one a worker, the lclayout cells first. lclayout routes a cell on one core, and its time is set by the route iterations it needs from its stored placement, which are the same in every run. Table 4 gives the layout stage of ``make views`` on two cores (``taskset -c 0,1``) on 2026-12-20 at 09:20 UTC, from a clean build folder.
+
+.. list-table:: Table 4. Layout of the listed cells, two cores
+   :header-rows: 1
+
+   * - cell
+     - route
+     - lclayout route iterations
+     - time
+   * - FA_1
+     - lclayout and the repair step
+     - 32
+     - 141.9 s
+   * - HA_1
+     - lclayout and the repair step
+     - 11
+     - 21.2 s
+   * - INV_1, TAP
+     - own generator
+     - none
+     - under 0.1 s
+   * - stage, two workers
+     -
+     -
+     - 142 s
+
+The stage takes 142 s against its line of 4 minutes. Each lclayout run is also bounded by its own counts (60 route iterations, one placement candidate) and by a guard of 600 s, which fails the cell rather than switch its route.
+
+Finding a placement is not part of the build. ``totalizer-gen place`` tries one hash seed at a time. For FA_1, seven seeds were tried on one core each, seven at once, on 2026-12-20 from 09:12 to 09:18 UTC: seeds 0, 2 and 5 found no route within 60 iterations (254 s to 279 s), seeds 1, 3, 4 and 6 routed in 189 s to 285 s, and seed 1 was committed after its repair and DRC passed. Runs that share the machine take longer than a run alone, which is why the same route took 142 s in the build.

@@ -29,7 +29,7 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - FA_1's carry-bar cut in the topology floats a gate in schematic and layout alike; ``lvs`` passes and ngspice stops on a singular matrix.
      - high
      - The cut is planted in the layout stage, and a product test requires every gate net to reach a port, drain or source.
-     - not built yet (FA_1)
+     - ``tests/test_gate_nets.py`` (every schematic in ``cells/`` has each gate net on an input port, a drain or a source; a case with a floating gate fails naming the net). The planted cut is not built yet and stands in ``signoff/pending``
    * - F4
      - A 7 by 7 grid over every single-input change takes about 22 min on two cores.
      - high
@@ -116,3 +116,24 @@ A second review of the plan raised three cases by reading alone. Each was simula
      - Over the 56 changes of the kit's fa_1, 1 fF added to each input moves the plan's energy per operation by 0.015 fJ (integration error) and moves VPWR plus VDD times the charge each input source delivers on its rises by 2.774 fJ, against 2.777 fJ expected. By that definition the kit's fa_1 draws 29.2 fJ, not 20.5 fJ.
      - The energy report and the ``energy`` bench count, for both cells, VPWR energy plus VDD times the charge each input source delivers on a rise and nothing on a fall. The kit's figures of the plan's table 10 are recomputed by that definition before the study is run.
      - holds; not built yet (energy report)
+
+3. Findings on the changed plan
+-------------------------------
+
+A review of the plan's changed sections raised rows R4 to R8 by reading and small calculations. Table 3 keeps the row whose part is built. The other four bear on the energy study and FA_1's characterisation and stand in ``signoff/pending`` until those are built.
+
+.. list-table:: Table 3. Findings on the changed plan
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - covered by
+   * - R6
+     - medium
+     - A cell whose lclayout output needs KLayout repairs would be reported as drawn by lclayout, although lclayout failed on it, so the route report would hide which cells took another route.
+     - Such a cell is recorded under the route ``lclayout+repair`` and listed among the cells lclayout did not draw clean, with the rules mended. Rules that the tech module can meet are met there first.
+     - ``doc/layout_routes.md``, section 2 (HA_1 and FA_1); ``tests/test_catalogue.py`` (a repaired cell is listed with its markers and mends, and one without its build record fails); ``tests/test_repair.py`` (``require_clean`` refuses a plain ``lclayout`` route for a cell that needs mending, and the repair refuses a cell that needs none)
+

@@ -17,6 +17,11 @@ GARBLED = {
     "cells_wrong_name.toml": "INV_2",
     "cells_duplicate.toml": "listed twice",
     "cells_empty_reason.toml": "no reason",
+    "cells_no_placement.toml": "needs the stored placement",
+    "cells_placement_on_own.toml": "takes no placement",
+    "cells_figures_without_run.toml": "the run that measured them",
+    "cells_bad_seed.toml": "seed must be a whole number",
+    "cells_empty_waits.toml": "waits must say",
 }
 
 
@@ -44,9 +49,22 @@ def test_missing_list_is_refused(tmp_path):
 #  Route report
 # ------------------------------------------------------------------
 
+RECORD = {"route": "lclayout+repair", "lclayout_sites": 12, "sites": 13,
+          "found": {"li.5": 26, "difftap.3": 1}, "mended": {"li.5": 24, "difftap.3": 1}}
+
+
+def records(out, cells_file, **changed):
+    """Layout records of every repaired cell of the list, as the build writes them."""
+    (out / "layout").mkdir(parents=True, exist_ok=True)
+    for entry in catalogue.read(cells_file):
+        if entry.route == "lclayout+repair":
+            (out / "layout" / f"{entry.name}.json").write_text(json.dumps({**RECORD, **changed}))
+    return out
+
+
 def test_report_without_signoff_says_so(cells_file, tmp_path):
     absent = tmp_path / "report.json"
-    text = report.routes(cells_file, tmp_path / "out", absent).read_text()
+    text = report.routes(cells_file, records(tmp_path / "out", cells_file), absent).read_text()
     assert f"No sign-off report was found at {absent}" in text
     assert "area (um2)" not in text
 
@@ -55,14 +73,33 @@ def test_report_refuses_garbled_signoff(cells_file, tmp_path):
     garbled = tmp_path / "report.json"
     garbled.write_text('{"figures": {"INV_1.area_um2": ')
     with pytest.raises(CellError, match="not a sign-off report"):
-        report.routes(cells_file, tmp_path / "out", garbled)
+        report.routes(cells_file, records(tmp_path / "out", cells_file), garbled)
 
 
 def test_report_quotes_signoff_figures(cells_file, tmp_path):
     signoff = tmp_path / "report.json"
     signoff.write_text(json.dumps({"figures": {"INV_1.area_um2": 5.6304, "INV_1.wiring_fF": 0.731},
                                    "verdict": "PASS", "version": "test-1"}))
-    text = report.routes(cells_file, tmp_path / "out", signoff).read_text()
+    text = report.routes(cells_file, records(tmp_path / "out", cells_file), signoff).read_text()
     assert "| INV_1 | 5.63 | 0.731 |" in text
     assert "`signoff run` test-1" in text and "verdict PASS" in text
     assert "| TAP | not in the report | not in the report |" in text
+
+
+def test_report_lists_repaired_cells_with_their_rules(cells_file, tmp_path):
+    text = report.routes(cells_file, records(tmp_path / "out", cells_file), tmp_path / "absent.json").read_text()
+    section = text.split("## 2.")[1].split("## 3.")[0]
+    assert "| HA_1 | 12 | 13 | difftap.3 1, li.5 26 | difftap.3 1, li.5 24 |" in section
+    assert "| INV_1 |" not in section
+
+
+def test_report_fails_on_a_repaired_cell_without_its_record(cells_file, tmp_path):
+    with pytest.raises(CellError, match="HA_1: no layout record"):
+        report.routes(cells_file, tmp_path / "out", tmp_path / "absent.json")
+
+
+def test_report_fails_on_a_garbled_record(cells_file, tmp_path):
+    out = records(tmp_path / "out", cells_file)
+    (out / "layout" / "HA_1.json").write_text('{"route": "lclayout+repair", "found": ')
+    with pytest.raises(CellError, match="HA_1: .* is not a repair record"):
+        report.routes(cells_file, out, tmp_path / "absent.json")

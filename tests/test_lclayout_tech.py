@@ -26,13 +26,14 @@ XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 def test_cell_frame_is_the_template():
     assert tech.unit_cell_height == template.HEIGHT
     assert tech.unit_cell_width == template.SITE_WIDTH
-    assert tech.power_rail_width == template.RAIL_WIDTH
+    assert tech.power_rail_width == tech.rules.LI_WIDTH
     assert tech.gate_length == template.LENGTH
     assert tech.minimum_gate_width_nfet == tech.minimum_gate_width_pfet == template.LEAST_WIDTH
 
 
-def test_grid_is_the_template_tracks():
-    assert tech.grid_ys[:template.TRACK_COUNT] == [track.position for track in template.row_tracks()]
+def test_grid_is_the_template_tracks_with_the_rails_for_the_outer_two():
+    inner = [track.position for track in template.row_tracks()[1:-1]]
+    assert tech.grid_ys[:template.TRACK_COUNT] == [0, *inner, template.HEIGHT]
     assert tech.routing_grid_pitch_y == template.TRACK_PITCH
     assert tech.grid_offset_x == template.COLUMN_TRACK_FIRST
     assert 2 * tech.routing_grid_pitch_x == template.SITE_WIDTH
@@ -101,3 +102,13 @@ def test_guard_names_the_cell(tmp_path):
     with pytest.raises(CellError, match="INV_1: lclayout gave no result within the 1 s guard"):
         lclayout_route.run("INV_1", SCHEMATIC, tmp_path / "run", tmp_path / "INV_1.json",
                            command=fake("import time; time.sleep(30)"), wall_clock_limit=1)
+
+
+def test_a_cell_without_its_stored_placement_is_refused(tmp_path):
+    from totalizer_gen import sizing
+    from totalizer_gen.catalogue import Entry
+    from totalizer_gen.topology import function
+    found = function("HA")
+    entry = Entry("HA_1", "HA", 1, "lclayout+repair", "a test entry", placement=str(tmp_path / "absent.json"))
+    with pytest.raises(CellError, match="HA_1: no stored placement"):
+        lclayout_route.draw(entry, found, sizing.size(found, 1), tmp_path)

@@ -89,3 +89,44 @@ def test_built_schematics_hold_no_width_under_least(built):
              for value in re.findall(r"\bw=(\S+)", path.read_text())]
     assert found, "no device widths in the built schematics"
     assert min(found) >= template.LEAST_WIDTH / 1000
+
+
+# ------------------------------------------------------------------
+#  Adders: inner stages at k times the drive
+# ------------------------------------------------------------------
+
+def stage_widths(devices):
+    """{(stage, kind): sorted widths} in nm."""
+    found = {}
+    for device in devices:
+        found.setdefault((device.stage, device.kind), []).append(device.width)
+    return {key: sorted(values) for key, values in found.items()}
+
+
+@pytest.mark.parametrize("inner, carry, three_high, carry_bar_branch", [
+    (0.5, 420, 630, 420),
+    (1, 840, 1260, 840),
+])
+def test_mirror_adder_sizing(inner, carry, three_high, carry_bar_branch):
+    devices = sizing.size(function("FA"), 1, inner=inner)
+    widths = stage_widths(devices)
+    assert len(devices) == 28
+    for kind in "np":
+        assert widths[(0, kind)] == [carry] * 5
+        assert widths[(1, kind)] == [carry_bar_branch] * 4 + [three_high] * 3
+        assert widths[(2, kind)] == widths[(3, kind)] == [template.LEAST_WIDTH]
+
+
+def test_mirror_stage_pull_up_is_the_pull_down():
+    carry = function("FA").stages[0]
+    assert carry.mirror and carry.pull_up == carry.pull_down
+
+
+def test_half_adder_sizing_and_ports():
+    found = function("HA")
+    devices = sizing.size(found, 1, inner=1)
+    widths = stage_widths(devices)
+    assert found.ports == ("A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
+    assert widths[(0, "n")] == [840, 840] and widths[(0, "p")] == [420, 420]
+    assert widths[(1, "n")] == [840, 840, 840] and widths[(1, "p")] == [420, 840, 840]
+    assert len(devices) == 14

@@ -2,11 +2,13 @@
 #  build.py : one cell from function and drive to its views
 # ------------------------------------------------------------------
 
+import json
 import os
 import shutil
 import signal
 import tempfile
 import time
+from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -16,7 +18,7 @@ from .layout import generator, post
 from .topology import cell_name, function
 
 KIT = "sky130A"
-LAYOUT_SECONDS = 300
+LAYOUT_SECONDS = 660
 
 DIRECTIONS = {"VGND": ("INOUT", "GROUND"), "VNB": ("INOUT", "GROUND"),
               "VPB": ("INOUT", "POWER"), "VPWR": ("INOUT", "POWER")}
@@ -57,15 +59,47 @@ def guard(name, route, seconds):
 
 
 def draw(entry, devices, folder):
-    """Raw layout by the cell's recorded route: (GDS path, sites, pin points, role)."""
+    """Raw layout by the cell's recorded route: (GDS path, sites, pin points, role, record)."""
     found = function(entry.function)
     raw = folder / f"{entry.name}.raw.gds"
+    record = {"route": entry.route}
     if entry.route == "own":
         drawing = generator.draw(entry.name, found, devices)
         drawing.write(raw)
-        return raw, drawing.sites, drawing.pins, drawing.role
+        return raw, drawing.sites, drawing.pins, drawing.role, record
+    from .layout import lclayout_route, repair
+    raw, sites, points, role = lclayout_route.draw(entry, found, devices, folder)
+    record["lclayout_sites"] = sites
+    if entry.route == "lclayout":
+        repair.require_clean(raw, entry.name, sites)
+        return raw, sites, points, role, record
+    mended = repair.repair(raw, folder / f"{entry.name}.repaired.gds", entry.name, sites, points)
+    record.update(found=mended.found, mended=mended.mended)
+    return folder / f"{entry.name}.repaired.gds", mended.sites, mended.points, role, record
+
+
+def place(entry, out, seed):
+    """A fresh placement of a cell on an lclayout route, routed and mended as the build would.
+    Returns (placement path, layout record). The placement is kept only when all of it passes."""
+    from dataclasses import replace
+
     from .layout import lclayout_route
-    return lclayout_route.draw(entry, found, devices, folder)
+    if entry.route not in catalogue.PLACED:
+        raise CellError(f"{entry.name}: route {entry.route} places nothing")
+    placement = Path(out).resolve() / "placements" / f"{entry.name}.seed{seed}.json"
+    placement.unlink(missing_ok=True)
+    found = function(entry.function)
+    devices = sizing.size(found, entry.drive, name=entry.name)
+    with tempfile.TemporaryDirectory(prefix=f"{entry.name}.") as scratch:
+        try:
+            text = spice.subcircuit(entry.name, found.ports, devices)
+            lclayout_route.run(entry.name, text, Path(scratch) / "lclayout", placement, seed=seed)
+            trial = replace(entry, placement=str(placement), seed=seed)
+            _, _, _, _, record = draw(trial, devices, Path(scratch))
+        except CellError:
+            placement.unlink(missing_ok=True)
+            raise
+    return placement, record
 
 
 def cell(entry, out, kit=KIT):
@@ -80,25 +114,30 @@ def cell(entry, out, kit=KIT):
     with tempfile.TemporaryDirectory(prefix=f"{name}.") as scratch:
         scratch = Path(scratch)
         with guard(name, entry.route, LAYOUT_SECONDS):
-            raw, sites, points, role = draw(entry, devices, scratch)
+            raw, sites, points, role, record = draw(entry, devices, scratch)
         sizing.fit(name, sites)
         gds = post.finish(raw, scratch / f"{name}.gds", name, sites, points, role)
         lef.write_cell(gds, name, pins_of(found), scratch / f"{name}.lef", klass=CLASSES[found.role])
         (scratch / f"{name}.spice").write_text(text)
-        for kind, suffix in (("gds", "gds"), ("lef", "lef"), ("spice", "spice")):
+        record["sites"] = sites
+        (scratch / f"{name}.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+        for kind, suffix in (("gds", "gds"), ("lef", "lef"), ("spice", "spice"), ("layout", "json")):
             (out / kind).mkdir(parents=True, exist_ok=True)
             shutil.move(scratch / f"{name}.{suffix}", out / kind / f"{name}.{suffix}")
     return time.monotonic() - started
 
 
-def library(cells_file, out, kit=KIT, names=None):
-    """Every listed cell (or those named) and the site LEF. Returns {cell: seconds}."""
+def library(cells_file, out, kit=KIT, names=None, workers=None):
+    """Every listed cell (or those named) and the site LEF, a cell a worker. Returns {cell: seconds}."""
     check_kit(kit)
     entries = catalogue.read(cells_file)
     chosen = [catalogue.find(entries, name) for name in names] if names else entries
-    times = {}
-    for entry in chosen:
-        times[entry.name] = cell(entry, out, kit)
+    workers = max(1, min(len(chosen), workers or len(os.sched_getaffinity(0))))
+    # Slowest first, so the lclayout cells start at once.
+    chosen = sorted(chosen, key=lambda entry: entry.route == "own")
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {entry.name: pool.submit(cell, entry, out, kit) for entry in chosen}
+        times = {name: future.result() for name, future in futures.items()}
     (Path(out) / "lef").mkdir(parents=True, exist_ok=True)
     lef.write_site(Path(out) / "lef" / "totalizer_site.lef")
     return times

@@ -9,8 +9,10 @@ from pathlib import Path
 from .errors import CellError
 from .topology import cell_name, function
 
-ROUTES = ("lclayout", "own")
+ROUTES = ("lclayout", "lclayout+repair", "own")
+PLACED = ("lclayout", "lclayout+repair")
 KEYS = {"name", "function", "drive", "route", "reason"}
+OPTIONAL = {"placement": "", "seed": 0, "area_um2": None, "wiring_fF": None, "measured": "", "waits": ""}
 
 
 @dataclass(frozen=True)
@@ -20,6 +22,12 @@ class Entry:
     drive: int
     route: str
     reason: str
+    placement: str = ""
+    seed: int = 0        # lclayout's string-hash seed, with which the placement was made and routes
+    area_um2: float = None
+    wiring_fF: float = None
+    measured: str = ""
+    waits: str = ""      # why the cell is drawn but not characterised yet
 
 
 def read(path):
@@ -37,8 +45,8 @@ def read(path):
     entries = []
     for number, row in enumerate(data["cell"], 1):
         where = f"{path}, cell {number}"
-        if set(row) != KEYS:
-            missing, extra = sorted(KEYS - set(row)), sorted(set(row) - KEYS)
+        if not KEYS <= set(row) <= KEYS | set(OPTIONAL):
+            missing, extra = sorted(KEYS - set(row)), sorted(set(row) - KEYS - set(OPTIONAL))
             raise CellError(f"{where}: missing {missing or 'nothing'}, unknown {extra or 'nothing'}")
         if not all(isinstance(row[key], str) for key in KEYS - {"drive"}):
             raise CellError(f"{where}: name, function, route and reason must be text")
@@ -46,6 +54,20 @@ def read(path):
             raise CellError(f"{where}: route {row['route']!r} is neither of {', '.join(ROUTES)}")
         if not row["reason"].strip():
             raise CellError(f"{where}: the route has no reason")
+        if row["route"] in PLACED and not row.get("placement"):
+            raise CellError(f"{where}: route {row['route']} needs the stored placement file")
+        if not isinstance(row.get("seed", 0), int) or isinstance(row.get("seed"), bool) or row.get("seed", 0) < 0:
+            raise CellError(f"{where}: seed must be a whole number, 0 or more")
+        if row["route"] not in PLACED and (row.get("placement") or "seed" in row):
+            raise CellError(f"{where}: route {row['route']} places nothing, so it takes no placement file or seed")
+        figures = [row.get("area_um2"), row.get("wiring_fF")]
+        if any(value is not None for value in figures) or row.get("measured"):
+            if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                       for value in figures) or not str(row.get("measured", "")).strip():
+                raise CellError(f"{where}: area_um2 and wiring_fF must both be positive numbers, "
+                                f"with the run that measured them")
+        if "waits" in row and not (isinstance(row["waits"], str) and row["waits"].strip()):
+            raise CellError(f"{where}: waits must say what the characterisation waits for")
         function(row["function"])
         if cell_name(row["function"], row["drive"]) != row["name"]:
             raise CellError(f"{where}: {row['function']} at drive {row['drive']} is named "

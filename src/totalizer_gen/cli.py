@@ -20,6 +20,11 @@ def parser():
     one.add_argument("--drive", type=int, default=1)
 
     every = commands.add_parser("library", help="build every cell of cells.toml and the site LEF")
+    every.add_argument("--workers", type=int, help="cells built at once (default: the cores)")
+
+    place = commands.add_parser("place", help="a fresh lclayout placement of a listed cell, for review")
+    place.add_argument("name", metavar="CELL")
+    place.add_argument("--seed", type=int, default=0, help="lclayout's hash seed")
 
     timing = commands.add_parser("characterise", help="characterise the listed cells at every corner")
     timing.add_argument("names", nargs="*", metavar="CELL")
@@ -36,7 +41,7 @@ def parser():
     made.add_argument("--signoff", default="build/signoff/totalizer/report.json",
                       help="sign-off report whose figures are quoted")
 
-    for command in (one, every, timing, views, check, made):
+    for command in (one, every, place, timing, views, check, made):
         command.add_argument("--kit", default=build.KIT)
         command.add_argument("--cells", default="cells.toml")
         command.add_argument("--out", default="build")
@@ -52,9 +57,15 @@ def run(arguments):
         print(f"{name:8} {entry.route:8} {seconds:6.2f} s")
     elif arguments.command == "library":
         started = time.monotonic()
-        for name, seconds in build.library(arguments.cells, arguments.out, arguments.kit).items():
+        for name, seconds in build.library(arguments.cells, arguments.out, arguments.kit,
+                                           workers=arguments.workers).items():
             print(f"{name:8} {seconds:6.2f} s")
         print(f"layout of the listed cells: {time.monotonic() - started:.1f} s")
+    elif arguments.command == "place":
+        build.check_kit(arguments.kit)
+        entry = catalogue.find(catalogue.read(arguments.cells), arguments.name)
+        placement, record = build.place(entry, arguments.out, arguments.seed)
+        print(f"{entry.name}: placement with seed {arguments.seed} in {placement}; {record}")
     elif arguments.command == "characterise":
         from .characterise import library
         build.check_kit(arguments.kit)

@@ -2,8 +2,9 @@
 #  sizing.py : series-stack sizing rule and the template's width cap
 # ------------------------------------------------------------------
 """Each device is the unit width times its series count times its stage's
-factor, rounded up to the grid and raised to the least width. The output
-stage's factor is the cell's drive."""
+factor, rounded up to the grid and raised to the least width. A stage that
+drives a cell output takes the cell's drive as its factor; every inner
+stage takes the inner factor k times the drive (architecture, section 3)."""
 
 import math
 from dataclasses import asdict, dataclass
@@ -12,6 +13,10 @@ from . import template
 from .errors import CellError
 from .topology import Device
 from .topology import devices as wired
+
+# The library's inner factor k. One half until the energy study of FA_1
+# (architecture, section 8) fixes it.
+INNER_FACTOR = 0.5
 
 
 @dataclass(frozen=True)
@@ -37,9 +42,9 @@ def fingers_of(kind, width):
     return math.ceil(width / template.WIDEST_FINGER[kind])
 
 
-def stage_factor(found, number, drive):
-    last = number == len(found.stages) - 1
-    return drive if last else found.stages[number].factor
+def stage_factor(found, number, drive, inner=INNER_FACTOR):
+    output = found.stages[number].output in found.outputs
+    return drive if output else inner * drive
 
 
 def columns(devices):
@@ -66,13 +71,13 @@ def fit(name, sites):
     return sites
 
 
-def size(found, drive, unit=template.UNIT_PAIR, name=None, drawn=True):
+def size(found, drive, unit=template.UNIT_PAIR, name=None, drawn=True, inner=INNER_FACTOR):
     """Sized devices of a function at a drive factor. A cell to be drawn is refused past the width cap."""
     name = name or f"{found.name}_{drive}"
     units = {"n": unit[0], "p": unit[1]}
     result = []
     for device in wired(found):
-        factor = stage_factor(found, device.stage, drive)
+        factor = stage_factor(found, device.stage, drive, inner)
         width = width_of(units[device.kind], device.series, factor)
         fingers = fingers_of(device.kind, width)
         result.append(Sized(**asdict(device), width=width, fingers=fingers))

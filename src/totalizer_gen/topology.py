@@ -2,8 +2,8 @@
 #  topology.py : cell functions as series-parallel transistor networks
 # ------------------------------------------------------------------
 """A stage's pull-down network is a series-parallel expression of gate
-inputs; its pull-up network is the dual. Series lists run from the output
-node towards the rail."""
+inputs; its pull-up network is the dual, or in a mirror stage the same
+network again. Series lists run from the output node towards the rail."""
 
 from dataclasses import dataclass, field
 
@@ -38,9 +38,17 @@ def dual(network):
 
 @dataclass(frozen=True)
 class Stage:
+    """One inverting stage. A stage whose output is a cell output is sized at
+    the drive; every other stage at the inner factor times the drive."""
     output: str
     pull_down: object
-    factor: float = 1.0
+    mirror: bool = False
+
+    @property
+    def pull_up(self):
+        """The dual of the pull-down, or for a self-dual function (majority,
+        three-input parity) drawn as a mirror stage, the same network."""
+        return self.pull_down if self.mirror else dual(self.pull_down)
 
 
 @dataclass(frozen=True)
@@ -76,9 +84,32 @@ class Function:
 #  Functions of the plan
 # ------------------------------------------------------------------
 
+# Half adder: a NAND gives the carry-bar, an OAI21 on it gives the sum-bar
+# (A ^ B = !(A B) (A + B)), and an inverter restores each output.
+HALF_ADDER = (
+    Stage("COUTb", series("A", "B")),
+    Stage("SUMb", series("COUTb", parallel("A", "B"))),
+    Stage("COUT", "COUTb"),
+    Stage("SUM", "SUMb"),
+)
+
+# Mirror full adder, the textbook 28 transistors. CIN is nearest the output
+# in every stack that holds it, and the COUTb device sits next to SUMb in
+# the sum stage's second branch.
+MIRROR_ADDER = (
+    Stage("COUTb", parallel(series("B", "A"), series("CIN", parallel("A", "B"))), mirror=True),
+    Stage("SUMb", parallel(series("CIN", "B", "A"), series("COUTb", parallel("A", "B", "CIN"))), mirror=True),
+    Stage("COUT", "COUTb"),
+    Stage("SUM", "SUMb"),
+)
+
 FUNCTIONS = {
     "INV": Function("INV", ("A",), ("Y",), (1, 4), (Stage("Y", "A"),), {"Y": "!A"}),
     "TAP": Function("TAP", (), (), (1,), role="tap"),
+    "HA": Function("HA", ("A", "B"), ("COUT", "SUM"), (1,), HALF_ADDER,
+                   {"COUT": "A&B", "SUM": "A^B"}),
+    "FA": Function("FA", ("A", "B", "CIN"), ("COUT", "SUM"), (1,), MIRROR_ADDER,
+                   {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}),
 }
 
 
@@ -153,7 +184,7 @@ def devices(found):
         return f"{kind}{stage}_{counter['node']}"
 
     for number, stage in enumerate(found.stages):
-        for kind, network, rail in (("n", stage.pull_down, "VGND"), ("p", dual(stage.pull_down), "VPWR")):
+        for kind, network, rail in (("n", stage.pull_down, "VGND"), ("p", stage.pull_up, "VPWR")):
             counts = iter([series_count(network, path) for _, path in leaves(network)])
             body = "VNB" if kind == "n" else "VPB"
 

@@ -11,7 +11,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from ..errors import CellError
-from ..topology import Series, dual, leaves
+from ..topology import Series, leaves
 from . import walks
 
 TIE = 1e-9
@@ -91,7 +91,7 @@ def classify(found, devices, output, vector):
     nodes = node_values(found, dict(zip(found.inputs, walks.bits(vector, len(found.inputs)))))
     falling = not nodes[output]
     kind = "n" if falling else "p"
-    network = stage.pull_down if falling else dual(stage.pull_down)
+    network = stage.pull_down if falling else stage.pull_up
     widths = [device.width / 1000 for device in devices if device.stage == number and device.kind == kind]
     if len(widths) != len(list(leaves(network))):
         raise CellError(f"{found.name}: stage {number} has {len(widths)} {kind} devices for "

@@ -26,9 +26,11 @@ def area_of(lef_path, name):
 
 
 def logic_cells(cells_file, out, names=None):
-    """(entry, function, Cell) of every listed cell with an output, or of those named."""
+    """(entry, function, Cell) of every listed cell with an output, or of those named.
+    A cell whose characterisation waits for something is left out unless named."""
     entries = catalogue.read(cells_file)
-    chosen = [catalogue.find(entries, name) for name in names] if names else entries
+    chosen = [catalogue.find(entries, name) for name in names] if names else \
+        [entry for entry in entries if not entry.waits]
     found = []
     for entry in chosen:
         spec = function(entry.function)

@@ -130,6 +130,12 @@ def inverter(name, devices):
 
 TAP_IMPLANT_EDGE = 1300
 
+# Along the top and bottom edges a tap carries a logic cell's implant (psdm
+# at the top, nsdm at the bottom), one implant width deep. Two taps placed
+# corner to corner in flipped rows otherwise met at a point with the same
+# implant on both (nsdm.1 and psdm.1 at every such corner).
+TAP_EDGE_STRIP = rules.IMPLANT_WIDTH
+
 
 def tap(name):
     """n tap in the nwell to VPWR, p tap in the substrate to VGND, and the implants that abut every neighbour."""
@@ -137,8 +143,9 @@ def tap(name):
     x = template.COLUMN_TRACK_FIRST
     strip = (x - HALF_LICON, x + HALF_LICON)
     rail_half = rules.LI_WIDTH // 2
-    p_tap = (300, 1120)
-    n_tap = (2960, 3780)
+    top_strip = template.HEIGHT - TAP_EDGE_STRIP
+    p_tap = (TAP_EDGE_STRIP + rules.IMPLANT_ENCLOSES_DIFF, 1120)
+    n_tap = (2960, top_strip - rules.IMPLANT_ENCLOSES_DIFF)
     if p_tap[1] + rules.IMPLANT_ENCLOSES_DIFF > TAP_IMPLANT_EDGE or n_tap[0] - rules.NWELL_ENCLOSES_TAP < template.WELL_EDGE:
         raise CellError(f"{name}: a tap lies outside its implant or well")
     for low, high in (p_tap, n_tap):
@@ -149,8 +156,10 @@ def tap(name):
     high_rows = contact_rows(*n_tap, rules.TAP_ENCLOSES_LICON_END)
     drawing.box(layers.LI1, strip[0], -rail_half, strip[1], low_rows[-1] + HALF_LICON + rules.LI_ENCLOSES_LICON_END)
     drawing.box(layers.LI1, strip[0], high_rows[0] - HALF_LICON - rules.LI_ENCLOSES_LICON_END, strip[1], template.HEIGHT + rail_half)
-    drawing.box(layers.PSDM, 0, 0, drawing.width, TAP_IMPLANT_EDGE)
-    drawing.box(layers.NSDM, 0, TAP_IMPLANT_EDGE, drawing.width, template.HEIGHT)
+    drawing.box(layers.NSDM, 0, 0, drawing.width, TAP_EDGE_STRIP)
+    drawing.box(layers.PSDM, 0, TAP_EDGE_STRIP, drawing.width, TAP_IMPLANT_EDGE)
+    drawing.box(layers.NSDM, 0, TAP_IMPLANT_EDGE, drawing.width, top_strip)
+    drawing.box(layers.PSDM, 0, top_strip, drawing.width, template.HEIGHT)
     return drawing
 
 

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import os
+import platform
 import re
 import shutil
 import subprocess
@@ -18,16 +19,16 @@ from . import layers
 # ------------------------------------------------------------------
 #  Limits
 # ------------------------------------------------------------------
-ROUTE_ITERATIONS = 20
+ROUTE_ITERATIONS = 60
 PLACEMENT_CANDIDATES = 1
 
 # Guard only: a run past this fails the cell and never switches route.
 # It stays under the build's own layout guard so this message is the one seen.
-WALL_CLOCK_LIMIT = 240
+WALL_CLOCK_LIMIT = 600
 
 TECH = Path(__file__).with_name("sky130a_tech.py")
 SOURCE = Path(__file__).resolve().parents[2]
-PLACEMENTS = SOURCE.parent / "layout" / "placements"
+ROOT = SOURCE.parent
 LOG = "lclayout.log"
 LOG_LINES = 12
 
@@ -100,9 +101,12 @@ def restore_models(text):
 # ------------------------------------------------------------------
 
 def _command():
+    """lclayout, run with address randomisation off. Its router keys nodes by
+    tuples holding None, whose hash follows None's address in Python 3.11, so
+    a stored placement routed differently from run to run without it."""
     beside = Path(sys.executable).with_name("lclayout")
     found = beside if beside.exists() else shutil.which("lclayout")
-    return [str(found)] if found else ["lclayout"]
+    return ["setarch", platform.machine(), "-R", str(found) if found else "lclayout"]
 
 
 def _tail(path, count=LOG_LINES):
@@ -127,7 +131,7 @@ def _failure(cell, log, stderr, route_iterations, placement_candidates):
 
 def run(cell, netlist, folder, placement, *, command=None,
         route_iterations=ROUTE_ITERATIONS, placement_candidates=PLACEMENT_CANDIDATES,
-        wall_clock_limit=WALL_CLOCK_LIMIT):
+        wall_clock_limit=WALL_CLOCK_LIMIT, seed=0):
     """Lay out `cell` from the kit-named SPICE text `netlist` in run folder `folder`.
 
     The placement JSON is read if present, else written by lclayout.
@@ -151,14 +155,16 @@ def run(cell, netlist, folder, placement, *, command=None,
                  "--route-max-iter", str(route_iterations),
                  "--place-max-candidates", str(placement_candidates),
                  "--log", str(log)]
-    environment = dict(os.environ)
+    # lclayout's placer and router follow the order of sets of strings, so the
+    # hash seed fixes both: a fresh placement, and the route of a stored one.
+    environment = dict(os.environ, PYTHONHASHSEED=str(seed))
     environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(SOURCE), environment.get("PYTHONPATH")]))
 
     try:
         done = subprocess.run(arguments, cwd=folder, env=environment, capture_output=True,
                               text=True, timeout=wall_clock_limit)
     except FileNotFoundError:
-        raise CellError(f"{cell}: lclayout executable {arguments[0]!r} not found") from None
+        raise CellError(f"{cell}: {arguments[0]!r}, needed to run lclayout, not found") from None
     except subprocess.TimeoutExpired:
         raise CellError(f"{cell}: lclayout gave no result within the {wall_clock_limit} s guard; "
                         f"the route is not switched\n{_tail(log)}") from None
@@ -206,9 +212,14 @@ def raw_cell(gds, cell, target):
 
 
 def draw(entry, found, devices, folder):
-    """The build's call: (raw GDS, sites, signal pin points, role)."""
+    """The build's call: (raw GDS, sites, signal pin points, role). The stored placement must exist,
+    because a fresh one differs from run to run."""
+    placement = ROOT / entry.placement
+    if not placement.is_file():
+        raise CellError(f"{entry.name}: no stored placement at {entry.placement}; the build draws "
+                        f"lclayout cells from a committed placement only")
     text = spice.subcircuit(entry.name, found.ports, devices)
-    gds = run(entry.name, text, Path(folder) / "lclayout", PLACEMENTS / f"{entry.name}.json")
+    gds = run(entry.name, text, Path(folder) / "lclayout", placement, seed=entry.seed)
     target, sites, points = raw_cell(gds, entry.name, Path(folder) / f"{entry.name}.raw.gds")
     missing = sorted((set(found.inputs) | set(found.outputs)) - set(points))
     if missing:

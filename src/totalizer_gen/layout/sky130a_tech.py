@@ -8,12 +8,14 @@ template and rule values from `rules`. Rule names are those of the kit's
 KLayout deck (sky130A_mr.drc) and Magic tech file (sky130A.tech).
 """
 
+from types import SimpleNamespace
+
 from lclayout.layout.layers import *
 from lclayout.writer.gds_writer import GdsWriter
 from lclayout.writer.lef_writer import LefWriter
 
 from totalizer_gen import template
-from totalizer_gen.layout import layers, rules
+from totalizer_gen.layout import layers, lclayout_fixes, rules
 
 db_unit = 1e-9
 
@@ -21,6 +23,7 @@ db_unit = 1e-9
 POLY_LICON_PDIFF_SPACE = 235     # licon.9 + psdm.5a
 NWELL_ENCLOSES_PDIFF = 180       # difftap.8
 MET1_ENCLOSES_MCON = 30          # m1.4
+MET1_ENCLOSES_MCON_END = 60      # m1.5
 MET1_AREA = 83_000               # m1.6, in nm^2
 
 # ------------------------------------------------------------------
@@ -47,7 +50,10 @@ grid_offset_x = template.COLUMN_TRACK_FIRST
 grid_offset_y = template.ROW_TRACK_FIRST
 
 # lclayout appends device access rows to this list, so it stays a list.
-grid_ys = [track.position for track in template.row_tracks()]
+# The first and last tracks lie under the met1 rails and are no use to a
+# signal, so the rails' centre lines take their place: a supply reaches its
+# rail there, and no other net can come nearer than a track to it.
+grid_ys = [0] + [track.position for track in template.row_tracks()[1:-1]] + [template.HEIGHT]
 
 # ------------------------------------------------------------------
 #  Rails and pins
@@ -56,7 +62,7 @@ grid_ys = [track.position for track in template.row_tracks()]
 # rail contacts and leaves met1 notches (m1.2) beside the rail, and at a
 # 460 nm unit it draws no rail mcon of its own. The met1 rails and their
 # mcon come from the post-processing step.
-power_rail_width = template.RAIL_WIDTH
+power_rail_width = rules.LI_WIDTH
 power_layer = [l_metal1]
 
 # Rail mcon, one at each site centre as in the kit's cells. Release 0.0.18
@@ -157,10 +163,10 @@ minimum_enclosure = {
 # so the run stops there. Notches are left to the DRC run.
 minimum_notch = {}
 
-min_area = {
-    l_metal1: rules.LI_AREA,
-    l_metal2: MET1_AREA,
-}
+# No minimum areas. lclayout's area fixer (an SMT model) returned UNSAT on
+# INV_1, HA_1 and FA_1 alike and left the shapes as drawn, so small li1 and
+# met1 pieces are padded by the repair step instead (li.6 and m1.6).
+min_area = {}
 
 # Routing costs
 orientation_change_penalty = 100
@@ -219,3 +225,10 @@ output_writers = [
         db_unit=1e-6,
     ),
 ]
+
+# ------------------------------------------------------------------
+#  Rules the tables above can't carry
+# ------------------------------------------------------------------
+# Poly kept off diffusion, contact pads kept apart, diffusion breaks two
+# columns wide: see lclayout_fixes.
+lclayout_fixes.install(SimpleNamespace(**globals()))

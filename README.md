@@ -4,7 +4,7 @@ totalizer_gen generates standard cells for the SkyWater 130 nm process (sky130A)
 
 ## 1. Set-up
 
-The machine must provide Python 3.11, GNU Make, Magic, Netgen, KLayout, ngspice 45, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it to build and test. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
+The machine must provide Python 3.11, GNU Make, `setarch` (util-linux), Magic, Netgen, KLayout, ngspice 45, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it to build and test. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
 
 Two commands build and test the library:
 
@@ -29,7 +29,7 @@ Table 1 lists the make targets.
 | `test`       | `library`, then the unit tests, the energy check, the lab comparison and `signoff run` |
 | `clean`      | removes `build/`                                                               |
 
-The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes` and `totalizer-gen report lab`. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
+The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes` and `totalizer-gen report lab`. `totalizer-gen place HA_1 --seed 3` makes a fresh lclayout placement of a listed cell under `build/placements/`, routes and mends it as the build would, and keeps it only if all of that passes; a placement is committed to `layout/placements/` and named in `cells.toml` with its seed by hand. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
 
 ## 3. Layout
 
@@ -42,7 +42,7 @@ The command `totalizer-gen` does the same work from the shell: `totalizer-gen ce
 | devices                | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, W of 0.42 um or more |
 | widest cell            | 48 sites                                         |
 
-Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file, or the project's own gdstk generator. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. `doc/layout_routes.md` gives each cell's route and the reason for it.
+Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own gdstk generator (`own`). A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised: FA_1 waits for the energy study, which fixes its sizing, and its logic, Liberty and arcs stand in `signoff/pending` until then. `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
 
 ## 4. Folders
 
@@ -50,6 +50,7 @@ Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout w
 |---------------|----------------------------------------------------------------|
 | `src/totalizer_gen/` | template, topology, sizing, SPICE, LEF, Liberty and Verilog writers, layout routes, characteriser, energy check, lab comparison |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed schematics, abstracts, Liberty and Verilog, copies of the built ones |
+| `layout/placements/` | lclayout placements of the cells on an lclayout route, one JSON file a cell |
 | `benches/`    | probes for the plan's review and the characterisation time bench |
 | `signoff/`    | sign-off configuration, the locked limits, the pending list     |
 | `tests/`      | unit tests, `cases/` for inputs written here, `faults/` for planted faults |
