@@ -4,7 +4,7 @@ Budgets
 1. Measured stage times
 -----------------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 01:50 to 01:53 UTC, on a clean clone of commit f039261, beside the plan's budget for each stage. The library then held INV_1 and TAP.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 09:24 to 09:30 UTC, on a clean clone of commit 96b1abb, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1 and FA_1, with FA_1 drawn and extracted but not characterised.
 
 .. list-table:: Table 1. Stage times, two cores
    :header-rows: 1
@@ -14,31 +14,31 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
      - measured
      - budget
    * - installs (venv, lclayout, gdstk, klayout, numpy, pytest)
-     - 49 s
+     - 45 s
      - 3 min
-   * - layout of the listed cells (INV_1, TAP)
-     - under 1 s
+   * - layout of the listed cells (FA_1 and HA_1 by lclayout and the repair step, INV_1 and TAP by the own generator)
+     - 141 s
      - 4 min
    * - extraction (``signoff extract``)
      - 2 s
      - 1 min
-   * - characterisation, INV_1 at both corners (6 ngspice sessions on 2 workers)
-     - 21 s
+   * - characterisation, INV_1 and HA_1 at both corners (12 ngspice sessions on 2 workers)
+     - 49 s
      - 12 min
    * - Liberty and Verilog
-     - 1 s
+     - under 1 s
      - (in characterisation)
-   * - unit tests (218 tests)
-     - 54 s
+   * - unit tests (293 tests)
+     - 46 s
      - 2 min
-   * - energy check (4 tables, one session a corner) and lab comparison
-     - 7 s and 22 s
+   * - energy check (28 tables, one session a corner) and lab comparison
+     - 8 s and 19 s
      - 4 min with the case pass, reports and datasheets
-   * - ``signoff run`` with its one fault (the fault 19 s of it)
+   * - ``signoff run`` with its one fault (the fault 17 s of it)
      - 33 s
      - 14 min plus 6 min for fault builds
    * - whole ``.ci/run``
-     - 189 s
+     - 344 s
      - 60 min
 
 Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The block has no measured time yet, because it is not built.
@@ -155,4 +155,4 @@ The cells are laid out one a worker, the lclayout cells first. lclayout routes a
 
 The stage takes 142 s against its line of 4 minutes. Each lclayout run is also bounded by its own counts (60 route iterations, one placement candidate) and by a guard of 600 s, which fails the cell rather than switch its route.
 
-Finding a placement is not part of the build. ``totalizer-gen place`` tries one hash seed at a time. For FA_1, seven seeds were tried on one core each, seven at once, on 2026-12-20 from 09:12 to 09:18 UTC: seeds 0, 2 and 5 found no route within 60 iterations (254 s to 279 s), seeds 1, 3, 4 and 6 routed in 189 s to 285 s, and seed 1 was committed after its repair and DRC passed. Runs that share the machine take longer than a run alone, which is why the same route took 142 s in the build.
+Finding a placement is not part of the build. ``totalizer-gen place`` tries one hash seed at a time. For FA_1, seven seeds were tried on one core each, seven at once, on 2026-12-20 from 09:12 to 09:18 UTC: seeds 0, 2 and 5 found no route within 60 iterations (254 s to 279 s), seeds 1, 3, 4 and 6 routed in 189 s to 285 s. Seed 1's route was mended clean by the repair step and passed the kit's KLayout deck, and it was committed; seed 3's route left an li.3 spacing that the repair step could not mend, and the routes of seeds 4 and 6 were not taken further. Runs that share the machine take longer than a run alone, which is why the same route took 142 s in the build.

@@ -120,7 +120,7 @@ A second review of the plan raised three cases by reading alone. Each was simula
 3. Findings on the changed plan
 -------------------------------
 
-A review of the plan's changed sections raised rows R4 to R8 by reading and small calculations. Table 3 keeps the row whose part is built. The other four bear on the energy study and FA_1's characterisation and stand in ``signoff/pending`` until those are built.
+A review of the plan's changed sections raised rows R4 to R8 by reading and small calculations. Table 3 keeps the row whose part is built. The other four bear on the energy study, the energy bench and the series-multiplier fault, and stand in ``signoff/pending`` until those are built.
 
 .. list-table:: Table 3. Findings on the changed plan
    :header-rows: 1

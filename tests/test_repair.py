@@ -227,3 +227,31 @@ def test_markers_found_are_counted_before_mending(tmp_path):
     # The pad, 170 by 320 nm, is also under the li1 area (li.6), and the li.5 mend clears both.
     assert result.found == {"li.5": 1, "li.6": 1}
     assert result.mended == {"li.5": 1}
+
+
+# ------------------------------------------------------------------
+#  Checks the repair does not mend
+# ------------------------------------------------------------------
+
+def checked(poly_boxes, diffusion_boxes, licon_boxes=()):
+    shapes = {layer: db.Region() for layer in repair.KEPT}
+    shapes[layers.POLY] = region(*poly_boxes)
+    shapes[layers.DIFF] = region(*diffusion_boxes)
+    shapes[layers.LICON] = region(*licon_boxes)
+    return [rule for rule, _ in repair.broken(shapes)]
+
+
+@pytest.mark.parametrize("gap, found", [(rules.POLY_DIFF_SPACE - 5, True), (rules.POLY_DIFF_SPACE, False)])
+def test_poly_beside_diffusion_is_found_but_not_a_gate_end(gap, found):
+    # A gate crossing its own diffusion, and a second diffusion beside the gate's end.
+    gate = db.Box(1000, 400, 1150, 1300)
+    own = db.Box(700, 600, 1450, 1100)
+    beside = db.Box(1150 + gap, 1150, 1600, 1500)
+    assert ("poly.4" in checked([gate], [own, beside])) == found
+
+
+@pytest.mark.parametrize("inset, found", [(rules.DIFF_ENCLOSES_LICON - 5, True), (rules.DIFF_ENCLOSES_LICON, False)])
+def test_contact_too_near_its_diffusion_edge_is_found(inset, found):
+    diffusion = db.Box(500, 500, 1000, 1000)
+    contact = db.Box(500 + inset, 600, 500 + inset + rules.LICON, 600 + rules.LICON)
+    assert ("licon.5a" in checked([], [diffusion], [contact])) == found

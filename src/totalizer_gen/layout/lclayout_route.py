@@ -213,7 +213,7 @@ def raw_cell(gds, cell, target):
 
 def draw(entry, found, devices, folder):
     """The build's call: (raw GDS, sites, signal pin points, role). The stored placement must exist,
-    because a fresh one differs from run to run."""
+    since a placement is kept only from a run that routed and was mended clean."""
     placement = ROOT / entry.placement
     if not placement.is_file():
         raise CellError(f"{entry.name}: no stored placement at {entry.placement}; the build draws "

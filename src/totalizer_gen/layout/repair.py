@@ -1,22 +1,12 @@
 # ------------------------------------------------------------------
 #  repair.py : KLayout step that mends lclayout cells to the rules
 # ------------------------------------------------------------------
-"""Runs on lclayout's drawn shapes before the post-processing step. It
-only adds metal or poly beside shapes of the same piece, and never lets
-an addition touch or come within spacing of another piece, so no
-connection changes (sign-off's lvs confirms it on every cell).
-
-Mends, in order:
-  difftap.3   diffusion nearer than half the spacing to a cell side: the
-              outline grows by one site and the shapes move half a site
-  poly.4      a wider device's diffusion beside a narrower one's gate end,
-              cut back to the spacing
-  li.5, m1.5  li1 past licon by 0.08 um and met1 past mcon by 0.06 um on
-              two opposite sides, whichever pair fits
-  poly.2, li.3, m1.2  notches inside one piece, filled
-  li.6, m1.6  pieces under the least area, lengthened
-and then checks the result against the same rules, failing with the cell,
-the rule and the place of any that is still broken."""
+"""Runs on lclayout's drawn shapes before the post-processing step. Metal
+and poly are only added beside shapes of the same piece, never touching or
+coming within spacing of another piece, so no connection changes (sign-off's
+lvs confirms it on every cell). The result is checked against the rules it
+mends and poly.4, which the placement keeps by splitting diffusion at every
+step in width, and any rule still broken fails the cell with its place."""
 
 from dataclasses import dataclass, field
 
@@ -102,30 +92,6 @@ def widen(shapes, width, result, name):
     result.sites += 1
     result.add("difftap.3")
     return {layer: region.transformed(move) for layer, region in shapes.items()}, width + template.SITE_WIDTH
-
-
-def clear_gate_ends(shapes, name):
-    """Diffusion cut back to poly.4 beside a gate's end. Where devices of unequal
-    width share a diffusion, the wider one's overhang runs 10 nm beside the
-    narrower one's poly end, which Magic flags; the overhang within the spacing
-    of that end is removed over the whole band beyond the gate. Returns the count."""
-    poly, diffusion = shapes[layers.POLY].merged(), shapes[layers.DIFF].merged()
-    cut = db.Region()
-    for gate in (poly & diffusion).each():
-        box = gate.bbox()
-        n_side = box.top <= template.WELL_EDGE
-        bands = [(box.top, template.WELL_EDGE), (0, box.bottom)] if n_side else \
-            [(template.WELL_EDGE, box.bottom), (box.top, template.HEIGHT)]
-        for low, high in bands:
-            if high <= low:
-                continue
-            for left, right in ((box.left - rules.POLY_DIFF_SPACE, box.left), (box.right, box.right + rules.POLY_DIFF_SPACE)):
-                cut += diffusion & db.Region(db.Box(left, low, right, high))
-    cut.merge()
-    if cut.is_empty():
-        return 0
-    shapes[layers.DIFF] = (diffusion - cut).merged()
-    return cut.count()
 
 
 def enclose(metal, cuts, amount, spacing, name, rule):
@@ -265,7 +231,11 @@ def read(source, name):
     if not layout.has_cell(name):
         raise CellError(f"{name}: {source} holds no cell {name}")
     top = layout.cell(name)
-    return layout, {layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))) for layer in KEPT}
+    # Merged copies, since a region read from a layout empties once the layout is freed.
+    shapes = {layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged() for layer in KEPT}
+    if shapes[layers.DIFF].is_empty():
+        raise CellError(f"{name}: {source} holds no diffusion to repair")
+    return layout, shapes
 
 
 def require_clean(source, name, sites):
@@ -285,8 +255,6 @@ def require_clean(source, name, sites):
 def repair(source, target, name, sites, points):
     """Mend the raw lclayout cell `source` into `target`. Returns a Repaired record."""
     layout, shapes = read(source, name)
-    if shapes[layers.DIFF].is_empty():
-        raise CellError(f"{name}: {source} holds no diffusion to repair")
     result = Repaired(sites, dict(points))
     shapes, width = widen(shapes, template.width_of(sites), result, name)
     add_rails(shapes, width)
@@ -294,7 +262,6 @@ def repair(source, target, name, sites, points):
         result.found[rule] = result.found.get(rule, 0) + 1
     result.found.update({rule: count for rule, count in result.mended.items()})
 
-    result.add("poly.4", clear_gate_ends(shapes, name))
     for key, (layer, cut, amount, spacing, _, _) in METALS.items():
         metal, count = enclose(shapes[layer], shapes[cut], amount, spacing, name, RULE_NAMES["enclosure"][key])
         shapes[layer] = metal

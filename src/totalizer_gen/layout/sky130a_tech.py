@@ -24,7 +24,6 @@ POLY_LICON_PDIFF_SPACE = 235     # licon.9 + psdm.5a
 NWELL_ENCLOSES_PDIFF = 180       # difftap.8
 MET1_ENCLOSES_MCON = 30          # m1.4
 MET1_ENCLOSES_MCON_END = 60      # m1.5
-MET1_AREA = 83_000               # m1.6, in nm^2
 
 # ------------------------------------------------------------------
 #  Template
