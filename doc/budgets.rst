@@ -155,4 +155,4 @@ The cells are laid out one a worker, the lclayout cells first. lclayout routes a
 
 The stage takes 142 s against its line of 4 minutes. Each lclayout run is also bounded by its own counts (60 route iterations, one placement candidate) and by a guard of 600 s, which fails the cell rather than switch its route.
 
-Finding a placement is not part of the build. ``totalizer-gen place`` tries one hash seed at a time. For FA_1, seven seeds were tried on one core each, seven at once, on 2026-12-20 from 09:12 to 09:18 UTC: seeds 0, 2 and 5 found no route within 60 iterations (254 s to 279 s), seeds 1, 3, 4 and 6 routed in 189 s to 285 s. Seed 1's route was mended clean by the repair step and passed the kit's KLayout deck, and it was committed; seed 3's route left an li.3 spacing that the repair step could not mend, and the routes of seeds 4 and 6 were not taken further. Runs that share the machine take longer than a run alone, which is why the same route took 142 s in the build.
+Finding a placement is not part of the build. ``totalizer-gen place`` tries one hash seed at a time. For FA_1, lclayout was run with the project's tech module from a fresh placement for each of the hash seeds 0 to 6, with address randomisation off as in the build, on one core each and seven at once, on 2026-12-20 from 09:12 to 09:18 UTC. Seeds 0, 2 and 5 found no route within 60 iterations (254 s to 279 s), and seeds 1, 3, 4 and 6 routed in 189 s to 285 s. Seed 1's route was mended clean by the repair step and passed the kit's KLayout deck, and it was committed. Seed 3's route left an li.3 spacing that the repair step could not mend, and the routes of seeds 4 and 6 were not taken further. Runs that share the machine take longer than a run alone, which is why the same route took 142 s in the build.

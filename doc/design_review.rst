@@ -29,7 +29,7 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - FA_1's carry-bar cut in the topology floats a gate in schematic and layout alike; ``lvs`` passes and ngspice stops on a singular matrix.
      - high
      - The cut is planted in the layout stage, and a product test requires every gate net to reach a port, drain or source.
-     - ``tests/test_gate_nets.py`` (every schematic in ``cells/`` has each gate net on an input port, a drain or a source; a case with a floating gate fails naming the net). The planted cut is not built yet and stands in ``signoff/pending``
+     - ``tests/test_gate_nets.py`` (the schematic in ``cells/`` of every cell listed in ``cells.toml`` holds all its function's transistors and has each gate net on an input port, a drain or a source, and a case with a floating gate fails naming the net). The planted cut is not built yet and stands in ``signoff/pending``
    * - F4
      - A 7 by 7 grid over every single-input change takes about 22 min on two cores.
      - high

@@ -98,6 +98,28 @@ def test_report_fails_on_a_repaired_cell_without_its_record(cells_file, tmp_path
         report.routes(cells_file, tmp_path / "out", tmp_path / "absent.json")
 
 
+def test_report_fails_on_a_stale_record(cells_file, tmp_path):
+    out = records(tmp_path / "out", cells_file, route="lclayout")
+    with pytest.raises(CellError, match="HA_1: .* built by route 'lclayout'"):
+        report.routes(cells_file, out, tmp_path / "absent.json")
+
+
+def test_report_fails_on_a_record_without_counts(cells_file, tmp_path):
+    out = records(tmp_path / "out", cells_file, found=["li.5"])
+    with pytest.raises(CellError, match="HA_1: .* not a repair record"):
+        report.routes(cells_file, out, tmp_path / "absent.json")
+
+
+def test_report_quotes_the_recorded_figures(cells_file, tmp_path):
+    signoff = tmp_path / "report.json"
+    signoff.write_text(json.dumps({"figures": {}, "verdict": "OPEN", "version": "test-1"}))
+    entry = catalogue.find(catalogue.read(cells_file), "HA_1")
+    text = report.routes(cells_file, records(tmp_path / "out", cells_file), signoff).read_text()
+    row = (f"| HA_1 | not in the report | not in the report | {entry.area_um2:.4g} | "
+           f"{entry.wiring_fF:.4g} | {entry.measured} |")
+    assert row in text
+
+
 def test_report_fails_on_a_garbled_record(cells_file, tmp_path):
     out = records(tmp_path / "out", cells_file)
     (out / "layout" / "HA_1.json").write_text('{"route": "lclayout+repair", "found": ')

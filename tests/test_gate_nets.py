@@ -4,12 +4,13 @@
 
 import pytest
 
-from totalizer_gen import gate_nets
+from totalizer_gen import catalogue, gate_nets
 from totalizer_gen.errors import CellError
 
 from conftest import REPOSITORY
 
-# Broken schematics in tests/cases, and a word of the error each must raise
+# Broken schematics, and a word of the error each must raise; gate_absent.spice is
+# deliberately missing from tests/cases
 BROKEN = {
     "gate_garbled.spice": "not a device line",
     "gate_no_subckt.spice": "holds no .subckt",
@@ -23,7 +24,12 @@ BROKEN = {
 
 def test_library_gates_are_reached(cells_file):
     checked = gate_nets.check_library(REPOSITORY / "cells", cells_file)
-    assert {"INV_1", "TAP"} <= set(checked)
+    assert checked == [entry.name for entry in catalogue.read(cells_file)]
+
+
+def test_schematic_that_lost_its_devices_fails(cases):
+    with pytest.raises(CellError, match="0 transistors, where its function has 2"):
+        gate_nets.check_file(cases / "gate_no_devices.spice", ("A",), 2)
 
 
 # ------------------------------------------------------------------

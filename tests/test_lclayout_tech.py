@@ -112,3 +112,19 @@ def test_a_cell_without_its_stored_placement_is_refused(tmp_path):
     entry = Entry("HA_1", "HA", 1, "lclayout+repair", "a test entry", placement=str(tmp_path / "absent.json"))
     with pytest.raises(CellError, match="HA_1: no stored placement"):
         lclayout_route.draw(entry, found, sizing.size(found, 1), tmp_path)
+
+
+def test_lclayout_not_installed_names_the_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(lclayout_route, "_command", lambda: None)
+    with pytest.raises(CellError, match="INV_1: lclayout is not installed"):
+        lclayout_route.run("INV_1", SCHEMATIC, tmp_path / "run", tmp_path / "INV_1.json")
+
+
+def test_a_stored_placement_is_never_written(tmp_path):
+    stored = tmp_path / "INV_1.json"
+    stored.write_text("{}")
+    code = ("import sys; path = sys.argv[sys.argv.index('--placement-file') + 1]; "
+            "open(path, 'w').write('rewritten'); "
+            "out = sys.argv[sys.argv.index('--output-dir') + 1]; open(out + '/INV_1.gds', 'w').write('')")
+    lclayout_route.run("INV_1", SCHEMATIC, tmp_path / "run", stored, command=fake(code))
+    assert stored.read_text() == "{}"

@@ -78,7 +78,7 @@ def test_short_licon_enclosure_is_mended(tmp_path):
 
 @pytest.mark.parametrize("amount, spacing, rule", [
     (rules.LI_ENCLOSES_LICON_END, rules.LI_SPACE, "li.5"),
-    (repair.MET1_ENCLOSES_MCON_END, rules.MET1_SPACE, "m1.5"),
+    (rules.MET1_ENCLOSES_MCON_END, rules.MET1_SPACE, "m1.5"),
 ])
 @pytest.mark.parametrize("short, expected", [(5, 1), (0, 0)])
 def test_enclosure_mended_only_when_short(amount, spacing, rule, short, expected):
@@ -111,7 +111,7 @@ def test_enclosure_never_joins_another_piece():
 
 @pytest.mark.parametrize("area, spacing, width", [
     (rules.LI_AREA, rules.LI_SPACE, 170),
-    (repair.MET1_AREA, rules.MET1_SPACE, 200),
+    (rules.MET1_AREA, rules.MET1_SPACE, 200),
 ])
 @pytest.mark.parametrize("short, expected", [(template.GRID, 1), (0, 0)])
 def test_small_piece_padded_to_the_area(area, spacing, width, short, expected):
@@ -234,7 +234,7 @@ def test_markers_found_are_counted_before_mending(tmp_path):
 # ------------------------------------------------------------------
 
 def checked(poly_boxes, diffusion_boxes, licon_boxes=()):
-    shapes = {layer: db.Region() for layer in repair.KEPT}
+    shapes = {layer: db.Region() for layer in layers.DRAWN}
     shapes[layers.POLY] = region(*poly_boxes)
     shapes[layers.DIFF] = region(*diffusion_boxes)
     shapes[layers.LICON] = region(*licon_boxes)

@@ -79,8 +79,9 @@ def draw(entry, devices, folder):
 
 
 def place(entry, out, seed):
-    """A fresh placement of a cell on an lclayout route, routed and mended as the build would.
-    Returns (placement path, layout record). The placement is kept only when all of it passes."""
+    """A fresh placement of a cell on an lclayout route, then routed again from the stored file
+    and mended as the build would. Returns (placement path, layout record). The placement is
+    kept only when all of it passes."""
     from dataclasses import replace
 
     from .layout import lclayout_route
@@ -96,7 +97,7 @@ def place(entry, out, seed):
             lclayout_route.run(entry.name, text, Path(scratch) / "lclayout", placement, seed=seed)
             trial = replace(entry, placement=str(placement), seed=seed)
             _, _, _, _, record = draw(trial, devices, Path(scratch))
-        except CellError:
+        except BaseException:
             placement.unlink(missing_ok=True)
             raise
     return placement, record

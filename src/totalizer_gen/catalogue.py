@@ -12,7 +12,7 @@ from .topology import cell_name, function
 ROUTES = ("lclayout", "lclayout+repair", "own")
 PLACED = ("lclayout", "lclayout+repair")
 KEYS = {"name", "function", "drive", "route", "reason"}
-OPTIONAL = {"placement": "", "seed": 0, "area_um2": None, "wiring_fF": None, "measured": "", "waits": ""}
+OPTIONAL = {"placement", "seed", "area_um2", "wiring_fF", "measured", "waits"}
 
 
 @dataclass(frozen=True)
@@ -45,13 +45,13 @@ def read(path):
     entries = []
     for number, row in enumerate(data["cell"], 1):
         where = f"{path}, cell {number}"
-        if not KEYS <= set(row) <= KEYS | set(OPTIONAL):
-            missing, extra = sorted(KEYS - set(row)), sorted(set(row) - KEYS - set(OPTIONAL))
+        if not KEYS <= set(row) <= KEYS | OPTIONAL:
+            missing, extra = sorted(KEYS - set(row)), sorted(set(row) - KEYS - OPTIONAL)
             raise CellError(f"{where}: missing {missing or 'nothing'}, unknown {extra or 'nothing'}")
         if not all(isinstance(row[key], str) for key in KEYS - {"drive"}):
             raise CellError(f"{where}: name, function, route and reason must be text")
         if row["route"] not in ROUTES:
-            raise CellError(f"{where}: route {row['route']!r} is neither of {', '.join(ROUTES)}")
+            raise CellError(f"{where}: route {row['route']!r} is none of {', '.join(ROUTES)}")
         if not row["reason"].strip():
             raise CellError(f"{where}: the route has no reason")
         if row["route"] in PLACED and not row.get("placement"):

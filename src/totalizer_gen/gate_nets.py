@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import catalogue
 from .errors import CellError
+from .topology import devices as wired
 from .topology import function
 
 FIELDS = 6
@@ -91,8 +92,9 @@ def floating(text, inputs, where="schematic"):
     return unreached(parse(text, where), inputs)
 
 
-def check_file(path, inputs):
-    """The cell name, once every gate net of the schematic is reached."""
+def check_file(path, inputs, devices=None):
+    """The cell name, once every gate net of the schematic is reached. Where `devices`
+    is given, the schematic must hold exactly that many transistors."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -101,6 +103,9 @@ def check_file(path, inputs):
     except UnicodeDecodeError:
         raise CellError(f"{path}: is not text") from None
     schematic = parse(text, str(path))
+    if devices is not None and len(schematic.devices) != devices:
+        raise CellError(f"{schematic.name} ({path}): {len(schematic.devices)} transistors, "
+                        f"where its function has {devices}")
     loose = unreached(schematic, inputs)
     if loose:
         nets, verb = ("net", "reaches") if len(loose) == 1 else ("nets", "reach")
@@ -110,11 +115,13 @@ def check_file(path, inputs):
 
 
 def check_library(cells_folder, cells_file):
-    """Every cell of cells.toml, by its own schematic; returns their names."""
+    """Every cell of cells.toml, by its own schematic; returns their names. A schematic
+    must also hold every transistor of its function, so one that lost its devices fails."""
     checked = []
     for entry in catalogue.read(cells_file):
         path = Path(cells_folder) / f"{entry.name}.spice"
-        cell = check_file(path, function(entry.function).inputs)
+        found = function(entry.function)
+        cell = check_file(path, found.inputs, len(wired(found)))
         if cell != entry.name:
             raise CellError(f"{path}: holds .subckt {cell}, not {entry.name}")
         checked.append(entry.name)

@@ -26,16 +26,23 @@ def signoff_figures(path):
     return figures, f"`signoff run` {version} of {stamp}, verdict {verdict} ({path})"
 
 
-def layout_record(out, name):
-    """The build's record of one cell's layout (build/layout/CELL.json)."""
-    path = Path(out) / "layout" / f"{name}.json"
+def layout_record(out, entry):
+    """The build's record of one repaired cell's layout (build/layout/CELL.json)."""
+    path = Path(out) / "layout" / f"{entry.name}.json"
     try:
         record = json.loads(path.read_text())
-        record["found"], record["mended"], record["lclayout_sites"], record["sites"]
     except OSError:
-        raise CellError(f"{name}: no layout record at {path}; build the cell first") from None
-    except (ValueError, KeyError, TypeError) as error:
-        raise CellError(f"{name}: {path} is not a repair record ({error})") from None
+        raise CellError(f"{entry.name}: no layout record at {path}; build the cell first") from None
+    except ValueError as error:
+        raise CellError(f"{entry.name}: {path} is not a repair record ({error})") from None
+    counts = [record.get(key) for key in ("found", "mended")]
+    sites = [record.get(key) for key in ("lclayout_sites", "sites")]
+    if not all(isinstance(value, dict) and all(isinstance(count, int) for count in value.values())
+               for value in counts) or not all(isinstance(value, int) for value in sites):
+        raise CellError(f"{entry.name}: {path} is not a repair record (counts or sites missing)")
+    if record.get("route") != entry.route:
+        raise CellError(f"{entry.name}: {path} was built by route {record.get('route')!r}, "
+                        f"not {entry.route!r} as cells.toml records; build the cell again")
     return record
 
 
@@ -72,7 +79,7 @@ def routes(cells_file, out, signoff_report):
                   "| cell | sites from lclayout | sites | markers found | shapes mended |",
                   "|------|---------------------|-------|---------------|---------------|"]
         for entry in repaired:
-            record = layout_record(out, entry.name)
+            record = layout_record(out, entry)
             lines.append(f"| {entry.name} | {record['lclayout_sites']} | {record['sites']} | "
                          f"{_counts(record['found'])} | {_counts(record['mended'])} |")
 

@@ -94,8 +94,9 @@ HALF_ADDER = (
 )
 
 # Mirror full adder, the textbook 28 transistors. CIN is nearest the output
-# in every stack that holds it, and the COUTb device sits next to SUMb in
-# the sum stage's second branch.
+# in the carry stage's second branch and in the sum stage's three-high
+# stack, and the COUTb device sits next to SUMb in the sum stage's second
+# branch, with A, B and CIN in parallel on the rail side.
 MIRROR_ADDER = (
     Stage("COUTb", parallel(series("B", "A"), series("CIN", parallel("A", "B"))), mirror=True),
     Stage("SUMb", parallel(series("CIN", "B", "A"), series("COUTb", parallel("A", "B", "CIN"))), mirror=True),

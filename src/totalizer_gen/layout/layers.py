@@ -25,3 +25,6 @@ MET1_PIN = (68, 16)
 VIA = (68, 44)
 MET2 = (69, 20)
 BOUNDARY = (235, 4)
+
+# Layers a layout route draws, before the post-processing step
+DRAWN = [DIFF, POLY, LICON, LI1, MCON, MET1]

@@ -18,7 +18,8 @@ project. Each states a sky130 rule that lclayout's tables cannot carry:
   0.46 um apart with their pads 0.13 um apart. Via nodes whose pads, as
   drawn or as the repair step will extend them (li.5, m1.5), would break
   the layer's spacing are made conflicting, and contacts whose extended
-  pad would come too near a rail of another net are not offered.
+  pad would come within spacing of a rail of another net, without
+  touching it, are not offered.
 - difftap.3 at a break: a one-column break leaves 0.17 um between two
   diffusions, and no contact fits a narrower diffusion (0.24 um at best),
   so every break is widened to two columns.
@@ -213,15 +214,15 @@ def pad_rules(tech, names):
     """Pads as drawn or as the repair step will mend them.
 
     Poly contacts: lclayout's square poly pad. Every licon: li1 170 nm wide
-    and 80 nm past the contact above and below (li.5), the extension the
-    repair step tries first. Every mcon: met1 with lclayout's 30 nm at the
+    and 80 nm past the contact above and below (li.5), one of the two
+    extensions the repair step may draw, and the one kept free here. Every mcon: met1 with lclayout's 30 nm at the
     sides and 60 nm above and below (m1.5)."""
     rules = tech.rules
     half_cut = rules.LICON // 2
     poly = tech.minimum_enclosure[(names.l_poly, names.l_poly_contact)] + half_cut
     li_pad = (half_cut, half_cut + rules.LI_ENCLOSES_LICON_END)
     mcon = tech.via_size[names.l_via1] // 2
-    met1_pad = (mcon + tech.MET1_ENCLOSES_MCON, mcon + tech.MET1_ENCLOSES_MCON_END)
+    met1_pad = (mcon + rules.MET1_ENCLOSES_MCON, mcon + rules.MET1_ENCLOSES_MCON_END)
     pads = {
         names.l_poly_contact: [(names.l_poly, (poly, poly)), (names.l_metal1, li_pad)],
         names.l_ndiff_contact: [(names.l_metal1, li_pad)],

@@ -106,7 +106,7 @@ def _command():
     a stored placement routed differently from run to run without it."""
     beside = Path(sys.executable).with_name("lclayout")
     found = beside if beside.exists() else shutil.which("lclayout")
-    return ["setarch", platform.machine(), "-R", str(found) if found else "lclayout"]
+    return ["setarch", platform.machine(), "-R", str(found)] if found else None
 
 
 def _tail(path, count=LOG_LINES):
@@ -134,24 +134,32 @@ def run(cell, netlist, folder, placement, *, command=None,
         wall_clock_limit=WALL_CLOCK_LIMIT, seed=0):
     """Lay out `cell` from the kit-named SPICE text `netlist` in run folder `folder`.
 
-    The placement JSON is read if present, else written by lclayout.
+    The placement JSON is read if present, else made by lclayout and kept
+    there once the run succeeds. lclayout rewrites its placement file in every
+    run, so it is given a copy in the run folder and never the stored file.
     Returns the GDS path, or raises CellError naming the cell.
     """
     folder = Path(folder).resolve()
     placement = Path(placement).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    placement.parent.mkdir(parents=True, exist_ok=True)
     aliased = folder / f"{cell}.sp"
     aliased.write_text(alias_netlist(netlist))
     log = folder / LOG
     log.unlink(missing_ok=True)
     gds = folder / f"{cell}.gds"
     gds.unlink(missing_ok=True)
+    working = folder / "placement.json"
+    working.unlink(missing_ok=True)
     stored = placement.exists()
+    if stored:
+        shutil.copyfile(placement, working)
 
-    arguments = [*(command or _command()),
+    base = command or _command()
+    if base is None:
+        raise CellError(f"{cell}: lclayout is not installed beside {sys.executable} or on the PATH")
+    arguments = [*base,
                  "--cell", cell, "--netlist", str(aliased), "--tech", str(TECH),
-                 "--output-dir", str(folder), "--placement-file", str(placement),
+                 "--output-dir", str(folder), "--placement-file", str(working),
                  "--route-max-iter", str(route_iterations),
                  "--place-max-candidates", str(placement_candidates),
                  "--log", str(log)]
@@ -168,23 +176,20 @@ def run(cell, netlist, folder, placement, *, command=None,
     except subprocess.TimeoutExpired:
         raise CellError(f"{cell}: lclayout gave no result within the {wall_clock_limit} s guard; "
                         f"the route is not switched\n{_tail(log)}") from None
-    finally:
-        if not gds.exists() and not stored:
-            placement.unlink(missing_ok=True)
 
     if done.returncode != 0:
         raise CellError(_failure(cell, log, done.stderr, route_iterations, placement_candidates))
     if not gds.exists():
         raise CellError(f"{cell}: lclayout ended without writing {gds.name}\n{_tail(log)}")
+    if not stored:
+        placement.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(working, placement)
     return gds
 
 
 # ------------------------------------------------------------------
 #  Build entry
 # ------------------------------------------------------------------
-
-KEPT = [layers.DIFF, layers.POLY, layers.LICON, layers.LI1, layers.MCON, layers.MET1]
-
 
 def raw_cell(gds, cell, target):
     """Drawn shapes only, with no text, and the signal pin points from lclayout's li1 labels."""
@@ -205,7 +210,7 @@ def raw_cell(gds, cell, target):
     layout = db.Layout()
     layout.dbu = source.dbu
     clean = layout.create_cell(cell)
-    for layer in KEPT:
+    for layer in layers.DRAWN:
         clean.shapes(layout.layer(*layer)).insert(db.Region(top.shapes(source.layer(*layer))))
     layout.write(str(target))
     return target, outline.width() // template.SITE_WIDTH, points

@@ -5,8 +5,9 @@
 and poly are only added beside shapes of the same piece, never touching or
 coming within spacing of another piece, so no connection changes (sign-off's
 lvs confirms it on every cell). The result is checked against the rules it
-mends and poly.4, which the placement keeps by splitting diffusion at every
-step in width, and any rule still broken fails the cell with its place."""
+mends, the li1 and met1 widths and spacings, poly.4 (which the placement
+keeps by splitting diffusion at every step in width) and licon.5a, and any
+rule still broken fails the cell with its place."""
 
 from dataclasses import dataclass, field
 
@@ -16,19 +17,17 @@ from .. import template
 from ..errors import CellError
 from . import layers, rules
 
-MET1_ENCLOSES_MCON_END = 60   # m1.5, on two opposite sides
-MET1_AREA = 83_000            # m1.6, in nm^2
 SIDE_MARGIN = rules.DIFF_SPACE // 2
 
 # rule: (layer, cut layer, enclosure on two opposite sides, spacing, width, least area)
 METALS = {
     "li": (layers.LI1, layers.LICON, rules.LI_ENCLOSES_LICON_END, rules.LI_SPACE, rules.LI_WIDTH, rules.LI_AREA),
-    "m1": (layers.MET1, layers.MCON, MET1_ENCLOSES_MCON_END, rules.MET1_SPACE, rules.MET1_WIDTH, MET1_AREA),
+    "m1": (layers.MET1, layers.MCON, rules.MET1_ENCLOSES_MCON_END, rules.MET1_SPACE, rules.MET1_WIDTH,
+           rules.MET1_AREA),
 }
 RULE_NAMES = {"enclosure": {"li": "li.5", "m1": "m1.5"}, "notch": {"li": "li.3", "m1": "m1.2", "poly": "poly.2"},
               "area": {"li": "li.6", "m1": "m1.6"}, "spacing": {"li": "li.3", "m1": "m1.2", "poly": "poly.2"},
-              "width": {"li": "li.1", "m1": "m1.1", "poly": "poly.1a"}}
-KEPT = [layers.DIFF, layers.POLY, layers.LICON, layers.LI1, layers.MCON, layers.MET1]
+              "width": {"li": "li.1", "m1": "m1.1"}}
 
 
 @dataclass
@@ -100,7 +99,8 @@ def enclose(metal, cuts, amount, spacing, name, rule):
     mended = 0
     for cut in sorted(cuts.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
         box = cut.bbox()
-        # Above and below first: the lclayout route keeps that room free (lclayout_fixes).
+        # The smallest addition that fits, above and below at a tie, which is
+        # the room the lclayout route keeps free (lclayout_fixes).
         pairs = [db.Box(box.left, box.bottom - amount, box.right, box.top + amount),
                  db.Box(box.left - amount, box.bottom, box.right + amount, box.top)]
         if any(covers(metal, pair) for pair in pairs):
@@ -182,7 +182,7 @@ def broken(shapes):
     poly = shapes[layers.POLY].merged()
     diffusion = shapes[layers.DIFF].merged()
     for pair in poly.space_check(rules.POLY_SPACE).each():
-        found.append(("poly.2", _where(pair)))
+        found.append((RULE_NAMES["spacing"]["poly"], _where(pair)))
     field = poly - diffusion
     # Poly meets diffusion at every gate's end; only edges apart count.
     for pair in field.separation_check(diffusion, rules.POLY_DIFF_SPACE, False, db.Region.Projection, None, None,
@@ -232,7 +232,7 @@ def read(source, name):
         raise CellError(f"{name}: {source} holds no cell {name}")
     top = layout.cell(name)
     # Merged copies, since a region read from a layout empties once the layout is freed.
-    shapes = {layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged() for layer in KEPT}
+    shapes = {layer: db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged() for layer in layers.DRAWN}
     if shapes[layers.DIFF].is_empty():
         raise CellError(f"{name}: {source} holds no diffusion to repair")
     return layout, shapes
@@ -260,7 +260,7 @@ def repair(source, target, name, sites, points):
     add_rails(shapes, width)
     for rule, _ in broken(shapes):
         result.found[rule] = result.found.get(rule, 0) + 1
-    result.found.update({rule: count for rule, count in result.mended.items()})
+    result.found.update(result.mended)
 
     for key, (layer, cut, amount, spacing, _, _) in METALS.items():
         metal, count = enclose(shapes[layer], shapes[cut], amount, spacing, name, RULE_NAMES["enclosure"][key])

@@ -22,8 +22,6 @@ db_unit = 1e-9
 # Rules that rules.py does not hold
 POLY_LICON_PDIFF_SPACE = 235     # licon.9 + psdm.5a
 NWELL_ENCLOSES_PDIFF = 180       # difftap.8
-MET1_ENCLOSES_MCON = 30          # m1.4
-MET1_ENCLOSES_MCON_END = 60      # m1.5
 
 # ------------------------------------------------------------------
 #  Template
@@ -148,7 +146,7 @@ minimum_enclosure = {
     (l_metal1, l_pdiff_contact): 0,
     (l_metal1, l_poly_contact): 0,
     (l_metal1, l_via1): 0,
-    (l_metal2, l_via1): MET1_ENCLOSES_MCON,
+    (l_metal2, l_via1): rules.MET1_ENCLOSES_MCON,
     (l_nwell, l_pdiffusion): NWELL_ENCLOSES_PDIFF,
     # Logic cells carry no taps, so no tap site may fit in either well.
     (l_nwell, l_nplus): template.HEIGHT,
@@ -228,6 +226,7 @@ output_writers = [
 # ------------------------------------------------------------------
 #  Rules the tables above can't carry
 # ------------------------------------------------------------------
-# Poly kept off diffusion, contact pads kept apart, diffusion breaks two
-# columns wide: see lclayout_fixes.
+# Poly kept off diffusion, met1 kept off the rails, contact pads kept apart
+# and off the rails, diffusion broken at every step in width and every break
+# two columns wide: see lclayout_fixes.
 lclayout_fixes.install(SimpleNamespace(**globals()))
