@@ -67,8 +67,13 @@ def draw(entry, devices, folder):
         drawing = generator.draw(entry.name, found, devices)
         drawing.write(raw)
         return raw, drawing.sites, drawing.pins, drawing.role, record
-    from .layout import lclayout_route, repair
-    raw, sites, points, role = lclayout_route.draw(entry, found, devices, folder)
+    from .layout import lclayout_route
+    return mend(entry, *lclayout_route.draw(entry, found, devices, folder), folder, record)
+
+
+def mend(entry, raw, sites, points, role, folder, record):
+    """An lclayout cell checked clean, or repaired, by its recorded route."""
+    from .layout import repair
     record["lclayout_sites"] = sites
     if entry.route == "lclayout":
         repair.require_clean(raw, entry.name, sites)
@@ -79,11 +84,8 @@ def draw(entry, devices, folder):
 
 
 def place(entry, out, seed):
-    """A fresh placement of a cell on an lclayout route, then routed again from the stored file
-    and mended as the build would. Returns (placement path, layout record). The placement is
-    kept only when all of it passes."""
-    from dataclasses import replace
-
+    """A fresh placement of a cell on an lclayout route, routed and mended as the build would.
+    Returns (placement path, layout record). The placement is kept only when all of it passes."""
     from .layout import lclayout_route
     if entry.route not in catalogue.PLACED:
         raise CellError(f"{entry.name}: route {entry.route} places nothing")
@@ -93,10 +95,8 @@ def place(entry, out, seed):
     devices = sizing.size(found, entry.drive, name=entry.name)
     with tempfile.TemporaryDirectory(prefix=f"{entry.name}.") as scratch:
         try:
-            text = spice.subcircuit(entry.name, found.ports, devices)
-            lclayout_route.run(entry.name, text, Path(scratch) / "lclayout", placement, seed=seed)
-            trial = replace(entry, placement=str(placement), seed=seed)
-            _, _, _, _, record = draw(trial, devices, Path(scratch))
+            drawn = lclayout_route.route(entry.name, found, devices, scratch, placement, seed)
+            *_, record = mend(entry, *drawn, Path(scratch), {"route": entry.route})
         except BaseException:
             placement.unlink(missing_ok=True)
             raise

@@ -223,10 +223,15 @@ def draw(entry, found, devices, folder):
     if not placement.is_file():
         raise CellError(f"{entry.name}: no stored placement at {entry.placement}; the build draws "
                         f"lclayout cells from a committed placement only")
-    text = spice.subcircuit(entry.name, found.ports, devices)
-    gds = run(entry.name, text, Path(folder) / "lclayout", placement, seed=entry.seed)
-    target, sites, points = raw_cell(gds, entry.name, Path(folder) / f"{entry.name}.raw.gds")
+    return route(entry.name, found, devices, folder, placement, entry.seed)
+
+
+def route(name, found, devices, folder, placement, seed):
+    """One lclayout run from the placement file, stored or to be made: (raw GDS, sites, pin points, role)."""
+    text = spice.subcircuit(name, found.ports, devices)
+    gds = run(name, text, Path(folder) / "lclayout", placement, seed=seed)
+    target, sites, points = raw_cell(gds, name, Path(folder) / f"{name}.raw.gds")
     missing = sorted((set(found.inputs) | set(found.outputs)) - set(points))
     if missing:
-        raise CellError(f"{entry.name}: lclayout left no li1 label for {', '.join(missing)}")
+        raise CellError(f"{name}: lclayout left no li1 label for {', '.join(missing)}")
     return target, sites, points, found.role

@@ -63,6 +63,23 @@ def fits(region, own, addition, spacing):
     return added.separation_check(others, spacing).is_empty()
 
 
+def extensions(box, amount):
+    """The contact `box` extended by `amount` above and below, and left and right."""
+    return [db.Box(box.left, box.bottom - amount, box.right, box.top + amount),
+            db.Box(box.left - amount, box.bottom, box.right + amount, box.top)]
+
+
+def enclosed(metal, box, amount):
+    return any(covers(metal, pair) for pair in extensions(box, amount))
+
+
+def smallest(choices, message):
+    """The addition of the least added area, the earlier at a tie; `message` fails the cell when none fits."""
+    if not choices:
+        raise CellError(message)
+    return min(choices)[2]
+
+
 def grid_up(value):
     return -(-value // template.GRID) * template.GRID
 
@@ -99,25 +116,19 @@ def enclose(metal, cuts, amount, spacing, name, rule):
     mended = 0
     for cut in sorted(cuts.each(), key=lambda shape: (shape.bbox().bottom, shape.bbox().left)):
         box = cut.bbox()
-        # The smallest addition that fits, above and below at a tie, which is
-        # the room the lclayout route keeps free (lclayout_fixes).
-        pairs = [db.Box(box.left, box.bottom - amount, box.right, box.top + amount),
-                 db.Box(box.left - amount, box.bottom, box.right + amount, box.top)]
-        if any(covers(metal, pair) for pair in pairs):
+        if enclosed(metal, box, amount):
             continue
         own = own_piece(metal, box)
         if own.is_empty():
-            raise CellError(f"{name}: a contact at ({template.um(box.center().x)}, {template.um(box.center().y)}) "
-                            f"has no metal over it ({rule})")
+            raise CellError(f"{name}: a contact at {_where(box)} has no metal over it ({rule})")
+        # Above and below win a tie, being the room the lclayout route keeps free (lclayout_fixes).
         choices = []
-        for order, pair in enumerate(pairs):
+        for order, pair in enumerate(extensions(box, amount)):
             addition = db.Region(pair) - metal
             if fits(metal, own, addition, spacing):
                 choices.append((addition.area(), order, pair))
-        if not choices:
-            raise CellError(f"{name}: no room to extend metal past the contact at "
-                            f"({template.um(box.center().x)}, {template.um(box.center().y)}) ({rule})")
-        metal = (metal + db.Region(min(choices)[2])).merged()
+        chosen = smallest(choices, f"{name}: no room to extend metal past the contact at {_where(box)} ({rule})")
+        metal = (metal + db.Region(chosen)).merged()
         mended += 1
     return metal, mended
 
@@ -159,10 +170,8 @@ def pad_area(region, area, spacing, name, rule):
                         "bottom": db.Box(box.left, box.bottom - length, box.right, box.bottom)}[side]
             if fits(region, own, db.Region(addition), spacing):
                 choices.append((length * span, order, addition))
-        if not choices:
-            raise CellError(f"{name}: no room to pad the piece at ({template.um(box.center().x)}, "
-                            f"{template.um(box.center().y)}) to {area / 1e6:g} um2 ({rule})")
-        region = (region + db.Region(min(choices)[2])).merged()
+        chosen = smallest(choices, f"{name}: no room to pad the piece at {_where(box)} to {area / 1e6:g} um2 ({rule})")
+        region = (region + db.Region(chosen)).merged()
         mended += 1
     return region, mended
 
@@ -203,10 +212,7 @@ def broken(shapes):
             if piece.area() < area:
                 found.append((RULE_NAMES["area"][key], _where(piece)))
         for shape in shapes[cut].each():
-            box = shape.bbox()
-            pairs = [db.Box(box.left - amount, box.bottom, box.right + amount, box.top),
-                     db.Box(box.left, box.bottom - amount, box.right, box.top + amount)]
-            if not any(covers(metal, pair) for pair in pairs):
+            if not enclosed(metal, shape.bbox(), amount):
                 found.append((RULE_NAMES["enclosure"][key], _where(shape)))
     return found
 

@@ -29,7 +29,7 @@ Table 1 lists the make targets.
 | `test`       | `library`, then the unit tests, the energy check, the lab comparison and `signoff run` |
 | `clean`      | removes `build/`                                                               |
 
-The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes` and `totalizer-gen report lab`. `totalizer-gen place HA_1 --seed 3` makes a fresh lclayout placement of a listed cell under `build/placements/`, routes and mends it as the build would, and keeps it only if all of that passes. A placement that is kept is copied to `layout/placements/` by hand and named in `cells.toml` with its seed. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
+The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes` and `totalizer-gen report lab`. `totalizer-gen place HA_1 --seed 3` makes a fresh lclayout placement of a listed cell under `build/placements/`, routes and mends it as the build would, and keeps it only if all of that passes. A placement is committed by copying it to `layout/placements/` and naming it in `cells.toml` with its seed. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
 
 ## 3. Layout
 
