@@ -12,7 +12,7 @@ DRIVE    ?= 1
 STAMP     = date +%s
 SPENT     = echo "$(1): $$(( $$($(STAMP)) - $$start )) s"
 
-.PHONY: venv library cell extract characterise liberty views report lab energy-check test unit signoff clean
+.PHONY: venv library cell extract characterise liberty views report lab energy study energy-check test unit signoff clean
 
 # ------------------------------------------------------------------
 #  Tools
@@ -53,14 +53,22 @@ report: venv
 lab: venv
 	@start=$$($(STAMP)); $(GEN) report lab && $(call SPENT,lab comparison)
 
+energy: venv
+	@start=$$($(STAMP)); $(GEN) report energy && $(call SPENT,energy report)
+
+# The energy study draws and measures every candidate of FA_1; it is run by hand, never in CI.
+study: venv
+	@start=$$($(STAMP)); $(GEN) study run && $(call SPENT,energy study)
+
 # Committed views are copies of the built ones; sign-off's rebuilt check holds them equal.
-views: library
+views: library energy
 	mkdir -p lib verilog
 	cp build/spice/*.spice cells/
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/report/layout_routes.md doc/layout_routes.md
+	cp build/report/energy.md doc/energy_report.md
 
 # ------------------------------------------------------------------
 #  Tests
@@ -76,7 +84,7 @@ signoff:
 	@start=$$($(STAMP)); signoff run $(CONFIG); status=$$?; $(call SPENT,signoff run); exit $$status
 
 test: library
-	@$(MAKE) --no-print-directory unit energy-check lab signoff
+	@$(MAKE) --no-print-directory unit energy-check lab energy signoff
 	@echo "--- signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 
 clean:

@@ -51,7 +51,7 @@ Table 2 gives the measurement conventions, which are written into the Liberty he
 2. Sessions
 -----------
 
-A grid session loads the models once and runs one transient per grid point, stepping the slew and load with ``alterparam`` and ``reset``. In each transient the inputs walk an Eulerian circuit over every change of a single input (2 changes for INV_1, 24 for a three-input cell, 160 for a five-input one), so every output change of every side state is measured at every grid point. Each change holds a window of the full ramp plus 1 ns plus 100 ns per pF of load. At the end of its window every output must lie within 5 % of the supply of the value that the cell's function gives, or the session fails naming the change, so a window too short for a slow corner, or a netlist that does not do what its function says, stops the build.
+A grid session loads the models once and runs one transient per grid point, stepping the slew and load with ``alterparam`` and ``reset``. In each transient the inputs walk an Eulerian circuit over every change of a single input (2 changes for INV_1, 24 for a three-input cell, 160 for a five-input one), so every output change of every side state is measured at every grid point. Each change holds a window of the full ramp plus 2 ns plus 100 ns per pF of load (1 ns left FA_1 at ss_100C_1v60 10 % short of its rail after A fell with CIN high). At the end of its window every output must lie within 5 % of the supply of the value that the cell's function gives, or the session fails naming the change, so a window too short for a slow corner, or a netlist that does not do what its function says, stops the build.
 
 The grid of a cell and corner is split by slew into as many sessions as there are cores, and a further session a cell and corner runs the case pass and the leakage. All sessions go through one ``concurrent.futures`` thread pool sized to the cores, each in its own folder under ``build/char/CORNER/CELL/``. Waveforms are written with ``wrdata`` and measured in Python. A crossing that is not there, a waveform line that does not parse, an ngspice error line, a non-zero exit, and a control script that stops before its last line each fail the run with the deck named, and none of them gives a zero.
 

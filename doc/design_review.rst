@@ -29,7 +29,7 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - FA_1's carry-bar cut in the topology floats a gate in schematic and layout alike; ``lvs`` passes and ngspice stops on a singular matrix.
      - high
      - The cut is planted in the layout stage, and a product test requires every gate net to reach a port, drain or source.
-     - ``tests/test_gate_nets.py`` (the schematic in ``cells/`` of every cell listed in ``cells.toml`` holds all its function's transistors and has each gate net on an input port, a drain or a source, and a case with a floating gate fails naming the net). The planted cut is not built yet and stands in ``signoff/pending``
+     - ``tests/test_gate_nets.py`` (the schematic in ``cells/`` of every cell listed in ``cells.toml`` holds all its function's transistors and has each gate net on an input port, a drain or a source, and a case with a floating gate fails naming the net); the ``[[fault]]`` ``fa_1_carry_bar_cut``, which removes the poly contacts of the sum stage's carry-bar gates after the repair step and is caught by ``lvs`` in CI's ``signoff run``
    * - F4
      - A 7 by 7 grid over every single-input change takes about 22 min on two cores.
      - high
@@ -39,12 +39,12 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - A fault build through Make re-characterises the library, and the new Liberty then matches the faulty cell.
      - high
      - A fault's build remakes only its cell, up to ``signoff extract``; the committed Liberty is judged against it.
-     - in part: the ``internal_power_halved`` fault rewrites only the Liberty from the stored records and characterises nothing again; the faults that remake a cell come with FA_1 and FA_4
+     - the ``internal_power_halved`` fault rewrites only the Liberty from the stored records, and ``fa_1_carry_bar_cut`` remakes FA_1 alone (``totalizer-gen cell FA``); neither characterises anything again. The series-multiplier fault, which would judge the committed Liberty against a changed cell, is not planted (``signoff/pending``)
    * - F6
      - At the 0.42/0.63 unit pair FA_1's margin on the kit's fa_1 (1.5 %) is under the 5 % agreement of the energy runs.
      - high
      - The default unit pair is 0.42/0.42; the report prints the margin beside the runs' agreement.
-     - not built yet (energy report)
+     - the energy report, section 4, which prints FA_1's margin on the kit's fa_1 from both netlists and lists a margin under 5 % as a miss; at the chosen pair 0.42/0.63 the margin on the extracted fa_1 is under 5 % and stands in ``signoff/pending``
    * - F7
      - No net of the reduction tree calls for FA_2 or FA_4, so ``routed`` misses them.
      - high
@@ -107,20 +107,20 @@ A second review of the plan raised three cases by reading alone. Each was simula
    * - R1
      - The 28-transistor mirror adder at unit 0.42/0.42, inner factor 1/2, draws 18.5 fJ per operation by the plan's definition without parasitics (17.8 fJ from VPWR, as in the plan), against the limit of 20.4 fJ. Diffusion areas estimated for a 0.46 um poly pitch raise it to 20.9 fJ, and an estimated 2.7 fF of wiring to 22.1 fJ. With the parallel A, B, CIN group at SUMb instead of the COUTb device, it is 20.5 fJ before any parasitic. The parasitic figures are estimates, not extraction.
      - Before FA_1 is characterised, the competing adder topologies, the transmission-gate adder among them, are drawn and extracted, and FA_1's topology is chosen by extracted energy against 20.4 fJ. A mirror adder keeps the COUTb device next to SUMb in the sum stage.
-     - holds; not built yet (FA_1, energy study)
+     - holds. FA_1's form and sizing were chosen by extracted energy among the mirror adder's forms and sizings, and FA_1 keeps the COUTb device next to SUMb (energy document, section 3). The transmission-gate adder is not drawn, so this row stands in part in ``signoff/pending``
    * - R2
      - In the kit's fa_1 with B = 1, CIN = 0 and 40 fF on both outputs, A rising draws 140.5 fJ from VPWR, of which 129.6 fJ charges COUT's load and 10.9 fJ is internal. The plan's rule stores 10.9 fJ in the A to COUT rise table and 140.5 fJ in the A to SUM fall table, so a power tool that adds both tables and both nets' switching energy reports 280.9 fJ, twice what is drawn.
      - The characteriser subtracts the load energy of every output that rises in the change, shares the remainder among the switching outputs' tables by side state (``when``), and a test requires the tables of one change to add up to its measured internal energy. The split is checked against the bound of sign-off's ``arcs`` on each pin's rise plus fall energy once it runs.
-     - holds; built in the characteriser (characterisation document, section 3), with ``tests/test_characterise.py`` requiring the tables of one two-output change to add up to its internal energy. No built cell has two outputs yet, so sign-off's ``arcs`` has judged the split on INV_1 only
+     - holds; built in the characteriser (characterisation document, section 3), with ``tests/test_characterise.py`` requiring the shares of one two-output change to add up to its internal energy and ``tests/test_record.py`` requiring the same of the tables written for it. Sign-off's ``arcs`` judges the split on HA_1 and FA_1, which have two outputs, at both corners in CI
    * - R3
      - Over the 56 changes of the kit's fa_1, 1 fF added to each input moves the plan's energy per operation by 0.015 fJ (integration error) and moves VPWR plus VDD times the charge each input source delivers on its rises by 2.774 fJ, against 2.777 fJ expected. By that definition the kit's fa_1 draws 29.2 fJ, not 20.5 fJ.
      - The energy report and the ``energy`` bench count, for both cells, VPWR energy plus VDD times the charge each input source delivers on a rise and nothing on a fall. The kit's figures of the plan's table 10 are recomputed by that definition before the study is run.
-     - holds; not built yet (energy report)
+     - holds. The energy report and the ``energy`` bench count VPWR energy plus the supply times each input source's charge on a rise and nothing on a fall (``tests/test_energy.py``), and table 10 is recomputed by that definition (energy document, section 2)
 
 3. Findings on the changed plan
 -------------------------------
 
-A review of the plan's changed sections raised rows R4 to R8 by reading and small calculations. Table 3 keeps the row whose part is built. The other four bear on the energy study, the energy bench and the series-multiplier fault, and stand in ``signoff/pending`` until those are built.
+A review of the plan's changed sections raised rows R4 to R8 by reading and small calculations. Table 3 keeps each row with the test or run that now covers it. A row whose part is not built, or not met, also stands in ``signoff/pending``.
 
 .. list-table:: Table 3. Findings on the changed plan
    :header-rows: 1
@@ -131,9 +131,29 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
      - failing case
      - fix in the plan
      - covered by
+   * - R4
+     - high
+     - At k = 1/3 every device of FA_1 and HA_1 sits on the 0.42 um clamp, so the series multiplier patched to 1 changes no width there, and with inner stages not scaled by drive FA_2 and FA_4 would change only in their output inverters.
+     - Inner stages are sized at k d. The fault's entry targets a cell whose slowest arc runs through a narrowed stack, and stays pending until that cell is built. No width is raised so that the fault shows.
+     - ``tests/test_sizing.py`` (inner stages at k times the drive). At the chosen pair 0.42/0.63 and k = 1/3 the patch narrows FA_1's sum-stage three-high pfet stack from 0.63 to 0.42 um, but lclayout does not route those widths from FA_1's placement, so the fault's build fails and the fault is not planted; its row stands in ``signoff/pending`` until FA_4 is built
+   * - R5
+     - medium
+     - The inner factor was defined as a load in unit-inverter inputs and also called 1 for FA_1, so the definition and table 4 disagreed.
+     - k is one library parameter, chosen by the study, applied as k d to every inner stage. CMPR42_1's S1 inverter is sized for the gate width it drives.
+     - ``sizing.INNER_FACTOR``, set to 1/3 by the study's rows (energy document, section 3), and ``tests/test_catalogue.py`` (the sizing stated in ``cells.toml`` is the one built). CMPR42_1 is not built, so its S1 inverter stands in ``signoff/pending``
    * - R6
      - medium
      - A cell whose lclayout output needs KLayout repairs would be reported as drawn by lclayout, although lclayout failed on it, so the route report would hide which cells took another route.
      - Such a cell is recorded under the route ``lclayout+repair`` and listed among the cells lclayout did not draw clean, with the rules mended. Rules that the tech module can meet are met there first.
      - ``doc/layout_routes.md``, section 2 (HA_1 and FA_1); ``tests/test_catalogue.py`` (a repaired cell is listed with its markers and mends, and one without its build record fails); ``tests/test_repair.py`` (``require_clean`` refuses a plain ``lclayout`` route for a cell that needs mending, and the repair refuses a cell that needs none)
+   * - R7
+     - medium
+     - Definition (c) charged the inputs at 1.8 V at every corner, which overstates the input part by 12.5 % at ss.
+     - The input term uses the corner's supply voltage.
+     - ``tests/test_energy.py`` (a change at ss is charged 1.6 V times its input charge, not 1.8 V); the energy report's fa_1 and FA_1 rows at ss_100C_1v60
+   * - R8
+     - medium
+     - Under (c) the default sizing's schematic margin over the kit is 3.4 %, under the 5 % of F6, before any parasitic.
+     - The default stands only until the study, which must find its margin in the unit pair, the sum stage's order and the layout's parasitics. A margin under 5 % is printed and listed as a miss.
+     - the energy report, section 4, and ``signoff/pending``, where FA_1's margin on the kit's extracted fa_1 stands as a miss
 

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------
 
 import json
+import re
+from fractions import Fraction
 
 import pytest
 
-from totalizer_gen import catalogue, report
+from totalizer_gen import catalogue, report, sizing, template, topology
 from totalizer_gen.errors import CellError
 
 # Garbled lists in tests/cases, and a word of the error each must raise
@@ -22,6 +24,7 @@ GARBLED = {
     "cells_figures_without_run.toml": "the run that measured them",
     "cells_bad_seed.toml": "seed must be a whole number",
     "cells_empty_waits.toml": "waits must say",
+    "cells_empty_sizing.toml": "sizing must state",
 }
 
 
@@ -38,6 +41,17 @@ def test_repository_list_reads(cells_file):
 def test_garbled_list_is_refused(cases, case):
     with pytest.raises(CellError, match=GARBLED[case]):
         catalogue.read(cases / case)
+
+
+def test_stated_sizing_of_fa_1_is_the_one_built(cells_file):
+    # The choice is written in cells.toml for the reader; the build takes it from the code.
+    stated = catalogue.find(catalogue.read(cells_file), "FA_1").sizing
+    found = re.search(r"the (\w+) mirror adder at Wn = ([\d.]+) um, Wp = ([\d.]+) um and k = (\d+)/(\d+)", stated)
+    assert found, stated
+    form, wn, wp, top, bottom = found.groups()
+    assert form == topology.ADDER_FORM
+    assert (round(float(wn) * 1000), round(float(wp) * 1000)) == template.UNIT_PAIR
+    assert Fraction(int(top), int(bottom)) == sizing.INNER_FACTOR
 
 
 def test_missing_list_is_refused(tmp_path):

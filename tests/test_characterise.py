@@ -127,14 +127,14 @@ def test_tables_of_one_change_add_up_to_its_internal_energy():
     shares = power.split(change, load, VDD, leakage)
     expected = 40e-15 - load * VDD ** 2 - 3e-12 * 2e-9
     assert sum(energy for _, energy in shares.values()) == pytest.approx(expected, rel=1e-12)
-    assert shares == {"Y": ("rise", pytest.approx(expected / 2)), "Z": ("fall", pytest.approx(expected / 2))}
+    assert shares == {"Y": ("rise", pytest.approx(expected / 2, rel=1e-9, abs=0)), "Z": ("fall", pytest.approx(expected / 2, rel=1e-9, abs=0))}
 
 
 def test_a_falling_output_is_not_charged_its_load():
     change = two_output_change()
     change.outputs["Y"]["edge"] = "fall"
     shares = power.split(change, 5e-15, VDD, {1: 0.0, 3: 0.0})
-    assert sum(energy for _, energy in shares.values()) == pytest.approx(40e-15)
+    assert sum(energy for _, energy in shares.values()) == pytest.approx(40e-15, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------

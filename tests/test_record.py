@@ -91,3 +91,41 @@ def test_case_pass_delay_matches_the_grid_session(built, tmp_path):
     rise = next(change.outputs["Y"]["delay"] for change in changes if change.outputs["Y"]["edge"] == "rise")
     fall = next(change.outputs["Y"]["delay"] for change in changes if change.outputs["Y"]["edge"] == "fall")
     assert rise > 1.5 * fall
+
+
+# ------------------------------------------------------------------
+#  Internal power of a two-output cell
+# ------------------------------------------------------------------
+
+HALF = bench.Cell("HALF", "none.spice", ("A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"), ("A", "B"),
+                  ("COUT", "SUM"), {"COUT": "A&B", "SUM": "A^B"})
+
+
+def half_changes():
+    """Single-input changes of a half adder, each drawing 30 fJ plus 1 fJ for every output that switches."""
+    path, found = walks.single_changes(2), []
+    for first, second in zip(path, path[1:]):
+        old, new = HALF.values(first), HALF.values(second)
+        (pin,) = [name for name in old if old[name] != new[name]]
+        before, after = HALF.expected(first), HALF.expected(second)
+        change = Change(first, second, new, {pin: "rise" if new[pin] else "fall"}, window=2e-9)
+        change.outputs = {output: {"edge": "rise" if after[output] else "fall", "delay": 1e-10, "slew": 5e-11}
+                          for output in HALF.outputs if before[output] != after[output]}
+        change.energy = 30e-15 + 1e-15 * len(change.outputs)
+        change.charge = {name: (1e-15 if new[name] else -1e-15) if name == pin else 0.0 for name in ("A", "B")}
+        found.append(change)
+    return found
+
+
+def test_tables_of_a_two_output_change_add_up_to_its_internal_energy():
+    points = {(i, j): half_changes() for i in range(3) for j in range(3)}
+    leakage = {state: 1e-12 * (state + 1) for state in range(4)}
+    found = record.assemble(HALF, corners.find("tt_025C_1v80"), SMALL, points, leakage, 1.0)
+    load = SMALL.loads[1] * 1e-12
+    # A rises with B high: COUT rises and SUM falls
+    change = next(item for item in points[(1, 1)] if item.start == 0b01 and item.end == 0b11)
+    tables = {entry["output"]: entry for entry in found["output_power"] if entry["pin"] == "A" and entry["when"] == "B"}
+    total = (tables["COUT"]["rise_pj"][1][1] + tables["SUM"]["fall_pj"][1][1]) * 1e-12
+    expected = change.energy - load * VDD ** 2 - (2e-12 + 4e-12) / 2 * 2e-9
+    assert total == pytest.approx(expected, rel=1e-9, abs=0)
+    assert tables["COUT"]["rise_pj"][1][1] == pytest.approx(tables["SUM"]["fall_pj"][1][1], rel=1e-9, abs=0)

@@ -9,7 +9,7 @@ import pytest
 
 from totalizer_gen import sizing, spice, template
 from totalizer_gen.errors import CellError
-from totalizer_gen.topology import Function, Stage, function, parallel, series
+from totalizer_gen.topology import Function, Stage, adder, function, parallel, series
 
 INV = function("INV")
 LEAST = (template.LEAST_WIDTH, template.LEAST_WIDTH)
@@ -108,7 +108,7 @@ def stage_widths(devices):
     (1, 840, 1260, 840),
 ])
 def test_mirror_adder_sizing(inner, carry, three_high, carry_bar_branch):
-    devices = sizing.size(function("FA"), 1, inner=inner)
+    devices = sizing.size(function("FA"), 1, unit=(420, 420), inner=inner)
     widths = stage_widths(devices)
     assert len(devices) == 28
     for kind in "np":
@@ -124,9 +124,35 @@ def test_mirror_stage_pull_up_is_the_pull_down():
 
 def test_half_adder_sizing_and_ports():
     found = function("HA")
-    devices = sizing.size(found, 1, inner=1)
+    devices = sizing.size(found, 1, unit=(420, 420), inner=1)
     widths = stage_widths(devices)
     assert found.ports == ("A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
     assert widths[(0, "n")] == [840, 840] and widths[(0, "p")] == [420, 420]
     assert widths[(1, "n")] == [840, 840, 840] and widths[(1, "p")] == [420, 840, 840]
     assert len(devices) == 14
+
+
+def sum_stage(form):
+    return {(device.kind, device.drain, device.gate, device.source)
+            for device in sizing.size(adder(form), 1) if device.stage == 1 and device.series == 2}
+
+
+def test_the_two_adder_forms_differ_only_in_which_device_meets_sumb():
+    textbook, inputs_next = sum_stage("textbook"), sum_stage("inputs_next")
+    assert {gate for kind, drain, gate, _ in textbook if drain == "SUMb"} == {"COUTb"}
+    assert {gate for kind, drain, gate, _ in inputs_next if drain == "SUMb"} == {"A", "B", "CIN"}
+    assert len(sizing.size(adder("inputs_next"), 1)) == 28
+
+
+def test_an_unknown_adder_form_fails():
+    with pytest.raises(CellError, match="no form .ripple."):
+        adder("ripple")
+
+
+def test_the_header_states_the_sizing():
+    found = sizing.header(adder("inputs_next"), (420, 630), sizing.Fraction(1, 3), "inputs_next")
+    assert found == ["* sized by the series-stack rule at Wn = 0.42 um, Wp = 0.63 um and inner factor k = 1/3",
+                     "* sum stage in the inputs next form of the mirror adder"]
+    library = sizing.header(function("HA"))
+    assert len(library) == 2 and "chosen by the energy study" in library[1]
+    assert len(sizing.header(function("HA"), (420, 420), sizing.Fraction(1, 2))) == 1

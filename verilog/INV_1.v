@@ -31,7 +31,7 @@ module INV_1 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.1584, 0.0730);
+        (A -=> Y) = (0.1266, 0.0746);
     endspecify
 
 endmodule

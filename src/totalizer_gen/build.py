@@ -58,9 +58,9 @@ def guard(name, route, seconds):
         signal.signal(signal.SIGALRM, previous)
 
 
-def draw(entry, devices, folder):
-    """Raw layout by the cell's recorded route: (GDS path, sites, pin points, role, record)."""
-    found = function(entry.function)
+def draw(entry, found, devices, folder, fresh=False):
+    """Raw layout by the cell's recorded route: (GDS path, sites, pin points, role, record).
+    With `fresh`, an lclayout cell whose placement file does not exist yet is placed anew."""
     raw = folder / f"{entry.name}.raw.gds"
     record = {"route": entry.route}
     if entry.route == "own":
@@ -68,7 +68,7 @@ def draw(entry, devices, folder):
         drawing.write(raw)
         return raw, drawing.sites, drawing.pins, drawing.role, record
     from .layout import lclayout_route
-    return mend(entry, *lclayout_route.draw(entry, found, devices, folder), folder, record)
+    return mend(entry, *lclayout_route.draw(entry, found, devices, folder, fresh), folder, record)
 
 
 def mend(entry, raw, sites, points, role, folder, record):
@@ -109,13 +109,33 @@ def cell(entry, out, kit=KIT):
     found = function(entry.function)
     name = cell_name(entry.function, entry.drive)
     devices = sizing.size(found, entry.drive, name=name)
-    text = spice.subcircuit(name, found.ports, devices)
+    return drawn(entry, found, devices, out, sizing.header(found))
+
+
+def drawn(entry, found, devices, out, header=(), fresh=False):
+    """Views of a sized cell by its entry's route, into out/gds, lef, spice and layout.
+    Returns the seconds taken. A fresh placement is kept only when every step passes."""
+    name = entry.name
+    text = spice.subcircuit(name, found.ports, devices, header=header)
     out = Path(out)
     started = time.monotonic()
+    placement = Path(entry.placement) if entry.placement else None
+    made = fresh and placement is not None and not placement.exists()
+    try:
+        _views(entry, found, devices, out, text, fresh)
+    except BaseException:
+        if made:
+            placement.unlink(missing_ok=True)
+        raise
+    return time.monotonic() - started
+
+
+def _views(entry, found, devices, out, text, fresh):
+    name = entry.name
     with tempfile.TemporaryDirectory(prefix=f"{name}.") as scratch:
         scratch = Path(scratch)
         with guard(name, entry.route, LAYOUT_SECONDS):
-            raw, sites, points, role, record = draw(entry, devices, scratch)
+            raw, sites, points, role, record = draw(entry, found, devices, scratch, fresh)
         sizing.fit(name, sites)
         gds = post.finish(raw, scratch / f"{name}.gds", name, sites, points, role)
         lef.write_cell(gds, name, pins_of(found), scratch / f"{name}.lef", klass=CLASSES[found.role])
@@ -125,7 +145,6 @@ def cell(entry, out, kit=KIT):
         for kind, suffix in (("gds", "gds"), ("lef", "lef"), ("spice", "spice"), ("layout", "json")):
             (out / kind).mkdir(parents=True, exist_ok=True)
             shutil.move(scratch / f"{name}.{suffix}", out / kind / f"{name}.{suffix}")
-    return time.monotonic() - started
 
 
 def library(cells_file, out, kit=KIT, names=None, workers=None):

@@ -12,7 +12,7 @@ from .topology import cell_name, function
 ROUTES = ("lclayout", "lclayout+repair", "own")
 PLACED = ("lclayout", "lclayout+repair")
 KEYS = {"name", "function", "drive", "route", "reason"}
-OPTIONAL = {"placement", "seed", "area_um2", "wiring_fF", "measured", "waits"}
+OPTIONAL = {"placement", "seed", "area_um2", "wiring_fF", "measured", "waits", "sizing"}
 
 
 @dataclass(frozen=True)
@@ -28,6 +28,7 @@ class Entry:
     wiring_fF: float = None
     measured: str = ""
     waits: str = ""      # why the cell is drawn but not characterised yet
+    sizing: str = ""     # the sizing chosen for the cell, and by what
 
 
 def read(path):
@@ -68,6 +69,8 @@ def read(path):
                                 f"with the run that measured them")
         if "waits" in row and not (isinstance(row["waits"], str) and row["waits"].strip()):
             raise CellError(f"{where}: waits must say what the characterisation waits for")
+        if "sizing" in row and not (isinstance(row["sizing"], str) and row["sizing"].strip()):
+            raise CellError(f"{where}: sizing must state the sizing chosen and by what")
         function(row["function"])
         if cell_name(row["function"], row["drive"]) != row["name"]:
             raise CellError(f"{where}: {row['function']} at drive {row['drive']} is named "

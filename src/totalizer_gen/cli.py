@@ -37,11 +37,22 @@ def parser():
     check.add_argument("kind", choices=["energy"])
 
     made = commands.add_parser("report", help="write a report")
-    made.add_argument("kind", choices=["routes", "lab"])
+    made.add_argument("kind", choices=["routes", "lab", "energy"])
+    made.add_argument("--workers", type=int, help="parallel ngspice runs (default: the cores)")
     made.add_argument("--signoff", default="build/signoff/totalizer/report.json",
                       help="sign-off report whose figures are quoted")
 
-    for command in (one, every, place, timing, views, check, made):
+    studied = commands.add_parser("study", help="the energy study of FA_1's form and sizing")
+    studied.add_argument("action", choices=["place", "run"])
+    studied.add_argument("name", nargs="?", metavar="CANDIDATE", help="for place: the candidate to place")
+    studied.add_argument("--seed", type=int, default=0, help="for place: lclayout's hash seed")
+    studied.add_argument("--adopt", metavar="PLACEMENT", help="for place: another candidate's placement file of the same form")
+    studied.add_argument("--workers", type=int, help="parallel runs (default: the cores)")
+
+    measured = commands.add_parser("bench", help="a sign-off bench, run by signoff")
+    measured.add_argument("kind", choices=["energy"])
+
+    for command in (one, every, place, timing, views, check, made, studied, measured):
         command.add_argument("--kit", default=build.KIT)
         command.add_argument("--cells", default="cells.toml")
         command.add_argument("--out", default="build")
@@ -93,6 +104,30 @@ def run(arguments):
         target = report.write_lab(lines, arguments.out)
         print("\n".join(lines))
         print(f"wrote {target}")
+    elif arguments.command == "report" and arguments.kind == "energy":
+        from . import energy_report
+        build.check_kit(arguments.kit)
+        lines, failed = energy_report.run(arguments.cells, arguments.out, workers=arguments.workers)
+        print("\n".join(lines))
+        print(f"wrote {arguments.out}/report/energy.md")
+        return 1 if failed else 0
+    elif arguments.command == "study":
+        from . import study
+        from .characterise import corners
+        build.check_kit(arguments.kit)
+        if arguments.action == "place":
+            if not arguments.name:
+                raise CellError("study place needs the candidate's name")
+            seconds = study.draw(study.find(arguments.name), arguments.out, arguments.seed, arguments.adopt)
+            print(f"{arguments.name}: placed with seed {arguments.seed}, routed and mended in {seconds:.0f} s; "
+                  f"placement in {arguments.out}/study/placements")
+        else:
+            lines, pick = study.run(arguments.out, corners.find("tt_025C_1v80"), arguments.workers)
+            print("\n".join(lines))
+    elif arguments.command == "bench":
+        from . import energy_report
+        build.check_kit(arguments.kit)
+        print("\n".join(energy_report.bench()))
     elif arguments.command == "report":
         path = report.routes(arguments.cells, arguments.out, arguments.signoff)
         print(f"wrote {path}")

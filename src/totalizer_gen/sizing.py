@@ -8,15 +8,15 @@ stage takes the inner factor k times the drive (architecture, section 3)."""
 
 import math
 from dataclasses import asdict, dataclass
+from fractions import Fraction
 
 from . import template
 from .errors import CellError
-from .topology import Device
+from .topology import ADDER_FORM, Device
 from .topology import devices as wired
 
-# The library's inner factor k. One half until the energy study of FA_1
-# (architecture, section 8) fixes it.
-INNER_FACTOR = 0.5
+# The library's inner factor k, chosen with the unit pair by the energy study
+INNER_FACTOR = Fraction(1, 3)
 
 
 @dataclass(frozen=True)
@@ -69,6 +69,20 @@ def fit(name, sites):
         raise CellError(f"{name} needs {sites} sites, over the template's cap of {template.MAX_SITES} "
                         f"({template.um(template.width_of(template.MAX_SITES))} um)")
     return sites
+
+
+def header(found, unit=template.UNIT_PAIR, inner=INNER_FACTOR, form=None):
+    """Schematic comment lines that state the sizing a cell was built with; none for a cell
+    with no devices."""
+    if not found.stages:
+        return []
+    lines = [f"* sized by the series-stack rule at Wn = {template.um(unit[0])} um, Wp = {template.um(unit[1])} um "
+             f"and inner factor k = {Fraction(inner)}"]
+    if (unit, inner, form) == (template.UNIT_PAIR, INNER_FACTOR, None):
+        lines.append("* the library's unit pair, inner factor and adder form, chosen by the energy study of FA_1")
+    if any(stage.mirror for stage in found.stages):
+        lines.append(f"* sum stage in the {(form or ADDER_FORM).replace('_', ' ')} form of the mirror adder")
+    return lines
 
 
 def size(found, drive, unit=template.UNIT_PAIR, name=None, drawn=True, inner=INNER_FACTOR):

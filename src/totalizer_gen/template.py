@@ -32,7 +32,8 @@ PFET = "sky130_fd_pr__pfet_01v8_hvt"
 LENGTH = 150
 LEAST_WIDTH = 420
 WIDEST_FINGER = {"n": 1260, "p": 1420}
-UNIT_PAIR = (420, 420)
+# Wn and Wp of the unit pair, chosen with the inner factor by the energy study
+UNIT_PAIR = (420, 630)
 POLY_PITCH = 460
 
 # Body ports, as the kit names them

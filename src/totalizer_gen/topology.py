@@ -5,7 +5,7 @@
 inputs; its pull-up network is the dual, or in a mirror stage the same
 network again. Series lists run from the output node towards the rail."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .errors import CellError
 
@@ -93,16 +93,29 @@ HALF_ADDER = (
     Stage("SUM", "SUMb"),
 )
 
-# Mirror full adder, the textbook 28 transistors. CIN is nearest the output
-# in the carry stage's second branch and in the sum stage's three-high
-# stack, and the COUTb device sits next to SUMb in the sum stage's second
-# branch, with A, B and CIN in parallel on the rail side.
-MIRROR_ADDER = (
-    Stage("COUTb", parallel(series("B", "A"), series("CIN", parallel("A", "B"))), mirror=True),
-    Stage("SUMb", parallel(series("CIN", "B", "A"), series("COUTb", parallel("A", "B", "CIN"))), mirror=True),
-    Stage("COUT", "COUTb"),
-    Stage("SUM", "SUMb"),
-)
+# Mirror full adder, 28 transistors. CIN is nearest the output in the
+# carry stage's second branch and in the sum stage's three-high stack. The
+# two forms differ in the sum stage's second branch only: the textbook form
+# puts the COUTb device next to SUMb with A, B and CIN in parallel on the
+# rail side, the other puts that group next to SUMb.
+def mirror_adder(form):
+    group = parallel("A", "B", "CIN")
+    branch = {"textbook": series("COUTb", group), "inputs_next": series(group, "COUTb")}
+    if form not in branch:
+        raise CellError(f"the mirror adder has no form {form!r}; it has {', '.join(ADDER_FORMS)}")
+    return (
+        Stage("COUTb", parallel(series("B", "A"), series("CIN", parallel("A", "B"))), mirror=True),
+        Stage("SUMb", parallel(series("CIN", "B", "A"), branch[form]), mirror=True),
+        Stage("COUT", "COUTb"),
+        Stage("SUM", "SUMb"),
+    )
+
+
+ADDER_FORMS = ("textbook", "inputs_next")
+
+# FA_1's form, chosen by the energy study
+ADDER_FORM = "textbook"
+MIRROR_ADDER = mirror_adder(ADDER_FORM)
 
 FUNCTIONS = {
     "INV": Function("INV", ("A",), ("Y",), (1, 4), (Stage("Y", "A"),), {"Y": "!A"}),
@@ -112,6 +125,11 @@ FUNCTIONS = {
     "FA": Function("FA", ("A", "B", "CIN"), ("COUT", "SUM"), (1,), MIRROR_ADDER,
                    {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}),
 }
+
+
+def adder(form):
+    """The full adder in one of its forms, for the energy study."""
+    return replace(FUNCTIONS["FA"], stages=mirror_adder(form))
 
 
 def function(name):

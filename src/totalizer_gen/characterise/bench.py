@@ -91,11 +91,11 @@ def start_of(change, step):
     return LEAD + change * step
 
 
-def walk_deck(cell, corner, path, runs, title, leakage=False):
+def walk_deck(cell, corner, path, runs, title, leakage=False, models=None):
     """A session that runs every transient of `runs` over the walk `path`, each written with
     wrdata to LABEL.txt, and, where asked, the leakage of every input state first."""
     vdd = corner["vdd"]
-    lines = [*ngspice.header(corner, title),
+    lines = [*ngspice.header(corner, title, models),
              f".include {Path(cell.netlist).resolve()}",
              f".param ramp={runs[0].ramp:.6e} step={runs[0].step:.6e} load={runs[0].load:.6e}"]
     for pin in cell.inputs:

@@ -39,9 +39,11 @@ def corner_lines(corner):
     return [f".lib {models()} {corner['process']}", f".temp {corner['temp']:g}"]
 
 
-def header(corner, title):
-    """Title, models, temperature and supplies of a deck at a corner."""
-    return [title, *corner_lines(corner), f"Vvpwr vpwr 0 {corner['vdd']:g}", "Vvgnd vgnd 0 0"]
+def header(corner, title, models=None):
+    """Title, models, temperature and supplies of a deck at a corner. `models` is a file
+    of model and temperature lines to include in place of the corner's own."""
+    lines = [f".include {Path(models).resolve()}"] if models else corner_lines(corner)
+    return [title, *lines, f"Vvpwr vpwr 0 {corner['vdd']:g}", "Vvgnd vgnd 0 0"]
 
 
 def run(deck_text, folder, name="session", done="SESSION DONE"):

@@ -10,8 +10,10 @@ from . import bench, ngspice, walks
 from .changes import measure_walk
 from .bench import Run
 
-# Window after each ramp: a fixed part and a part per pF of load.
-SETTLE_FIXED = 1e-9
+# Window after each ramp: a fixed part and a part per pF of load. FA_1 at
+# ss_100C_1v60 was still 10 % short of its rail 1 ns after A fell with CIN
+# high, so the fixed part is 2 ns.
+SETTLE_FIXED = 2e-9
 SETTLE_PER_PF = 100e-9
 
 

@@ -1,0 +1,210 @@
+# ------------------------------------------------------------------
+#  energy.py : energy per operation and worst delay at 5 fF
+# ------------------------------------------------------------------
+"""Definition (c): the mean over every ordered pair of distinct input
+vectors of the energy of one change, which is the energy drawn from VPWR
+over its window plus, for each input that rises, the corner's supply
+voltage times the charge its source delivers. Definition (a) is the VPWR
+part alone."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+from statistics import fmean
+
+from .characterise import bench, ngspice, walks
+from .characterise.bench import Cell, Run
+from .characterise.changes import measure_walk
+from .characterise.measure import SLEW_POINTS
+from .errors import CellError
+from .topology import function
+
+LOAD = 5e-15
+RAMP = 50e-12
+STEP = 2e-9
+
+KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_FUNCTIONS = {"fa": "FA", "ha": "HA"}
+
+
+@dataclass(frozen=True)
+class Figures:
+    cell: str
+    corner: str
+    source: str
+    per_operation: float     # J, definition (c)
+    supply_only: float       # J, definition (a)
+    worst_delay: float       # s, slowest single-input change to an output
+    pin_capacitance: dict    # F, charge over swing on the input's rises
+    changes: int
+
+
+# ------------------------------------------------------------------
+#  Figures of measured changes
+# ------------------------------------------------------------------
+
+def change_energy(change, vdd):
+    """Energy of one change by definition (c)."""
+    rising = [pin for pin, edge in change.edges.items() if edge == "rise"]
+    missing = [pin for pin in rising if pin not in change.charge]
+    if missing:
+        raise CellError(f"change {change.start} to {change.end}: no source charge for {', '.join(missing)}")
+    return change.energy + vdd * sum(change.charge[pin] for pin in rising)
+
+
+def per_operation(changes, vdd):
+    """(definition (c), definition (a)) in joules, means over the changes."""
+    if not changes:
+        raise CellError("no changes to average")
+    return fmean(change_energy(change, vdd) for change in changes), fmean(change.energy for change in changes)
+
+
+def worst_delay(changes):
+    """The slowest output of any change of one input."""
+    delays = [found["delay"] for change in changes if len(change.edges) == 1 for found in change.outputs.values()]
+    if not delays:
+        raise CellError("no change of one input switched an output, so there is no delay")
+    return max(delays)
+
+
+def pin_capacitance(changes, vdd):
+    """{input: F}, the mean charge its source delivers on its rises as the only change, over the swing."""
+    found = {}
+    for change in changes:
+        if len(change.edges) == 1:
+            (pin, edge), = change.edges.items()
+            if edge == "rise":
+                found.setdefault(pin, []).append(change.charge[pin] / vdd)
+    return {pin: fmean(values) for pin, values in found.items()}
+
+
+# ------------------------------------------------------------------
+#  Cells and runs
+# ------------------------------------------------------------------
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CellError("PDK_ROOT is not set, so the kit's SPICE can't be found")
+    path = Path(root) / ngspice.KIT / KIT_LIBRARY
+    if not path.is_file():
+        raise CellError(f"no kit SPICE at {path}")
+    return path
+
+
+def cell_of(name, netlist, function_name):
+    found = function(function_name)
+    return Cell.from_netlist(name, netlist, found.inputs, found.outputs, found.logic)
+
+
+def kit_cell(name, netlist=None):
+    """A kit cell such as sky130_fd_sc_hd__fa_1, from the kit's SPICE or the netlist given."""
+    base = name.removeprefix("sky130_fd_sc_hd__").rsplit("_", 1)[0]
+    if base not in KIT_FUNCTIONS:
+        raise CellError(f"{name} is no kit cell that the energy bench knows")
+    return cell_of(name, netlist or kit_library(), KIT_FUNCTIONS[base])
+
+
+def deck(cell, corner, header=None):
+    """One transient over every ordered pair of vectors. `header` is a file of model and
+    temperature lines to include in place of the corner's own."""
+    run = Run("energy", RAMP * (SLEW_POINTS[1] - SLEW_POINTS[0]), LOAD, STEP)
+    path = walks.all_pairs(len(cell.inputs))
+    title = f"energy per operation: {cell.name} at {corner['name']}"
+    return bench.walk_deck(cell, corner, path, [run], title, models=header), path, run
+
+
+def measure(cell, corner, folder, source, header=None):
+    """Figures of one cell at one corner, from one ngspice run in `folder`."""
+    text, path, run = deck(cell, corner, header)
+    ngspice.run(text, folder, "energy", bench.DONE)
+    table = ngspice.read_table(Path(folder) / "energy.txt")
+    changes = measure_walk(table, cell, path, run, corner["vdd"])
+    supply = corner["vdd"]
+    c, a = per_operation(changes, supply)
+    return Figures(cell.name, corner["name"], source, c, a, worst_delay(changes),
+                   pin_capacitance(changes, supply), len(changes))
+
+
+# ------------------------------------------------------------------
+#  Hand calculation of one change
+# ------------------------------------------------------------------
+
+SUPPLY_PLATES = ("VPWR", "VPB")   # tied to the measured source, so what it gives one plate comes back
+GROUND_PLATES = ("VGND", "VNB")
+
+# The change checked by hand: A rises with B and CIN low, so SUM rises and SUMb falls,
+# COUT and COUTb hold. Simulated over hand must lie within this band, which holds the
+# drain junctions, overlap and crowbar current that the hand figure leaves out. The
+# reverse change, SUM falling, runs beside it and drew 1.41 times the hand figure on
+# FA_1, so the band stops under it.
+HAND_CHANGE = {"FA": (0b000, 0b100, "SUM", {"SUM": 1, "sumb": -1, "A": 1})}
+HAND_BAND = (1.0, 1.3)
+
+
+def capacitors(netlist):
+    """[(net, net, F)] of the capacitor lines of an extracted netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CellError(f"no extracted netlist at {path}")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "Cc":
+            continue
+        try:
+            value = float(fields[3])
+        except (IndexError, ValueError):
+            raise CellError(f"{path}, line {number}: capacitor line {line.strip()!r} gives no value in farads") from None
+        if len(fields) != 4 or value <= 0:
+            raise CellError(f"{path}, line {number}: capacitor line {line.strip()!r} is not NAME NET NET VALUE")
+        found.append((fields[1], fields[2], value))
+    if not found:
+        raise CellError(f"{path}: holds no capacitor, so it is no extracted netlist")
+    return found
+
+
+def hand_supply_energy(caps, output, moves, load, vdd):
+    """VPWR energy of charging `output` from 0 to vdd through its pull-up: C V^2 for the load and
+    for each capacitor on the output, weighted by 1 less the other plate's move over the output's
+    (0 where it rises with it, 2 where it falls). Plates on the supply return what they take."""
+    total = load
+    for first, second, value in caps:
+        if output not in (first, second) or first == second:
+            continue
+        other = second if first == output else first
+        if other in SUPPLY_PLATES:
+            continue
+        total += value * (1 - (0 if other in GROUND_PLATES else moves.get(other, 0)))
+    return total * vdd ** 2
+
+
+def hand_check(name, netlist, function_name, corner, folder):
+    """(VPWR energy of the hand change, of the reverse change, hand figure) on the cell's
+    extracted netlist, both changes in one transient."""
+    if function_name not in HAND_CHANGE:
+        raise CellError(f"no hand change is written for function {function_name}")
+    start, end, output, moves = HAND_CHANGE[function_name]
+    cell = cell_of(name, netlist, function_name)
+    run = Run("hand", RAMP * (SLEW_POINTS[1] - SLEW_POINTS[0]), LOAD, STEP)
+    title = f"hand change and its reverse: {name} at {corner['name']}"
+    path = [start, end, start]
+    ngspice.run(bench.walk_deck(cell, corner, path, [run], title), folder, "hand", bench.DONE)
+    change, reverse = measure_walk(ngspice.read_table(Path(folder) / "hand.txt"), cell, path, run, corner["vdd"])
+    if change.outputs.get(output, {}).get("edge") != "rise":
+        raise CellError(f"{name}: {output} does not rise in the hand change")
+    hand = hand_supply_energy(capacitors(netlist), output, moves, LOAD, corner["vdd"])
+    return change.energy, reverse.energy, hand
+
+
+def hand_verdict(simulated, hand, band=HAND_BAND):
+    ratio = simulated / hand
+    return band[0] <= ratio <= band[1], ratio
+
+
+def hand_judged(simulated, reverse, hand, band=HAND_BAND):
+    """(passed, ratio, reverse ratio): the change within the band, and its reverse outside it,
+    so that the check tells the two edges apart."""
+    inside, ratio = hand_verdict(simulated, hand, band)
+    reverse_inside, reverse_ratio = hand_verdict(reverse, hand, band)
+    return inside and not reverse_inside, ratio, reverse_ratio

@@ -1,0 +1,227 @@
+# ------------------------------------------------------------------
+#  energy_report.py : energy report and the sign-off bench
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+import time
+from pathlib import Path
+
+from . import catalogue, energy
+from .characterise import corners, sessions
+from .errors import CellError
+
+KIT = "sky130_fd_sc_hd__"
+KIT_ROWS = (("fa_1", "tt_025C_1v80"), ("fa_1", "ss_100C_1v60"), ("fa_2", "tt_025C_1v80"),
+            ("fa_4", "tt_025C_1v80"), ("ha_1", "tt_025C_1v80"))
+NEAREST = {"FA_1": ("fa_1",), "FA_2": ("fa_2",), "FA_4": ("fa_4",), "HA_1": ("ha_1",), "CMPR42_1": ("fa_1", "fa_1")}
+TARGET = ("FA_1", "fa_1", "tt_025C_1v80")
+TARGET_RATIO = 1.0
+MARGIN = 0.05
+CONFIG = "signoff/totalizer.toml"
+FEMTO, PICO = 1e15, 1e12
+
+
+# ------------------------------------------------------------------
+#  Runs
+# ------------------------------------------------------------------
+
+def signoff_extract(config, cells, folder, what):
+    """signoff extract of `cells` into folder/extracted, its logs in folder/signoff: {cell: netlist}."""
+    target = Path(folder) / "extracted"
+    done = subprocess.run(["signoff", "extract", str(config), *cells, "--to", str(target),
+                           "--out", str(Path(folder) / "signoff")], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CellError(f"signoff extract failed on {what}\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    netlists = {cell: target / f"{cell}.spice" for cell in cells}
+    missing = [cell for cell, path in netlists.items() if not path.is_file()]
+    if missing:
+        raise CellError(f"signoff extract wrote no netlist for {', '.join(missing)}")
+    return netlists
+
+
+def extract_kit(out, folder="energy"):
+    """The kit's cells of table 10, extracted into out/folder: {short name: netlist}."""
+    names = sorted({name for name, _ in KIT_ROWS})
+    found = signoff_extract(CONFIG, [KIT + name for name in names], Path(out) / folder / "kit", "the kit's cells")
+    return {name: found[KIT + name] for name in names}
+
+
+def project_cells(cells_file, out):
+    """{cell: (function, extracted netlist)} of the listed cells that have a kit partner."""
+    found = {}
+    for entry in catalogue.read(cells_file):
+        if entry.name in NEAREST:
+            netlist = Path(out) / "extracted" / f"{entry.name}.spice"
+            if not netlist.is_file():
+                raise CellError(f"{entry.name}: no extracted netlist at {netlist}; run signoff extract first")
+            found[entry.name] = (entry.function, netlist)
+    return found
+
+
+def _measure(cell, corner, folder, source):
+    return energy.measure(cell, corner, folder, source)
+
+
+def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
+    """{(cell, corner, source): Figures} for table 10 and the project's cells, one ngspice run a job."""
+    kit_netlists = extract_kit(out)
+    mine = project_cells(cells_file, out)
+    kit_corners = {}
+    for name, corner in KIT_ROWS:
+        kit_corners.setdefault(name, []).append(corner)
+    jobs, keys = [], []
+    folder = Path(out) / "energy"
+    for name, corner_name in KIT_ROWS:
+        corner = corners.find(corner_name, limits)
+        for source, netlist in (("kit SPICE", None), ("extracted", kit_netlists[name])):
+            cell = energy.kit_cell(KIT + name, netlist)
+            keys.append((name, corner_name, source))
+            jobs.append((_measure, (cell, corner, folder / f"{name}.{corner_name}.{source.split()[0]}", source)))
+    for name, (function_name, netlist) in mine.items():
+        for corner_name in sorted({corner for kit in NEAREST[name] for corner in kit_corners.get(kit, [])}):
+            corner = corners.find(corner_name, limits)
+            keys.append((name, corner_name, "extracted"))
+            jobs.append((_measure, (energy.cell_of(name, netlist, function_name), corner,
+                                    folder / f"{name}.{corner_name}", "extracted")))
+    return dict(zip(keys, sessions.run_all(jobs, workers))), mine
+
+
+# ------------------------------------------------------------------
+#  Report
+# ------------------------------------------------------------------
+
+def _fj(value):
+    return f"{value * FEMTO:.2f}"
+
+
+def _ps(value):
+    return f"{value * PICO:.0f}"
+
+
+def target_figures(figures):
+    """(ratio over the kit's SPICE, ratio over the kit's extraction) of the target row, or None."""
+    name, kit, corner = TARGET
+    if (name, corner, "extracted") not in figures:
+        return None
+    mine = figures[(name, corner, "extracted")].per_operation
+    return (mine / figures[(kit, corner, "kit SPICE")].per_operation,
+            mine / figures[(kit, corner, "extracted")].per_operation)
+
+
+def misses(figures):
+    """Lines naming every target that the figures miss."""
+    found = target_figures(figures)
+    if found is None:
+        return [f"{TARGET[0]} is not built, so the target is not judged"]
+    over_spice, over_extracted = found
+    lines = []
+    if over_spice > TARGET_RATIO:
+        lines.append(f"miss: {TARGET[0]} draws {over_spice:.3f} times the kit's {TARGET[1]} from its SPICE, "
+                     f"over the target of {TARGET_RATIO:g}")
+    if over_spice > 1 - MARGIN:
+        lines.append(f"miss: {TARGET[0]}'s margin under the kit's {TARGET[1]} from its SPICE is "
+                     f"{(1 - over_spice) * 100:.1f} %, under the {MARGIN * 100:g} % that finding F6 asks")
+    if over_extracted > 1 - MARGIN:
+        lines.append(f"miss: {TARGET[0]}'s margin under the kit's extracted {TARGET[1]} is "
+                     f"{(1 - over_extracted) * 100:.1f} %, under {MARGIN * 100:g} %")
+    return lines
+
+
+def report(figures, mine, hand, stamp=""):
+    lines = ["# Energy per operation", "",
+             "Generated by totalizer_gen.energy_report; rebuilt by `totalizer-gen report energy`"
+             + (f", whose run of {stamp} made these figures." if stamp else "."), "",
+             "Definition (c): the mean over every ordered pair of distinct input vectors of the energy of one "
+             f"change, {energy.LOAD * FEMTO:g} fF on each output, {energy.RAMP * PICO:g} ps input ramps "
+             f"(0 to 100 %), {energy.STEP * 1e9:g} ns a vector. A change draws its VPWR energy plus the corner's "
+             "supply voltage times the charge of each input source that rises. (a) is VPWR alone. Worst delay "
+             "is the slowest output of any change of one input, 50 % to 50 %.", "",
+             "## 1. Kit cells", "",
+             "The kit's cells from its own SPICE and from `signoff extract`.", "",
+             "| cell | corner | SPICE (a) fJ | SPICE (c) fJ | SPICE worst delay ps | extracted (a) fJ "
+             "| extracted (c) fJ | extracted worst delay ps |",
+             "|------|--------|--------------|--------------|----------------------|------------------"
+             "|------------------|--------------------------|"]
+    for name, corner in KIT_ROWS:
+        spice, extracted = figures[(name, corner, "kit SPICE")], figures[(name, corner, "extracted")]
+        lines.append(f"| {name} | {corner} | {_fj(spice.supply_only)} | {_fj(spice.per_operation)} | "
+                     f"{_ps(spice.worst_delay)} | {_fj(extracted.supply_only)} | {_fj(extracted.per_operation)} | "
+                     f"{_ps(extracted.worst_delay)} |")
+    lines += ["", "## 2. Library cells", "",
+              "The library's cells from `signoff extract`, each beside its nearest kit cell (CMPR42_1 beside "
+              "two fa_1). Ratios are of definition (c).", "",
+              "| cell | corner | (a) fJ | (c) fJ | worst delay ps | kit cell | over kit SPICE | over kit extracted |",
+              "|------|--------|--------|--------|----------------|----------|----------------|--------------------|"]
+    for (name, corner, _), found in sorted((key, value) for key, value in figures.items() if key[0] in mine):
+        kits = NEAREST[name]
+        spice = sum(figures[(kit, corner, "kit SPICE")].per_operation for kit in kits)
+        extracted = sum(figures[(kit, corner, "extracted")].per_operation for kit in kits)
+        lines.append(f"| {name} | {corner} | {_fj(found.supply_only)} | {_fj(found.per_operation)} | "
+                     f"{_ps(found.worst_delay)} | {' + '.join(kits)} | {found.per_operation / spice:.3f} | "
+                     f"{found.per_operation / extracted:.3f} |")
+    missing = [name for name in NEAREST if name not in mine]
+    if missing:
+        lines += ["", f"Not built yet, so not reported: {', '.join(missing)}."]
+    if hand is not None:
+        simulated, reverse, figure, passed, ratio, reverse_ratio = hand
+        lines += ["", "## 3. Hand calculation", "",
+                  f"FA_1, A rising with B and CIN low (SUM rises): VPWR energy {_fj(simulated)} fJ simulated, "
+                  f"{_fj(figure)} fJ by hand from the load and the extracted capacitors on SUM, ratio {ratio:.3f} "
+                  f"against the band {energy.HAND_BAND[0]:g} to {energy.HAND_BAND[1]:g}. The reverse change "
+                  f"(SUM falls) drew {_fj(reverse)} fJ, ratio {reverse_ratio:.3f}, which must lie outside the band. "
+                  f"{'Passed' if passed else 'FAILED'}."]
+    found = misses(figures)
+    lines += ["", "## 4. Targets", ""] + (found or ["Every target is met."])
+    return lines
+
+
+def run(cells_file, out, limits=corners.LIMITS, workers=None):
+    """(report lines, failed). Failed only where the hand calculation disagrees; misses of the
+    target are printed and stand in the pending list."""
+    figures, mine = measure_all(cells_file, out, limits, workers)
+    hand = None
+    if "FA_1" in mine:
+        function_name, netlist = mine["FA_1"]
+        simulated, reverse, figure = energy.hand_check("FA_1", netlist, function_name,
+                                                       corners.find(TARGET[2], limits), Path(out) / "energy" / "hand")
+        hand = (simulated, reverse, figure, *energy.hand_judged(simulated, reverse, figure))
+    lines = report(figures, mine, hand, time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()))
+    target = Path(out) / "report" / "energy.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(lines) + "\n")
+    return lines, hand is not None and not hand[3]
+
+
+# ------------------------------------------------------------------
+#  Sign-off bench
+# ------------------------------------------------------------------
+
+def environment_corner():
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+    except KeyError as error:
+        raise CellError(f"the energy bench runs under signoff, and {error.args[0]} is not set") from None
+    except ValueError as error:
+        raise CellError(f"the energy bench can't read the corner from signoff ({error})") from None
+
+
+def bench():
+    """FA_1 from signoff's netlist and the kit's fa_1 from its SPICE, both under signoff's header.
+    Prints FA_1_over_fa_1 = RATIO."""
+    corner = environment_corner()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not header.is_file() or not netlist.is_file():
+        raise CellError("the energy bench needs SIGNOFF_HEADER and SIGNOFF_NETLIST, and one of them is no file")
+    name, kit, _ = TARGET
+    jobs = [(energy.measure, (energy.cell_of(name, netlist, "FA"), corner, folder / name, "extracted", header)),
+            (energy.measure, (energy.kit_cell(KIT + kit), corner, folder / kit, "kit SPICE", header))]
+    mine, theirs = sessions.run_all(jobs, 2)
+    lines = [f"{found.cell} ({found.source}) at {corner['name']}: definition (c) {_fj(found.per_operation)} fJ, "
+             f"(a) {_fj(found.supply_only)} fJ, worst delay {_ps(found.worst_delay)} ps"
+             for found in (mine, theirs)]
+    lines.append(f"{name}_over_{kit} = {mine.per_operation / theirs.per_operation:.4f}")
+    return lines

@@ -1,0 +1,261 @@
+# ------------------------------------------------------------------
+#  study.py : the energy study's candidates for FA_1
+# ------------------------------------------------------------------
+"""Each candidate is the mirror adder in one form and sizing, drawn by the
+layout route, extracted by signoff and measured by the energy bench."""
+
+import itertools
+import re
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+from . import build, sizing, template, topology
+from .catalogue import Entry
+from .errors import CellError
+
+UNIT_PFETS = (420, 630)
+INNER_FACTORS = (Fraction(1), Fraction(1, 2), Fraction(1, 3))
+FORM_CODES = {"textbook": "T", "inputs_next": "I"}
+
+ROOT = Path(__file__).resolve().parents[2]
+STORED = Path("layout/placements/study")
+PLACEMENT = re.compile(r"^(?P<name>FA_1_[TI]\d\d_K\d)\.seed(?P<seed>\d+)\.json$")
+
+
+@dataclass(frozen=True)
+class Candidate:
+    form: str
+    unit_p: int
+    inner: Fraction
+
+    @property
+    def name(self):
+        return f"FA_1_{FORM_CODES[self.form]}{self.unit_p // 10}_K{self.inner.denominator}"
+
+    @property
+    def unit(self):
+        return (template.UNIT_PAIR[0], self.unit_p)
+
+    @property
+    def found(self):
+        return topology.adder(self.form)
+
+    def devices(self):
+        return sizing.size(self.found, 1, unit=self.unit, name=self.name, inner=self.inner)
+
+    def header(self):
+        return sizing.header(self.found, self.unit, self.inner, self.form)
+
+    def describe(self):
+        return (f"{self.form.replace('_', ' ')}, Wp = {template.um(self.unit_p)} um, "
+                f"k = {self.inner}")
+
+
+def candidates():
+    return [Candidate(form, unit_p, inner)
+            for form, unit_p, inner in itertools.product(topology.ADDER_FORMS, UNIT_PFETS, INNER_FACTORS)]
+
+
+def find(name):
+    for candidate in candidates():
+        if candidate.name == name:
+            return candidate
+    raise CellError(f"{name} is no candidate of the energy study")
+
+
+# ------------------------------------------------------------------
+#  Placements
+# ------------------------------------------------------------------
+
+def stored(folder=STORED):
+    """{candidate name: (placement path, seed)} of the committed placements."""
+    found = {}
+    for path in sorted((ROOT / folder).glob("*.json")):
+        match = PLACEMENT.match(path.name)
+        if not match:
+            raise CellError(f"{path}: not named CANDIDATE.seedN.json")
+        find(match["name"])
+        if match["name"] in found:
+            raise CellError(f"{match['name']} has two stored placements in {folder}")
+        found[match["name"]] = (path, int(match["seed"]))
+    return found
+
+
+def entry(candidate, placement, seed):
+    return Entry(candidate.name, "FA", 1, "lclayout+repair", "energy study candidate",
+                 placement=str(placement), seed=seed)
+
+
+def adopt(source, candidate, target):
+    """Another candidate's placement, renamed for this one. Only candidates of one form have
+    the same devices on the same nets."""
+    import json
+    data = json.loads(Path(source).read_text())
+    data["cell_name"] = candidate.name
+    target.write_text(json.dumps(data, sort_keys=True) + "\n")
+
+
+def draw(candidate, out, seed=None, source=None):
+    """The candidate's views in out/study. With a seed, from a fresh placement kept beside
+    them, or from the placement file `source` of another candidate of its form; without,
+    from its stored placement."""
+    out = Path(out) / "study"
+    if source is not None:
+        placement = (out / "placements" / f"{candidate.name}.seed{seed}.json").resolve()
+        placement.parent.mkdir(parents=True, exist_ok=True)
+        adopt(source, candidate, placement)
+        try:
+            return build.drawn(entry(candidate, placement, seed), candidate.found, candidate.devices(), out,
+                               candidate.header())
+        except BaseException:
+            placement.unlink(missing_ok=True)
+            raise
+    if seed is None:
+        placements = stored()
+        if candidate.name not in placements:
+            raise CellError(f"{candidate.name} has no stored placement in {STORED}")
+        placement, seed = placements[candidate.name]
+        fresh = False
+    else:
+        placement = (out / "placements" / f"{candidate.name}.seed{seed}.json").resolve()
+        placement.parent.mkdir(parents=True, exist_ok=True)
+        placement.unlink(missing_ok=True)
+        fresh = True
+    return build.drawn(entry(candidate, placement, seed), candidate.found, candidate.devices(), out,
+                       candidate.header(), fresh=fresh)
+
+
+# ------------------------------------------------------------------
+#  Extraction
+# ------------------------------------------------------------------
+
+def config(names, out):
+    """A sign-off configuration for the drawn candidates, used for extraction only."""
+    out = Path(out) / "study"
+    lines = ["# generated by totalizer_gen.study for the energy study's extraction",
+             'kind = "cells"', 'kit  = "sky130"', "", "[library]",
+             f"cells     = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
+             f'layout    = "{out}/gds/{{cell}}.gds"',
+             f'schematic = "{out}/spice/{{cell}}.spice"', ""]
+    path = out / "study.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def extract(names, out):
+    """signoff extract on the candidates: {name: extracted netlist}."""
+    from .energy_report import signoff_extract
+    return signoff_extract(config(names, out), names, Path(out) / "study", "the study's candidates")
+
+
+# ------------------------------------------------------------------
+#  Measurement and choice
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    per_operation: float     # J, definition (c)
+    worst_delay: float       # s
+
+
+def choose(rows, delay_limit):
+    """The row of least energy whose worst delay is within the limit. Equal energies go to
+    the faster row, then to the name first in order, so the pick never follows list order."""
+    if not rows:
+        raise CellError("the study has no measured candidate")
+    for row in rows:
+        if not (row.per_operation > 0 and row.worst_delay > 0):
+            raise CellError(f"{row.name}: energy and delay must both be positive")
+    fitting = [row for row in rows if row.worst_delay <= delay_limit]
+    if not fitting:
+        fastest = min(rows, key=lambda row: row.worst_delay)
+        raise CellError(f"no candidate is within the kit's extracted fa_1 ({delay_limit * 1e12:.0f} ps); "
+                        f"the fastest, {fastest.name}, takes {fastest.worst_delay * 1e12:.0f} ps")
+    return min(fitting, key=lambda row: (row.per_operation, row.worst_delay, row.name))
+
+
+def area_of(name, out):
+    """Cell area in um2 from the build's layout record."""
+    import json
+    path = Path(out) / "study" / "layout" / f"{name}.json"
+    try:
+        sites = json.loads(path.read_text())["sites"]
+    except (OSError, ValueError, KeyError) as error:
+        raise CellError(f"{name}: no layout record with its sites at {path} ({error})") from None
+    return template.width_of(sites) * template.HEIGHT / 1e6
+
+
+def schematics(out):
+    """{name: schematic netlist} of every candidate, drawn or not, for figures without parasitics."""
+    from . import spice
+    folder = Path(out) / "study" / "schematic"
+    folder.mkdir(parents=True, exist_ok=True)
+    found = {}
+    for candidate in candidates():
+        path = folder / f"{candidate.name}.spice"
+        path.write_text(spice.subcircuit(candidate.name, candidate.found.ports, candidate.devices(),
+                                         header=candidate.header()))
+        found[candidate.name] = path
+    return found
+
+
+def run(out, corner, workers=None):
+    """Every candidate with a stored placement drawn, extracted and measured, beside the kit's fa_1.
+    Returns (lines, chosen row)."""
+    import time
+    from concurrent.futures import ProcessPoolExecutor
+
+    from . import energy, energy_report
+    from .characterise import sessions
+
+    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+    placements = stored()
+    chosen = [candidate for candidate in candidates() if candidate.name in placements]
+    missing = [candidate.name for candidate in candidates() if candidate.name not in placements]
+    workers = workers or sessions.cores()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(draw, chosen, [out] * len(chosen)))
+    netlists = extract([candidate.name for candidate in chosen], out)
+    kit = energy_report.extract_kit(out, "study")["fa_1"]
+    folder = Path(out) / "study" / "energy"
+    jobs = [(energy.measure, (energy.cell_of(name, netlist, "FA"), corner, folder / name, "extracted"))
+            for name, netlist in netlists.items()]
+    jobs.append((energy.measure, (energy.kit_cell("sky130_fd_sc_hd__fa_1", kit), corner, folder / "fa_1", "extracted")))
+    plain = schematics(out)
+    jobs += [(energy.measure, (energy.cell_of(name, netlist, "FA"), corner, folder / f"{name}.schematic", "schematic"))
+             for name, netlist in plain.items()]
+    found = sessions.run_all(jobs, workers)
+    measured, reference, unextracted = found[:len(netlists)], found[len(netlists)], found[len(netlists) + 1:]
+    rows = [Row(found.cell, found.per_operation, found.worst_delay) for found in measured]
+    pick = choose(rows, reference.worst_delay)
+
+    lines = [f"Energy study run of {stamp} (`totalizer-gen study run`), at {corner['name']}.",
+             f"Kit fa_1, extracted: (c) {reference.per_operation * 1e15:.2f} fJ, (a) "
+             f"{reference.supply_only * 1e15:.2f} fJ, worst delay {reference.worst_delay * 1e12:.0f} ps.", "",
+             "| candidate | form | Wp um | k | seed | area um2 | (c) fJ | (a) fJ | worst delay ps | A fF | B fF | CIN fF |",
+             "|-----------|------|-------|---|------|----------|--------|--------|----------------|------|------|--------|"]
+    for candidate, found in zip(chosen, measured):
+        pins = found.pin_capacitance
+        lines.append(f"| {candidate.name} | {candidate.form.replace('_', ' ')} | {template.um(candidate.unit_p)} | "
+                     f"{candidate.inner} | {placements[candidate.name][1]} | {area_of(candidate.name, out):.2f} | "
+                     f"{found.per_operation * 1e15:.2f} | {found.supply_only * 1e15:.2f} | "
+                     f"{found.worst_delay * 1e12:.0f} | "
+                     + " | ".join(f"{pins[pin] * 1e15:.2f}" for pin in ("A", "B", "CIN")) + " |")
+    lines += ["", f"Chosen: {pick.name}, the least energy within the kit's extracted fa_1's "
+                  f"{reference.worst_delay * 1e12:.0f} ps.", "",
+              "Every candidate from its schematic, with no parasitics, for the record only:", "",
+              "| candidate | drawn | (c) fJ | (a) fJ | worst delay ps | A fF | B fF | CIN fF |",
+              "|-----------|-------|--------|--------|----------------|------|------|--------|"]
+    for found in unextracted:
+        pins = found.pin_capacitance
+        lines.append(f"| {found.cell} | {'yes' if found.cell in placements else 'no'} | "
+                     f"{found.per_operation * 1e15:.2f} | {found.supply_only * 1e15:.2f} | "
+                     f"{found.worst_delay * 1e12:.0f} | " + " | ".join(f"{pins[pin] * 1e15:.2f}" for pin in ("A", "B", "CIN")) + " |")
+    if missing:
+        lines.append(f"Not drawn (no stored placement): {', '.join(missing)}.")
+    target = Path(out) / "report" / "energy_study.md"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("Generated by totalizer_gen.study; rebuilt by `totalizer-gen study run`.\n\n" + "\n".join(lines) + "\n")
+    return lines, pick
