@@ -31,7 +31,7 @@ The library is tuned for the least energy per operation, measured by definition 
 2. The kit's cells
 ------------------
 
-Table 2 gives the kit's figures by definition (c) from both netlists, from the report run of 2026-12-20 11:51 UTC (``totalizer-gen report energy`` on cores 1 to 7). From its own SPICE the kit's fa_1 draws 29.19 fJ at tt, the plan's 29.2 fJ, with a worst delay of 369 ps against the plan's 374 ps. Extracted, its worst delay is 601 ps against the plan's 605 ps. The plan's extracted column was by definition (b), which does not charge the input pins; by (c) the extracted fa_1 draws 45.40 fJ, 1.56 times its figure from the kit's SPICE.
+Table 2 gives the kit's figures by definition (c) from both netlists, from the report run of 2026-12-20 12:15 UTC (``totalizer-gen report energy`` on cores 2 to 7). From its own SPICE the kit's fa_1 draws 29.19 fJ at tt, the plan's 29.2 fJ, with a worst delay of 369 ps against the plan's 374 ps. Extracted, its worst delay is 601 ps against the plan's 605 ps. The plan's extracted column was by definition (b), which does not charge the input pins; by (c) the extracted fa_1 draws 45.40 fJ, 1.56 times its figure from the kit's SPICE.
 
 .. list-table:: Table 2. Kit cells by definition (c), 5 fF, 50 ps ramps
    :header-rows: 1
@@ -84,7 +84,6 @@ Table 2 gives the kit's figures by definition (c) from both netlists, from the r
      - 23.89
      - 30.65
      - 296
-
 
 3. The study
 ------------
@@ -201,7 +200,7 @@ Every candidate was drawn by the layout route (lclayout and the repair step), at
      - 0
      - not drawn
 
-``totalizer-gen study run`` (``make study``, not part of CI) draws every candidate from its committed placement, extracts them with ``signoff extract``, and measures them and the kit's extracted fa_1 at tt. Table 4 gives its run of 2026-12-20 11:34 UTC on cores 1 to 7, which drew the six candidates again from their committed placements with the figures of the search. FA_1 takes the candidate of least energy by definition (c) whose worst delay is within that of the kit's extracted fa_1 (``study.choose``; equal energies go to the faster). That is FA_1_T63_K3: the textbook form at Wn = 0.42 um, Wp = 0.63 um and k = 1/3. Its choice is stated in ``cells.toml`` and in the header of ``cells/FA_1.spice``, and the same unit pair and k size every other cell (``template.UNIT_PAIR``, ``sizing.INNER_FACTOR``), so INV_1 and HA_1 were rebuilt with 0.63 um output pfets.
+``totalizer-gen study run`` (``make study``, not part of CI) draws every candidate from its committed placement, extracts them with ``signoff extract``, and measures them and the kit's extracted fa_1 at tt. Table 4 gives its run of 2026-12-20 11:34 UTC on cores 1 to 7, which drew the six candidates again from their committed placements with the figures of the search. FA_1 takes the candidate of least energy by definition (c) whose worst delay is within that of the kit's extracted fa_1 (``study.choose``; equal energies go to the faster). That is FA_1_T63_K3: the textbook form at Wn = 0.42 um, Wp = 0.63 um and k = 1/3. Its choice is stated in ``cells.toml`` and in the header of ``cells/FA_1.spice``, and the same unit pair and k size every other cell (``template.UNIT_PAIR``, ``sizing.INNER_FACTOR``), so INV_1 and HA_1 were rebuilt with 0.63 um output pfets. FA_1 is drawn from FA_1_T63_K3's committed placement, but routed with lclayout's hash seed 2, which converged in 19 iterations where seed 0 took 45 (budgets, section 3). Its figures in section 4 are therefore its own, a little below the candidate's row (44.62 against 44.70 fJ, 573 against 575 ps).
 
 .. list-table:: Table 4. Drawn candidates, extracted, tt_025C_1v80
    :header-rows: 1
@@ -404,7 +403,7 @@ Table 5 gives every candidate from its schematic, with no parasitics, from the s
 4. The library against the kit
 -------------------------------
 
-Table 6 gives the library's adders beside the kit's cells, from the report run of 2026-12-20 11:51 UTC. FA_1 draws 44.70 fJ at tt, 1.531 times the kit's fa_1 from its own SPICE, which carries no parasitics, and 0.985 times the kit's extracted fa_1. The first misses the specification row ``fa_1_energy_vs_kit`` (at most 1.0), which ``signoff run`` judges by the ``energy`` bench at 1.5314 in its run of 11:49 UTC. The second is a margin of 1.5 %, under the 5 % of finding F6. Both misses stand in ``signoff/pending``. HA_1 draws 0.995 times the kit's extracted ha_1 with a worst delay of 315 ps against its 296 ps.
+Table 6 gives the library's adders beside the kit's cells, from the report run of 2026-12-20 12:15 UTC. FA_1 draws 44.62 fJ at tt, 1.529 times the kit's fa_1 from its own SPICE, which carries no parasitics, and 0.983 times the kit's extracted fa_1. The first misses the specification row ``fa_1_energy_vs_kit`` (at most 1.0), which ``signoff run`` judged by the ``energy`` bench at 1.5288 in its run of 12:18 UTC. The second is a margin of 1.7 %, under the 5 % of finding F6. Both misses stand in ``signoff/pending``. HA_1 draws 0.995 times the kit's extracted ha_1 with a worst delay of 315 ps against its 296 ps.
 
 .. list-table:: Table 6. Library cells by definition (c), extracted
    :header-rows: 1
@@ -419,20 +418,20 @@ Table 6 gives the library's adders beside the kit's cells, from the report run o
      - over kit extracted
    * - FA_1
      - ss_100C_1v60
-     - 20.80
-     - 35.11
-     - 991
+     - 20.82
+     - 35.05
+     - 988
      - fa_1
-     - 1.551
-     - 0.984
+     - 1.549
+     - 0.982
    * - FA_1
      - tt_025C_1v80
-     - 26.21
-     - 44.70
-     - 575
+     - 26.23
+     - 44.62
+     - 573
      - fa_1
-     - 1.531
-     - 0.985
+     - 1.529
+     - 0.983
    * - HA_1
      - tt_025C_1v80
      - 23.35
@@ -447,7 +446,7 @@ No candidate drawn could meet the row: the least energy among them is 44.70 fJ, 
 5. Hand calculation
 -------------------
 
-One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.3 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 11:51 UTC the change drew 19.91 fJ from VPWR against 17.81 fJ by hand, a ratio of 1.118, and the reverse change drew 25.06 fJ, a ratio of 1.407, because SUMb and the nodes of the sum stage's pfet stacks charge.
+One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.3 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 12:15 UTC the change drew 19.21 fJ from VPWR against 17.53 fJ by hand, a ratio of 1.096, and the reverse change drew 25.60 fJ, a ratio of 1.461, because SUMb and the nodes of the sum stage's pfet stacks charge.
 
 6. Not done
 -----------

@@ -168,7 +168,7 @@ def test_a_row_with_no_energy_fails():
 def test_candidate_names_are_unique_and_found():
     names = [candidate.name for candidate in study.candidates()]
     assert len(names) == len(set(names)) == 12
-    assert study.find("FA_1_I63_K3").describe() == "inputs next, Wp = 0.63 um, k = 1/3"
+    assert study.find("FA_1_I63_K3") == study.Candidate("inputs_next", 630, study.Fraction(1, 3))
     with pytest.raises(CellError, match="no candidate"):
         study.find("FA_1_T42_K4")
 
@@ -216,3 +216,33 @@ def test_a_misnamed_or_doubled_placement_fails(tmp_path, names, message):
         (tmp_path / name).write_text("{}")
     with pytest.raises(CellError, match=message):
         study.stored(tmp_path)
+
+
+# ------------------------------------------------------------------
+#  Decks
+# ------------------------------------------------------------------
+
+def inverter(cases):
+    from totalizer_gen.characterise.bench import Cell
+    return Cell.from_netlist("INVX", cases / "extracted_caps.spice", ("A",), ("Y",), {"Y": "!A"})
+
+
+def test_the_deck_at_ss_drives_supply_and_inputs_at_1v6(cases):
+    from totalizer_gen.characterise import corners
+    text, path, run = energy.deck(inverter(cases), corners.find("ss_100C_1v60"))
+    assert "Vvpwr vpwr 0 1.6" in text and " 1.6 " in text.split("v_a ")[1].splitlines()[0]
+    assert "1.8" not in text.split("v_a ")[1].splitlines()[0]
+    assert path == [0, 1, 0] and run.load == energy.LOAD and run.step == energy.STEP
+
+
+def test_a_header_file_takes_the_place_of_the_corner_models(cases, tmp_path):
+    from totalizer_gen.characterise import corners
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    text, _, _ = energy.deck(inverter(cases), corners.find("tt_025C_1v80"), header)
+    assert f".include {header}" in text and ".lib" not in text
+
+
+def test_an_unknown_kit_cell_fails():
+    with pytest.raises(CellError, match="no kit cell that the energy bench knows"):
+        energy.kit_cell("sky130_fd_sc_hd__mux2_1")

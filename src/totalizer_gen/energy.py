@@ -136,8 +136,8 @@ GROUND_PLATES = ("VGND", "VNB")
 # The change checked by hand: A rises with B and CIN low, so SUM rises and SUMb falls,
 # COUT and COUTb hold. Simulated over hand must lie within this band, which holds the
 # drain junctions, overlap and crowbar current that the hand figure leaves out. The
-# reverse change, SUM falling, runs beside it and drew 1.41 times the hand figure on
-# FA_1, so the band stops under it.
+# reverse change, SUM falling, runs beside it and must land outside. It drew 1.41 and
+# 1.46 times the hand figure on FA_1's two routes, so the band stops under it.
 HAND_CHANGE = {"FA": (0b000, 0b100, "SUM", {"SUM": 1, "sumb": -1, "A": 1})}
 HAND_BAND = (1.0, 1.3)
 

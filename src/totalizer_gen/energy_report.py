@@ -59,10 +59,6 @@ def project_cells(cells_file, out):
     return found
 
 
-def _measure(cell, corner, folder, source):
-    return energy.measure(cell, corner, folder, source)
-
-
 def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
     """{(cell, corner, source): Figures} for table 10 and the project's cells, one ngspice run a job."""
     kit_netlists = extract_kit(out)
@@ -77,13 +73,13 @@ def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
         for source, netlist in (("kit SPICE", None), ("extracted", kit_netlists[name])):
             cell = energy.kit_cell(KIT + name, netlist)
             keys.append((name, corner_name, source))
-            jobs.append((_measure, (cell, corner, folder / f"{name}.{corner_name}.{source.split()[0]}", source)))
+            jobs.append((energy.measure, (cell, corner, folder / f"{name}.{corner_name}.{source.split()[0]}", source)))
     for name, (function_name, netlist) in mine.items():
         for corner_name in sorted({corner for kit in NEAREST[name] for corner in kit_corners.get(kit, [])}):
             corner = corners.find(corner_name, limits)
             keys.append((name, corner_name, "extracted"))
-            jobs.append((_measure, (energy.cell_of(name, netlist, function_name), corner,
-                                    folder / f"{name}.{corner_name}", "extracted")))
+            jobs.append((energy.measure, (energy.cell_of(name, netlist, function_name), corner,
+                                          folder / f"{name}.{corner_name}", "extracted")))
     return dict(zip(keys, sessions.run_all(jobs, workers))), mine
 
 

@@ -5,13 +5,17 @@
 layout route, extracted by signoff and measured by the energy bench."""
 
 import itertools
+import json
 import re
+import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from . import build, sizing, template, topology
+from . import build, energy, energy_report, sizing, spice, template, topology
 from .catalogue import Entry
+from .characterise import sessions
 from .errors import CellError
 
 UNIT_PFETS = (420, 630)
@@ -46,10 +50,6 @@ class Candidate:
 
     def header(self):
         return sizing.header(self.found, self.unit, self.inner, self.form)
-
-    def describe(self):
-        return (f"{self.form.replace('_', ' ')}, Wp = {template.um(self.unit_p)} um, "
-                f"k = {self.inner}")
 
 
 def candidates():
@@ -90,7 +90,6 @@ def entry(candidate, placement, seed):
 def adopt(source, candidate, target):
     """Another candidate's placement, renamed for this one. Only candidates of one form have
     the same devices on the same nets."""
-    import json
     data = json.loads(Path(source).read_text())
     data["cell_name"] = candidate.name
     target.write_text(json.dumps(data, sort_keys=True) + "\n")
@@ -145,8 +144,7 @@ def config(names, out):
 
 def extract(names, out):
     """signoff extract on the candidates: {name: extracted netlist}."""
-    from .energy_report import signoff_extract
-    return signoff_extract(config(names, out), names, Path(out) / "study", "the study's candidates")
+    return energy_report.signoff_extract(config(names, out), names, Path(out) / "study", "the study's candidates")
 
 
 # ------------------------------------------------------------------
@@ -178,7 +176,6 @@ def choose(rows, delay_limit):
 
 def area_of(name, out):
     """Cell area in um2 from the build's layout record."""
-    import json
     path = Path(out) / "study" / "layout" / f"{name}.json"
     try:
         sites = json.loads(path.read_text())["sites"]
@@ -189,7 +186,6 @@ def area_of(name, out):
 
 def schematics(out):
     """{name: schematic netlist} of every candidate, drawn or not, for figures without parasitics."""
-    from . import spice
     folder = Path(out) / "study" / "schematic"
     folder.mkdir(parents=True, exist_ok=True)
     found = {}
@@ -204,12 +200,6 @@ def schematics(out):
 def run(out, corner, workers=None):
     """Every candidate with a stored placement drawn, extracted and measured, beside the kit's fa_1.
     Returns (lines, chosen row)."""
-    import time
-    from concurrent.futures import ProcessPoolExecutor
-
-    from . import energy, energy_report
-    from .characterise import sessions
-
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     placements = stored()
     chosen = [candidate for candidate in candidates() if candidate.name in placements]
