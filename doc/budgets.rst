@@ -4,7 +4,7 @@ Budgets
 1. Measured stage times
 -----------------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 09:24 to 09:30 UTC, on a clean clone of commit 96b1abb, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1 and FA_1, with FA_1 drawn and extracted but not characterised.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 12:18 to 12:33 UTC, on a clean clone of commit 6fb9ecc, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1 and FA_1, every one characterised.
 
 .. list-table:: Table 1. Stage times, two cores
    :header-rows: 1
@@ -14,34 +14,34 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
      - measured
      - budget
    * - installs (venv, lclayout, gdstk, klayout, numpy, pytest)
-     - 45 s
+     - 70 s
      - 3 min
    * - layout of the listed cells (FA_1 and HA_1 by lclayout and the repair step, INV_1 and TAP by the own generator)
-     - 141 s
+     - 108 s
      - 4 min
    * - extraction (``signoff extract``)
-     - 2 s
+     - 4 s
      - 1 min
-   * - characterisation, INV_1 and HA_1 at both corners (12 ngspice sessions on 2 workers)
-     - 49 s
+   * - characterisation, INV_1, HA_1 and FA_1 at both corners with their case passes (18 ngspice sessions on 2 workers)
+     - 317 s
      - 12 min
    * - Liberty and Verilog
      - under 1 s
      - (in characterisation)
-   * - unit tests (293 tests)
-     - 46 s
+   * - unit tests (353 tests)
+     - 71 s
      - 2 min
-   * - energy check (28 tables, one session a corner) and lab comparison
-     - 8 s and 19 s
+   * - energy check (100 tables, one session a corner), lab comparison and energy report (13 ngspice runs and the kit's extraction)
+     - 37 s, 23 s and 94 s
      - 4 min with the case pass, reports and datasheets
-   * - ``signoff run`` with its one fault (the fault 17 s of it)
-     - 33 s
+   * - ``signoff run`` with its two faults (the faults 117 s of it)
+     - 152 s
      - 14 min plus 6 min for fault builds
    * - whole ``.ci/run``
-     - 344 s
+     - 878 s
      - 60 min
 
-Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The block has no measured time yet, because it is not built.
+Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The case pass runs inside the characterisation stage, so the line of 4 minutes holds 154 s of the energy check, lab comparison and energy report beside it. The block has no measured time yet, because it is not built.
 
 2. Characterisation time and grid size
 --------------------------------------
@@ -127,7 +127,7 @@ The case pass of the same cells, every ordered pair of vectors at the datasheet 
 3. Layout
 ---------
 
-The cells are laid out one a worker, the lclayout cells first. lclayout routes a cell on one core, and its time is set by the route iterations it needs from its stored placement, which are the same in every run. Table 4 gives the layout stage of ``make views`` on two cores (``taskset -c 0,1``) on 2026-12-20 at 09:20 UTC, from a clean build folder.
+The cells are laid out one a worker, the lclayout cells first. lclayout routes a cell on one core, and its time is set by the route iterations it needs from its stored placement, which are the same in every run. Table 4 gives the layout stage of the CI run of table 1, from a clean build folder. The route iterations were counted in lclayout's log by one run of each lclayout cell alone on one core on 2026-12-20 at 12:10 UTC.
 
 .. list-table:: Table 4. Layout of the listed cells, two cores
    :header-rows: 1
@@ -138,12 +138,12 @@ The cells are laid out one a worker, the lclayout cells first. lclayout routes a
      - time
    * - FA_1
      - lclayout and the repair step
-     - 32
-     - 141.9 s
+     - 19
+     - 107.6 s
    * - HA_1
      - lclayout and the repair step
-     - 11
-     - 21.2 s
+     - 7
+     - 27.2 s
    * - INV_1, TAP
      - own generator
      - none
@@ -151,8 +151,8 @@ The cells are laid out one a worker, the lclayout cells first. lclayout routes a
    * - stage, two workers
      -
      -
-     - 142 s
+     - 108 s
 
-The stage takes 142 s against its line of 4 minutes. Each lclayout run is also bounded by its own counts (60 route iterations, one placement candidate) and by a guard of 600 s, which fails the cell rather than switch its route.
+The stage takes 108 s against its line of 4 minutes. Each lclayout run is also bounded by its own counts (60 route iterations, one placement candidate) and by a guard of 600 s, which fails the cell rather than switch its route.
 
-Finding a placement is not part of the build. ``totalizer-gen place`` tries one hash seed at a time. For FA_1, lclayout was run with the project's tech module from a fresh placement for each of the hash seeds 0 to 6, with address randomisation off as in the build, on one core each and seven at once, on 2026-12-20 from 09:12 to 09:18 UTC. Seeds 0, 2 and 5 found no route within 60 iterations (254 s to 279 s), and seeds 1, 3, 4 and 6 routed in 189 s to 285 s. Seed 1's route was mended clean by the repair step and passed the kit's KLayout deck, and it was committed. Seed 3's route left an li.3 spacing that the repair step could not mend, and the routes of seeds 4 and 6 were not taken further. Runs that share the machine take longer than a run alone, which is why the same route took 142 s in the build.
+Finding a placement is not part of the build. ``totalizer-gen place`` and ``totalizer-gen study place`` try one hash seed at a time. FA_1's placement is the energy study's for its chosen candidate (energy document, section 3), made with seed 0. Routed with seed 0 from that placement, FA_1 took 45 iterations and 249 s alone on one core, and 254 s in the layout stage of a CI run on 2026-12-20 from 11:54 UTC, whose stage took 256 s, over its line. The route seeds 1 to 6 were then tried from the same placement, six at once on cores 2 to 7 at 12:00 UTC. Seed 2 routed and was mended clean in 122 s, and seeds 1 and 3 to 6 found no route within 60 iterations, so FA_1 is routed with seed 2. Runs that share the machine take longer than a run alone.

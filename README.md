@@ -44,7 +44,7 @@ The command `totalizer-gen` does the same work from the shell: `totalizer-gen ce
 | devices                | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, W of 0.42 um or more |
 | widest cell            | 48 sites                                         |
 
-Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own gdstk generator (`own`). A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised; no cell waits now. Every cell is sized at the unit pair Wn = 0.42 um, Wp = 0.63 um and inner factor k = 1/3, with FA_1 in the textbook form of the mirror adder, which the energy study chose (`doc/energy.rst`, section 3). `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
+Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own gdstk generator (`own`). A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised; no cell waits now. Every cell is sized at the unit pair Wn = 0.42 um, Wp = 0.63 um and inner factor k = 1/3, with FA_1 in the textbook form of the mirror adder, which the energy study chose (energy document, section 3). `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
 
 ## 4. Folders
 
