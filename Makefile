@@ -56,7 +56,7 @@ lab: venv
 energy: venv
 	@start=$$($(STAMP)); $(GEN) report energy && $(call SPENT,energy report)
 
-# The energy study draws and measures every candidate of FA_1; it is run by hand, never in CI.
+# The energy study draws and measures every candidate of FA_1. It is not part of make test or CI.
 study: venv
 	@start=$$($(STAMP)); $(GEN) study run && $(call SPENT,energy study)
 

@@ -31,7 +31,7 @@ The library is tuned for the least energy per operation, measured by definition 
 2. The kit's cells
 ------------------
 
-Table 2 gives the kit's figures by definition (c) from both netlists, from the report run of 2026-12-20 12:15 UTC (``totalizer-gen report energy`` on cores 2 to 7). From its own SPICE the kit's fa_1 draws 29.19 fJ at tt, the plan's 29.2 fJ, with a worst delay of 369 ps against the plan's 374 ps. Extracted, its worst delay is 601 ps against the plan's 605 ps. The plan's extracted column was by definition (b), which does not charge the input pins; by (c) the extracted fa_1 draws 45.40 fJ, 1.56 times its figure from the kit's SPICE.
+Table 2 gives the kit's figures by definition (c) from both netlists, from the report run of 2026-12-20 12:15 UTC (``totalizer-gen report energy`` on cores 2 to 7), whose figures a run at 12:54 UTC on all eight cores gave again to the last digit printed. From its own SPICE the kit's fa_1 draws 29.19 fJ at tt, the plan's 29.2 fJ, with a worst delay of 369 ps against the plan's 374 ps. Extracted, its worst delay is 601 ps against the plan's 605 ps. The plan's extracted column was by definition (b), which does not charge the input pins; by (c) the extracted fa_1 draws 45.40 fJ, 1.56 times its figure from the kit's SPICE.
 
 .. list-table:: Table 2. Kit cells by definition (c), 5 fF, 50 ps ramps
    :header-rows: 1
@@ -446,7 +446,7 @@ No candidate drawn could meet the row: the least energy among them is 44.70 fJ, 
 5. Hand calculation
 -------------------
 
-One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.3 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 12:15 UTC the change drew 19.21 fJ from VPWR against 17.53 fJ by hand, a ratio of 1.096, and the reverse change drew 25.60 fJ, a ratio of 1.461, because SUMb and the nodes of the sum stage's pfet stacks charge.
+One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.3 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 12:15 UTC the change drew 19.21 fJ from VPWR against 17.53 fJ by the hand calculation, a ratio of 1.096, and the reverse change drew 25.60 fJ, a ratio of 1.461, because SUMb and the nodes of the sum stage's pfet stacks charge.
 
 6. Not done
 -----------

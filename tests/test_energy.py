@@ -94,6 +94,13 @@ def test_hand_figure_weights_each_plate_by_its_move(tmp_path):
     assert energy.hand_supply_energy(caps, "SUM", moves, 5e-15, TT) == near(9e-15 * TT ** 2)
 
 
+def test_a_moving_net_missing_from_the_netlist_fails():
+    # SUMb extracted under another name would otherwise weigh 1 where it should weigh 2.
+    caps = [("SUM", "VGND", 1e-15), ("SUM", "SUMb", 1e-15)]
+    with pytest.raises(CellError, match="no capacitor on sumb"):
+        energy.hand_supply_energy(caps, "SUM", {"SUM": 1, "sumb": -1}, 5e-15, TT)
+
+
 def test_capacitors_of_an_extracted_netlist(cases):
     found = energy.capacitors(cases / "extracted_caps.spice")
     assert found == [("A", "Y", 2e-16), ("Y", "VGND", 1.5e-15)]
@@ -246,3 +253,30 @@ def test_a_header_file_takes_the_place_of_the_corner_models(cases, tmp_path):
 def test_an_unknown_kit_cell_fails():
     with pytest.raises(CellError, match="no kit cell that the energy bench knows"):
         energy.kit_cell("sky130_fd_sc_hd__mux2_1")
+
+
+# ------------------------------------------------------------------
+#  Placements of one run
+# ------------------------------------------------------------------
+
+def failing_views(*_):
+    raise CellError("the route failed")
+
+
+@pytest.mark.parametrize("fresh, kept", [(True, False), (False, True)])
+def test_a_fresh_placement_goes_when_the_draw_fails_and_a_stored_one_stays(monkeypatch, tmp_path, fresh, kept):
+    from totalizer_gen import build
+    placement = tmp_path / "FA_1_T63_K3.seed0.json"
+    placement.write_text("{}")
+    candidate = study.find("FA_1_T63_K3")
+    monkeypatch.setattr(build, "_views", failing_views)
+    with pytest.raises(CellError, match="the route failed"):
+        build.drawn(study.entry(candidate, placement, 0), candidate.found, candidate.devices(), tmp_path,
+                    fresh=fresh)
+    assert placement.exists() is kept
+
+
+def test_a_route_that_places_nothing_takes_no_placement(cells_file, tmp_path):
+    from totalizer_gen import build, catalogue
+    with pytest.raises(CellError, match="places nothing"):
+        build.place(catalogue.find(catalogue.read(cells_file), "INV_1"), tmp_path, 0)

@@ -10,6 +10,7 @@ import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
+from dataclasses import replace
 from pathlib import Path
 
 from . import catalogue, lef, sizing, spice, template
@@ -84,22 +85,18 @@ def mend(entry, raw, sites, points, role, folder, record):
 
 
 def place(entry, out, seed):
-    """A fresh placement of a cell on an lclayout route, routed and mended as the build would.
-    Returns (placement path, layout record). The placement is kept only when all of it passes."""
-    from .layout import lclayout_route
+    """A fresh placement of a cell on an lclayout route, drawn as the build would into a scratch
+    folder. Returns (placement path, layout record). The placement is kept only when all of it passes."""
     if entry.route not in catalogue.PLACED:
         raise CellError(f"{entry.name}: route {entry.route} places nothing")
     placement = Path(out).resolve() / "placements" / f"{entry.name}.seed{seed}.json"
+    placement.parent.mkdir(parents=True, exist_ok=True)
     placement.unlink(missing_ok=True)
     found = function(entry.function)
     devices = sizing.size(found, entry.drive, name=entry.name)
     with tempfile.TemporaryDirectory(prefix=f"{entry.name}.") as scratch:
-        try:
-            drawn = lclayout_route.route(entry.name, found, devices, scratch, placement, seed)
-            *_, record = mend(entry, *drawn, Path(scratch), {"route": entry.route})
-        except BaseException:
-            placement.unlink(missing_ok=True)
-            raise
+        drawn(replace(entry, placement=str(placement), seed=seed), found, devices, scratch, fresh=True)
+        record = json.loads((Path(scratch) / "layout" / f"{entry.name}.json").read_text())
     return placement, record
 
 
@@ -114,18 +111,16 @@ def cell(entry, out, kit=KIT):
 
 def drawn(entry, found, devices, out, header=(), fresh=False):
     """Views of a sized cell by its entry's route, into out/gds, lef, spice and layout.
-    Returns the seconds taken. A fresh placement is kept only when every step passes."""
-    name = entry.name
-    text = spice.subcircuit(name, found.ports, devices, header=header)
-    out = Path(out)
+    Returns the seconds taken. A `fresh` placement file belongs to this run: lclayout makes it
+    if it is missing, and it is removed unless every step passes."""
+    text = spice.subcircuit(entry.name, found.ports, devices, header=header)
     started = time.monotonic()
-    placement = Path(entry.placement) if entry.placement else None
-    made = fresh and placement is not None and not placement.exists()
     try:
-        _views(entry, found, devices, out, text, fresh)
+        _views(entry, found, devices, Path(out), text, fresh)
     except BaseException:
-        if made:
-            placement.unlink(missing_ok=True)
+        if fresh:
+            from .layout import lclayout_route
+            lclayout_route.placement_of(entry).unlink(missing_ok=True)
         raise
     return time.monotonic() - started
 

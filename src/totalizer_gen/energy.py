@@ -105,10 +105,15 @@ def kit_cell(name, netlist=None):
     return cell_of(name, netlist or kit_library(), KIT_FUNCTIONS[base])
 
 
+def transient(label):
+    """The bench's run: 50 ps full ramps (given as their 20 to 80 % slew), 5 fF, 2 ns a vector."""
+    return Run(label, RAMP * (SLEW_POINTS[1] - SLEW_POINTS[0]), LOAD, STEP)
+
+
 def deck(cell, corner, header=None):
     """One transient over every ordered pair of vectors. `header` is a file of model and
     temperature lines to include in place of the corner's own."""
-    run = Run("energy", RAMP * (SLEW_POINTS[1] - SLEW_POINTS[0]), LOAD, STEP)
+    run = transient("energy")
     path = walks.all_pairs(len(cell.inputs))
     title = f"energy per operation: {cell.name} at {corner['name']}"
     return bench.walk_deck(cell, corner, path, [run], title, models=header), path, run
@@ -133,8 +138,8 @@ def measure(cell, corner, folder, source, header=None):
 SUPPLY_PLATES = ("VPWR", "VPB")   # tied to the measured source, so what it gives one plate comes back
 GROUND_PLATES = ("VGND", "VNB")
 
-# The change checked by hand: A rises with B and CIN low, so SUM rises and SUMb falls,
-# COUT and COUTb hold. Simulated over hand must lie within this band, which holds the
+# The change of the hand calculation: A rises with B and CIN low, so SUM rises and SUMb
+# falls, COUT and COUTb hold. Simulated over hand must lie within this band, which holds the
 # drain junctions, overlap and crowbar current that the hand figure leaves out. The
 # reverse change, SUM falling, runs beside it and must land outside. It drew 1.41 and
 # 1.46 times the hand figure on FA_1's two routes, so the band stops under it.
@@ -167,7 +172,13 @@ def capacitors(netlist):
 def hand_supply_energy(caps, output, moves, load, vdd):
     """VPWR energy of charging `output` from 0 to vdd through its pull-up: C V^2 for the load and
     for each capacitor on the output, weighted by 1 less the other plate's move over the output's
-    (0 where it rises with it, 2 where it falls). Plates on the supply return what they take."""
+    (0 where it rises with it, 2 where it falls). Plates on the supply return what they take.
+    A moving net with no capacitor in the netlist fails, since a renamed net would weigh 1."""
+    nets = {net for first, second, _ in caps for net in (first, second)}
+    absent = sorted(set(moves) - nets)
+    if absent:
+        raise CellError(f"the extracted netlist has no capacitor on {', '.join(absent)}, "
+                        f"which the hand calculation expects to move")
     total = load
     for first, second, value in caps:
         if output not in (first, second) or first == second:
@@ -186,7 +197,7 @@ def hand_check(name, netlist, function_name, corner, folder):
         raise CellError(f"no hand change is written for function {function_name}")
     start, end, output, moves = HAND_CHANGE[function_name]
     cell = cell_of(name, netlist, function_name)
-    run = Run("hand", RAMP * (SLEW_POINTS[1] - SLEW_POINTS[0]), LOAD, STEP)
+    run = transient("hand")
     title = f"hand change and its reverse: {name} at {corner['name']}"
     path = [start, end, start]
     ngspice.run(bench.walk_deck(cell, corner, path, [run], title), folder, "hand", bench.DONE)

@@ -163,7 +163,7 @@ def report(figures, mine, hand, stamp=""):
         simulated, reverse, figure, passed, ratio, reverse_ratio = hand
         lines += ["", "## 3. Hand calculation", "",
                   f"FA_1, A rising with B and CIN low (SUM rises): VPWR energy {_fj(simulated)} fJ simulated, "
-                  f"{_fj(figure)} fJ by hand from the load and the extracted capacitors on SUM, ratio {ratio:.3f} "
+                  f"{_fj(figure)} fJ by the hand calculation from the load and the extracted capacitors on SUM, ratio {ratio:.3f} "
                   f"against the band {energy.HAND_BAND[0]:g} to {energy.HAND_BAND[1]:g}. The reverse change "
                   f"(SUM falls) drew {_fj(reverse)} fJ, ratio {reverse_ratio:.3f}, which must lie outside the band. "
                   f"{'Passed' if passed else 'FAILED'}."]

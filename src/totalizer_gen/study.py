@@ -100,27 +100,18 @@ def draw(candidate, out, seed=None, source=None):
     them, or from the placement file `source` of another candidate of its form; without,
     from its stored placement."""
     out = Path(out) / "study"
-    if source is not None:
-        placement = (out / "placements" / f"{candidate.name}.seed{seed}.json").resolve()
-        placement.parent.mkdir(parents=True, exist_ok=True)
-        adopt(source, candidate, placement)
-        try:
-            return build.drawn(entry(candidate, placement, seed), candidate.found, candidate.devices(), out,
-                               candidate.header())
-        except BaseException:
-            placement.unlink(missing_ok=True)
-            raise
-    if seed is None:
+    fresh = seed is not None
+    if not fresh:
         placements = stored()
         if candidate.name not in placements:
             raise CellError(f"{candidate.name} has no stored placement in {STORED}")
         placement, seed = placements[candidate.name]
-        fresh = False
     else:
         placement = (out / "placements" / f"{candidate.name}.seed{seed}.json").resolve()
         placement.parent.mkdir(parents=True, exist_ok=True)
         placement.unlink(missing_ok=True)
-        fresh = True
+        if source is not None:
+            adopt(source, candidate, placement)
     return build.drawn(entry(candidate, placement, seed), candidate.found, candidate.devices(), out,
                        candidate.header(), fresh=fresh)
 

@@ -216,11 +216,16 @@ def raw_cell(gds, cell, target):
     return target, outline.width() // template.SITE_WIDTH, points
 
 
+def placement_of(entry):
+    """The entry's placement file; a relative path is the project's."""
+    return ROOT / entry.placement
+
+
 def draw(entry, found, devices, folder, fresh=False):
     """The build's call: (raw GDS, sites, signal pin points, role). The stored placement must exist,
     since a placement is kept only from a run that routed and was mended clean. With `fresh`, a
     missing one is made, and the caller removes it if a later step fails."""
-    placement = ROOT / entry.placement
+    placement = placement_of(entry)
     if not fresh and not placement.is_file():
         raise CellError(f"{entry.name}: no stored placement at {entry.placement}; the build draws "
                         f"lclayout cells from a committed placement only")
