@@ -12,7 +12,7 @@ DRIVE    ?= 1
 STAMP     = date +%s
 SPENT     = echo "$(1): $$(( $$($(STAMP)) - $$start )) s"
 
-.PHONY: venv library cell extract characterise liberty views report lab energy study energy-check test unit signoff clean
+.PHONY: venv library cell extract characterise liberty views report lab energy study block energy-check test unit signoff clean
 
 # ------------------------------------------------------------------
 #  Tools
@@ -60,6 +60,10 @@ energy: venv
 study: venv
 	@start=$$($(STAMP)); $(GEN) study run && $(call SPENT,energy study)
 
+# The multiplier reduction on the library: mapped, simulated, placed, routed and simulated again
+block: venv
+	@start=$$($(STAMP)); $(GEN) block && $(call SPENT,block)
+
 # Committed views are copies of the built ones; sign-off's rebuilt check holds them equal.
 views: library energy
 	mkdir -p lib verilog
@@ -84,7 +88,7 @@ signoff:
 	@start=$$($(STAMP)); signoff run $(CONFIG); status=$$?; $(call SPENT,signoff run); exit $$status
 
 test: library
-	@$(MAKE) --no-print-directory unit energy-check lab energy signoff
+	@$(MAKE) --no-print-directory unit energy-check lab energy block signoff
 	@echo "--- signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 
 clean:

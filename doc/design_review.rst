@@ -49,12 +49,12 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - No net of the reduction tree calls for FA_2 or FA_4, so ``routed`` misses them.
      - high
      - The block generator places FA_2, FA_4, BUF_2 and INV_4 by name, marked dont_touch.
-     - not built yet (block)
+     - in part: ``tests/test_block.py`` counts the masters of the first block's synthesised netlist before placement (48 FA_1, 15 HA_1, 17 INV_1), and ``make block`` counts them again in the routed netlist. FA_2, FA_4, BUF_2 and INV_4 are not drawn, so no cell is placed by name yet, and the rest stands in ``signoff/pending`` as ``project:review:F7_named_drives``
    * - F8
      - The first block has no filler and no TIE; narrow gaps split the nwell (nwell.2a) and the constants have no source.
      - high
      - TAP fills the rows, and each constant one is folded into its column.
-     - not built yet (block)
+     - ``routed`` in CI's ``signoff run`` on the first block (DRC in KLayout and Magic, LVS, every row cell used); ``tests/test_block.py`` (every signed product of the generated reduction at widths 2 to 5 and 8, no constant in the netlist); the routed block document, section 4
    * - F9
      - CMPR42_1 with CIN on the fastest input slows the cell to make the CIN and X4 swap visible.
      - medium

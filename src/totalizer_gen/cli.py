@@ -49,10 +49,13 @@ def parser():
     studied.add_argument("--adopt", metavar="PLACEMENT", help="for place: another candidate's placement file of the same form")
     studied.add_argument("--workers", type=int, help="parallel runs (default: the cores)")
 
+    block = commands.add_parser("block", help="the multiplier reduction, mapped, placed, routed and simulated")
+    block.add_argument("--cores", type=int, help="cores for the flow (default: the machine's)")
+
     measured = commands.add_parser("bench", help="a sign-off bench, run by signoff")
     measured.add_argument("kind", choices=["energy"])
 
-    for command in (one, every, place, timing, views, check, made, studied, measured):
+    for command in (one, every, place, timing, views, check, made, studied, block, measured):
         command.add_argument("--kit", default=build.KIT)
         command.add_argument("--cells", default="cells.toml")
         command.add_argument("--out", default="build")
@@ -124,6 +127,10 @@ def run(arguments):
         else:
             lines, pick = study.run(arguments.out, corners.find("tt_025C_1v80"), arguments.workers)
             print("\n".join(lines))
+    elif arguments.command == "block":
+        from .block import flow
+        build.check_kit(arguments.kit)
+        flow.build(arguments.cells, arguments.out, cores=arguments.cores)
     elif arguments.command == "bench":
         from . import energy_report
         build.check_kit(arguments.kit)

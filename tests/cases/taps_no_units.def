@@ -1,0 +1,10 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN taps_case ;
+DIEAREA ( 0 0 ) ( 60000 20000 ) ;
+ROW ROW_0 totalizer_12t 0 0 N DO 100 BY 1 STEP 460 0 ;
+COMPONENTS 1 ;
+    - end0 TAP + SOURCE DIST + FIXED ( 14000 0 ) N ;
+END COMPONENTS
+END DESIGN

@@ -4,12 +4,12 @@ totalizer_gen generates standard cells for the SkyWater 130 nm process (sky130A)
 
 ## 1. Set-up
 
-The machine must provide Python 3.11, GNU Make, `setarch` (util-linux), Magic, Netgen, KLayout, ngspice 45, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it to build and test. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
+The machine must provide Python 3.11, GNU Make, `setarch` (util-linux), Magic, Netgen, KLayout, ngspice 45, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, the sky130A kit under `PDK_ROOT`, and the `signoff` command. `signoff` is the project's sign-off tool, and the project needs it to build and test. A run is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`.
 
 Two commands build and test the library:
 
     make library     # every cell of cells.toml into build/, extraction, characterisation, Liberty and Verilog
-    make test        # rebuilds the library, runs the unit tests, the energy check, the lab comparison, the energy report and signoff run
+    make test        # rebuilds the library, runs the unit tests, the energy check, the lab comparison, the energy report, the routed block and signoff run
 
 The first call of either creates `.venv` with the Python packages of `pyproject.toml`. `make test` prints `signoff/pending`, the list of what is not met or not built yet.
 
@@ -26,12 +26,13 @@ Table 1 lists the make targets.
 | `energy-check` | compares every internal-power table of the written Liberty with a separate transient |
 | `lab`        | simulates the reference lab's inverter and AOI21 and prints them beside the lab's figures |
 | `energy`     | energy per operation and worst delay of the library's adders beside the kit's, into `build/report/energy.md` |
+| `block`      | the first routed block: the multiplier reduction generated, mapped onto INV_1, HA_1 and FA_1, simulated, placed and routed into `build/block/`, and simulated again |
 | `study`      | the energy study: draws, extracts and measures every candidate of FA_1 with a committed placement (not run in CI) |
 | `views`      | copies the built schematics, LEF, Liberty, Verilog and route report to `cells/`, `lef/`, `lib/`, `verilog/` and `doc/` |
-| `test`       | `library`, then the unit tests, the energy check, the lab comparison, the energy report and `signoff run` |
+| `test`       | `library`, then the unit tests, the energy check, the lab comparison, the energy report, `block` and `signoff run` |
 | `clean`      | removes `build/`                                                               |
 
-The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes`, `totalizer-gen report lab`, `totalizer-gen report energy` and `totalizer-gen study run`. `totalizer-gen study place FA_1_T63_K3 --seed 2` draws one candidate of the energy study from a fresh placement under `build/study/placements/`, or with `--adopt PLACEMENT` from another drawn candidate's placement of the same form, and keeps it only if the route and the repair pass. `totalizer-gen bench energy` is the command of the sign-off bench `energy`, and runs only under `signoff`. `totalizer-gen place HA_1 --seed 3` makes a fresh lclayout placement of a listed cell under `build/placements/`, routes and mends it as the build would, and keeps it only if all of that passes. A placement is committed by copying it to `layout/placements/` and naming it in `cells.toml` with its seed. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
+The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes`, `totalizer-gen report lab`, `totalizer-gen report energy`, `totalizer-gen study run` and `totalizer-gen block`. `totalizer-gen study place FA_1_T63_K3 --seed 2` draws one candidate of the energy study from a fresh placement under `build/study/placements/`, or with `--adopt PLACEMENT` from another drawn candidate's placement of the same form, and keeps it only if the route and the repair pass. `totalizer-gen bench energy` is the command of the sign-off bench `energy`, and runs only under `signoff`. `totalizer-gen place HA_1 --seed 3` makes a fresh lclayout placement of a listed cell under `build/placements/`, routes and mends it as the build would, and keeps it only if all of that passes. A placement is committed by copying it to `layout/placements/` and naming it in `cells.toml` with its seed. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
 
 ## 3. Layout
 
@@ -46,14 +47,18 @@ The command `totalizer-gen` does the same work from the shell: `totalizer-gen ce
 
 Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own gdstk generator (`own`). A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised; no cell waits now. Every cell is sized at the unit pair Wn = 0.42 um, Wp = 0.63 um and inner factor k = 1/3, with FA_1 in the textbook form of the mirror adder, which the energy study chose (energy document, section 3). `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
 
-## 4. Folders
+## 4. Routed block
+
+`make block` routes the partial-product reduction of a signed 8 by 8 multiplier (Baugh-Wooley, a Dadda tree and a ripple adder) on INV_1, TAP, HA_1 and FA_1. The generator writes it from generic adder modules, Yosys maps them onto the cells, and the OpenROAD flow scripts place and route it on a platform written from the library's views and the kit's hd technology LEF, with TAP at the row ends, every 28 um or less along each row, and in every gap. Both the mapped and the routed netlist are simulated over all 65,536 operand pairs. `signoff run` judges the final odb and GDS with its check `routed`. The routed block document gives the design, the flow's settings and the steps it leaves out.
+
+## 5. Folders
 
 | folder        | content                                                        |
 |---------------|----------------------------------------------------------------|
-| `src/totalizer_gen/` | template, topology, sizing, SPICE, LEF, Liberty and Verilog writers, layout routes, characteriser, energy check, energy report and study, lab comparison |
+| `src/totalizer_gen/` | template, topology, sizing, SPICE, LEF, Liberty and Verilog writers, layout routes, characteriser, energy check, energy report and study, lab comparison, and in `block/` the routed block |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed schematics, abstracts, Liberty and Verilog, copies of the built ones |
 | `layout/placements/` | lclayout placements of the cells on an lclayout route, one JSON file a cell, and in `study/` those of the energy study's candidates, named CANDIDATE.seedN.json |
 | `benches/`    | probes for the plan's review and the characterisation time bench |
 | `signoff/`    | sign-off configuration, the locked limits, the pending list     |
 | `tests/`      | unit tests, `cases/` for inputs written here, `faults/` for planted faults |
-| `doc/`        | layout routes, characterisation, energy, design review, budgets |
+| `doc/`        | layout routes, characterisation, energy, routed block, design review, budgets |
