@@ -94,7 +94,7 @@ Table 4 gives the checks of the block, in the order ``make block`` and ``make te
 4. Results
 ----------
 
-Table 5 gives the figures of the ``make block`` run of 2026-12-20 at 16:25 UTC on eight cores, as the flow's logs and ``totalizer-gen block`` printed them, and the ``routed`` check of the ``signoff run`` that followed it.
+Table 5 gives the figures of the block stage of the CI run of 2026-12-20 from 16:30 UTC on two cores (budgets document, section 1), as the flow's logs and ``totalizer-gen block`` printed them, and the ``routed`` check of that run's ``signoff run``. A run on eight cores at 16:25 UTC gave the same final DEF.
 
 .. list-table:: Table 5. The first block
    :header-rows: 1
@@ -104,7 +104,7 @@ Table 5 gives the figures of the ``make block`` run of 2026-12-20 at 16:25 UTC o
    * - core
      - 67.16 by 69.36 um, 17 rows of 146 sites
    * - logic cells
-     - 80, 2320 um², 50 % of the core
+     - 80, 2320 um², 50 % of the core (the flow's floorplan reports an effective utilisation of 0.498)
    * - TAP
      - 34 at the row ends and 38 by the tap step (53 % of the core with the logic), then 1174 as fill
    * - tap spacing
@@ -117,3 +117,5 @@ Table 5 gives the figures of the ``make block`` run of 2026-12-20 at 16:25 UTC o
      - 1588 devices match in LVS, no violation in KLayout's or Magic's DRC, 1326 instances
 
 The tap step's 27.14 um is its 28 um snapped down to 60 sites (27.6 um) less the tap's own site, as a hand calculation gives. The block's time on two cores is given in the budgets document, section 1.
+
+The same 80 cells taken from the kit's hd library (fa_1, ha_1 and inv_1) would cover 1212 um² by the sizes in its LEF, so the first block's logic takes 1.91 times the kit's area. Most of the difference is the template's height of 4.08 um against the hd cells' 2.72 um, and FA_1's 20 sites against fa_1's 16. This is a calculation from the two LEF files, and the kit's cells were not placed or routed for it.

@@ -4,7 +4,7 @@ Budgets
 1. Measured stage times
 -----------------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 12:18 to 12:33 UTC, on a clean clone of commit 6fb9ecc, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1 and FA_1, every one characterised.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 16:30 to 16:46 UTC, on a clean clone of commit 17479d0, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1 and FA_1, every one characterised, and the first routed block.
 
 .. list-table:: Table 1. Stage times, two cores
    :header-rows: 1
@@ -14,34 +14,37 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
      - measured
      - budget
    * - installs (venv, lclayout, gdstk, klayout, numpy, pytest)
-     - 70 s
+     - 60 s
      - 3 min
    * - layout of the listed cells (FA_1 and HA_1 by lclayout and the repair step, INV_1 and TAP by the own generator)
-     - 108 s
+     - 99 s
      - 4 min
    * - extraction (``signoff extract``)
      - 4 s
      - 1 min
    * - characterisation, INV_1, HA_1 and FA_1 at both corners with their case passes (18 ngspice sessions on 2 workers)
-     - 317 s
+     - 310 s
      - 12 min
    * - Liberty and Verilog
      - under 1 s
      - (in characterisation)
-   * - unit tests (353 tests)
-     - 71 s
+   * - unit tests (421 tests)
+     - 77 s
      - 2 min
    * - energy check (100 tables, one session a corner), lab comparison and energy report (13 ngspice runs and the kit's extraction)
-     - 37 s, 23 s and 94 s
+     - 35 s, 27 s and 128 s
      - 4 min with the case pass, reports and datasheets
-   * - ``signoff run`` with its two faults (the faults 117 s of it)
-     - 152 s
+   * - block, from the generator to the routed GDS, with both gate-level simulations (``make block``, the flow on 2 cores)
+     - 81 s
+     - 4 min
+   * - ``signoff run`` with its two faults and ``routed`` (the faults 117 s of it)
+     - 160 s
      - 14 min plus 6 min for fault builds
    * - whole ``.ci/run``
-     - 878 s
+     - 983 s
      - 60 min
 
-Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The case pass runs inside the characterisation stage, so the line of 4 minutes holds 154 s of the energy check, lab comparison and energy report beside it. The block has no measured time yet, because it is not built.
+Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The case pass runs inside the characterisation stage, so the line of 4 minutes holds 190 s of the energy check, lab comparison and energy report beside it. The block took 81 s against its line of 4 minutes: 7 s to generate, map and simulate the mapped netlist, 70 s in the OpenROAD flow scripts, and 4 s for the checks of the routed block. The same block routed on eight cores gave the same final DEF.
 
 2. Characterisation time and grid size
 --------------------------------------
@@ -139,11 +142,11 @@ The cells are laid out one a worker, the lclayout cells first. lclayout routes a
    * - FA_1
      - lclayout and the repair step
      - 19
-     - 107.6 s
+     - 98.4 s
    * - HA_1
      - lclayout and the repair step
      - 7
-     - 27.2 s
+     - 25.2 s
    * - INV_1, TAP
      - own generator
      - none
@@ -151,8 +154,8 @@ The cells are laid out one a worker, the lclayout cells first. lclayout routes a
    * - stage, two workers
      -
      -
-     - 108 s
+     - 99 s
 
-The stage takes 108 s against its line of 4 minutes. Each lclayout run is also bounded by its own counts (60 route iterations, one placement candidate) and by a guard of 600 s, which fails the cell rather than switch its route.
+The stage takes 99 s against its line of 4 minutes. Each lclayout run is also bounded by its own counts (60 route iterations, one placement candidate) and by a guard of 600 s, which fails the cell rather than switch its route.
 
 Finding a placement is not part of the build. ``totalizer-gen place`` and ``totalizer-gen study place`` try one hash seed at a time. FA_1's placement is the energy study's for its chosen candidate (energy document, section 3), made with seed 0. Routed with seed 0 from that placement, FA_1 took 45 iterations and 249 s alone on one core, and 254 s in the layout stage of a CI run on 2026-12-20 from 11:54 UTC, whose stage took 256 s, over its line. The route seeds 1 to 6 were then tried from the same placement, six at once on cores 2 to 7 at 12:00 UTC. Seed 2 routed and was mended clean in 122 s, and seeds 1 and 3 to 6 found no route within 60 iterations, so FA_1 is routed with seed 2. Runs that share the machine take longer than a run alone.

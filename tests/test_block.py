@@ -294,3 +294,22 @@ def test_floorplan_is_whole_rows_and_sites_at_the_utilisation():
 def test_floorplan_of_nothing_fails():
     with pytest.raises(CellError, match="no cell area"):
         flow.floorplan(0)
+
+
+# ------------------------------------------------------------------
+#  Command
+# ------------------------------------------------------------------
+
+def test_block_refuses_a_kit_that_is_not_installed(cells_file, tmp_path, capsys):
+    from totalizer_gen import cli
+    assert cli.main(["block", "--kit", "nokit", "--cells", str(cells_file), "--out", str(tmp_path / "out")]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_flow_configuration_names_the_seed_and_hooks(tmp_path):
+    text = flow.config(tmp_path, tmp_path / "platform", tmp_path / "netlist.v", (0, 0, 10, 10), (1, 1, 9, 9))
+    assert f"export OR_SEED = {flow.SEED}" in text
+    assert f"export PRE_RESIZE_TCL = {flow.HOOKS.resolve()}" in text
+    assert f"export POST_TAPCELL_TCL = {flow.TAP_HOOK.resolve()}" in text
+    assert "export DIE_AREA = 0 0 0.01 0.01" in text

@@ -111,6 +111,9 @@ def build(cells_file, out, lib_folder="lib", lef_folder="lef", verilog_folder="v
     out = Path(out).resolve()
     folder, lines, started = out / "block", [], time.monotonic()
     folder.mkdir(parents=True, exist_ok=True)
+    # A run that stops early must leave no earlier block behind for sign-off to judge.
+    for name in RESULTS:
+        (folder / name).unlink(missing_ok=True)
     cells = [entry.name for entry in catalogue.read(cells_file)]
     liberty = Path(lib_folder) / f"totalizer__{CORNER}.lib"
     models = [Path(verilog_folder) / f"{name}.v" for name in synth.MASTERS]
@@ -130,6 +133,8 @@ def build(cells_file, out, lib_folder="lib", lef_folder="lef", verilog_folder="v
 
     platform_dir = platform.write(out / "platform", cells, lef_folder, liberty, out / "gds")
     footprints = sizes((platform_dir / "lef" / f"{platform.NAME}.lef").read_text())
+    if set(mapped) - set(footprints):
+        raise CellError(f"block: no abstract for {', '.join(sorted(set(mapped) - set(footprints)))} in the platform")
     area = sum(count * footprints[name][0] * footprints[name][1] for name, count in mapped.items())
     die, core = floorplan(area)
     (folder / f"{TOP}.sdc").write_text(SDC)

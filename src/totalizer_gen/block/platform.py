@@ -10,13 +10,14 @@ from .. import template
 from ..errors import CellError
 
 NAME = "totalizer"
-CORNER = "tt_025C_1v80"
 KIT_TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 # Run-time copies from the flow's own sky130hd platform: layer map and layer RC
 FLOW_FILES = {"sky130hd.lyt": f"{NAME}.lyt", "sky130hd.lyp": "sky130hd.lyp", "setRC.tcl": "setRC.tcl"}
 
 RAIL_PITCH = 2 * template.HEIGHT
-TAP_DISTANCE = template.TAP_PITCH_MAX // 2   # tapcell places a row's taps at twice this, staggered by row
+# tapcell puts each row's taps twice this distance apart, staggered from row to
+# row (the top and bottom rows at this distance), with a TAP at each row end.
+TAP_DISTANCE = template.TAP_PITCH_MAX // 2
 STRAPS = {"met4": (1600, 27140, 13570), "met5": (1600, 27200, 13600)}
 TRACKS = (("met2", 230, 460), ("met3", 340, 680), ("met4", 460, 920), ("met5", 1700, 3400))
 
@@ -76,6 +77,11 @@ def pdn():
         ""])
 
 
+def tapcell():
+    return (f"tapcell -distance {um(TAP_DISTANCE)} -tapcell_master $::env(TAP_CELL_NAME) "
+            "-endcap_master $::env(TAP_CELL_NAME)\n")
+
+
 def fastroute():
     return ("set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.2\n"
             "set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)\n")
@@ -128,7 +134,7 @@ def write(folder, cells, lef_folder, lib, gds_folder):
     (folder / "lef" / f"{NAME}.lef").write_text(merged_lef(lef_folder, cells))
     (folder / "make_tracks.tcl").write_text(tracks())
     (folder / "pdn.tcl").write_text(pdn())
-    (folder / "tapcell.tcl").write_text(f"tapcell -distance {um(TAP_DISTANCE)} -tapcell_master \"$::env(TAP_CELL_NAME)\" -endcap_master \"$::env(TAP_CELL_NAME)\"\n")
+    (folder / "tapcell.tcl").write_text(tapcell())
     (folder / "fastroute.tcl").write_text(fastroute())
     for source, target in FLOW_FILES.items():
         shutil.copyfile(Path(flow) / "platforms" / "sky130hd" / source, folder / target)
