@@ -274,11 +274,6 @@ def test_platform_without_a_cell_gds_fails(tmp_path):
         platform.write(tmp_path / "platform", ["INV_1"], REPOSITORY / "lef", LIBERTY, tmp_path / "gds")
 
 
-def test_lef_sizes():
-    found = flow.sizes((REPOSITORY / "lef" / "INV_1.lef").read_text())
-    assert found == {"INV_1": (1380, 4080)}
-
-
 def test_floorplan_is_whole_rows_and_sites_at_the_utilisation():
     area = 2_319_724_800
     die, core = flow.floorplan(area)

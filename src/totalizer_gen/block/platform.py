@@ -7,6 +7,7 @@ import shutil
 from pathlib import Path
 
 from .. import template
+from ..template import um
 from ..errors import CellError
 
 NAME = "totalizer"
@@ -20,10 +21,6 @@ RAIL_PITCH = 2 * template.HEIGHT
 TAP_DISTANCE = template.TAP_PITCH_MAX // 2
 STRAPS = {"met4": (1600, 27140, 13570), "met5": (1600, 27200, 13600)}
 TRACKS = (("met2", 230, 460), ("met3", 340, 680), ("met4", 460, 920), ("met5", 1700, 3400))
-
-
-def um(value):
-    return template.um(value)
 
 
 def merged_lef(lef_folder, cells):

@@ -79,7 +79,7 @@ def fold(columns, column):
 
 
 def heights(highest):
-    """Dadda's stage heights below the tallest column, largest first."""
+    """Dadda's stage heights, from the largest under the tallest column down to two."""
     found = [DADDA_FIRST]
     while found[-1] * 3 // 2 < highest:
         found.append(found[-1] * 3 // 2)
