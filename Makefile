@@ -7,12 +7,13 @@ PYTHON   := $(VENV)/bin/python
 # The package is run from src/ so that a patched copy of the project runs its own code.
 GEN      := PYTHONPATH=src $(PYTHON) -m totalizer_gen.cli
 CONFIG   := signoff/totalizer.toml
+STUDY    := signoff/study.toml
 CELL     ?= INV
 DRIVE    ?= 1
 STAMP     = date +%s
 SPENT     = echo "$(1): $$(( $$($(STAMP)) - $$start )) s"
 
-.PHONY: venv library cell extract characterise liberty views report lab energy study block energy-check test unit signoff clean
+.PHONY: venv library cell extract characterise liberty views report lab energy study study-signoff block energy-check test unit signoff clean
 
 # ------------------------------------------------------------------
 #  Tools
@@ -60,6 +61,13 @@ energy: venv
 study: venv
 	@start=$$($(STAMP)); $(GEN) study run && $(call SPENT,energy study)
 
+# The study's own-route drawings, judged for their layout and the own route's planted fault.
+# TAP is the library's, from make library.
+study-signoff: venv
+	@start=$$($(STAMP)); $(GEN) study draw && $(call SPENT,study drawings)
+	@start=$$($(STAMP)); signoff run $(STUDY) --only drc,lvs,pex,lef,abutment,faults; status=$$?; \
+	$(call SPENT,study sign-off); exit $$status
+
 # The multiplier reduction on the library: mapped, simulated, placed, routed and simulated again
 block: venv
 	@start=$$($(STAMP)); $(GEN) block && $(call SPENT,block)
@@ -88,7 +96,7 @@ signoff:
 	@start=$$($(STAMP)); signoff run $(CONFIG); status=$$?; $(call SPENT,signoff run); exit $$status
 
 test: library
-	@$(MAKE) --no-print-directory unit energy-check lab energy block signoff
+	@$(MAKE) --no-print-directory unit energy-check lab energy block signoff study-signoff
 	@echo "--- signoff/pending"; grep -v -E '^\s*(#|$$)' signoff/pending || true
 
 clean:

@@ -255,3 +255,104 @@ def test_contact_too_near_its_diffusion_edge_is_found(inset, found):
     diffusion = db.Box(500, 500, 1000, 1000)
     contact = db.Box(500 + inset, 600, 500 + inset + rules.LICON, 600 + rules.LICON)
     assert ("licon.5a" in checked([], [diffusion], [contact])) == found
+
+
+# ------------------------------------------------------------------
+#  Own route tidy
+# ------------------------------------------------------------------
+
+def rails(layer):
+    """The rails tidy adds to li1 and met1, which it writes back with the cell."""
+    half = rules.LI_WIDTH // 2 if layer == layers.LI1 else template.RAIL_WIDTH // 2
+    return region(*(db.Box(0, y - half, WIDTH, y + half) for y in (0, template.HEIGHT)))
+
+
+def drawn(path, layer):
+    return read_layer(path, layer) - rails(layer)
+
+
+def test_tidy_leaves_a_clean_cell_alone(tmp_path):
+    li1, met1 = CONTACT.enlarged(0, 150), CONTACT.enlarged(30, 150)
+    shapes = {layers.DIFF: [DIFFUSION], layers.LICON: [CONTACT], layers.LI1: [li1],
+              layers.MCON: [CONTACT], layers.MET1: [met1]}
+    raw = write_cell(tmp_path / "raw.gds", shapes)
+    assert repair.tidy(raw, NAME, SITES) == {}
+    assert same(read_layer(raw, layers.LI1), region(li1) + rails(layers.LI1))
+    assert same(read_layer(raw, layers.MET1), region(met1) + rails(layers.MET1))
+    for layer in (layers.DIFF, layers.LICON, layers.MCON):
+        assert same(read_layer(raw, layer), region(*shapes[layer]))
+
+
+@pytest.mark.parametrize("notch, expected", [(rules.LI_SPACE - 10, {"li.3": 1}), (rules.LI_SPACE, {})])
+def test_tidy_fills_an_li1_notch_only_when_narrow(tmp_path, notch, expected):
+    shape = u_shape(notch, base=rules.LI_WIDTH).moved(400, 1000)
+    raw = write_cell(tmp_path / "raw.gds", {layers.DIFF: [DIFFUSION], layers.LI1: [shape]})
+    assert repair.tidy(raw, NAME, SITES) == expected
+    assert same(drawn(raw, layers.LI1), region(shape.bbox()) if expected else db.Region(shape))
+
+
+@pytest.mark.parametrize("short, expected", [(template.GRID, {"m1.6": 1}), (0, {})])
+def test_tidy_pads_a_met1_piece_only_when_small(tmp_path, short, expected):
+    width = 200
+    piece = db.Box(600, 1000, 600 + width, 1000 + rules.MET1_AREA // width - short)
+    raw = write_cell(tmp_path / "raw.gds", {layers.DIFF: [DIFFUSION], layers.MET1: [piece]})
+    assert repair.tidy(raw, NAME, SITES) == expected
+    met1 = drawn(raw, layers.MET1)
+    assert met1.area() >= rules.MET1_AREA
+    assert covered(met1, piece)
+    if not expected:
+        assert same(met1, region(piece))
+
+
+@pytest.mark.parametrize("gap, fails", [(rules.LI_SPACE - 10, True), (rules.LI_SPACE, False)])
+def test_tidy_fails_on_two_li1_pieces_too_close(tmp_path, gap, fails):
+    # Two pieces, so there is no notch to fill and tidy can only report the spacing.
+    left = db.Box(400, 1000, 400 + rules.LI_WIDTH, 1400)
+    right = left.moved(rules.LI_WIDTH + gap, 0)
+    raw = write_cell(tmp_path / "raw.gds", {layers.DIFF: [DIFFUSION], layers.LI1: [left, right]})
+    before = raw.read_bytes()
+    if not fails:
+        assert repair.tidy(raw, NAME, SITES) == {}
+        return
+    with pytest.raises(CellError, match=r"^HA_1: the own route left 1 broken rule\(s\): li\.3 at \(0\.65, 1\.2\)$"):
+        repair.tidy(raw, NAME, SITES)
+    assert raw.read_bytes() == before
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("margin, fails", [(repair.SIDE_MARGIN - 5, True), (repair.SIDE_MARGIN, False)])
+def test_tidy_fails_on_diffusion_near_a_side(tmp_path, side, margin, fails):
+    if side == "left":
+        diffusion = db.Box(margin, 600, 920, 1500)
+    else:
+        diffusion = db.Box(460, 600, WIDTH - margin, 1500)
+    raw = write_cell(tmp_path / "raw.gds", {layers.DIFF: [diffusion]})
+    if not fails:
+        assert repair.tidy(raw, NAME, SITES) == {}
+        assert read_layer(raw, layers.DIFF).bbox() == diffusion
+        return
+    with pytest.raises(CellError, match=r"^HA_1: .*difftap\.3 at a cell side"):
+        repair.tidy(raw, NAME, SITES)
+
+
+def truncated(path):
+    write_cell(path, {layers.DIFF: [DIFFUSION]})
+    path.write_bytes(path.read_bytes()[:100])
+    return path
+
+
+def no_diffusion(path):
+    return write_cell(path, {layers.LI1: [CONTACT.enlarged(0, 150)]})
+
+
+@pytest.mark.parametrize("make, message", [
+    (missing, "is not a readable layout"),
+    (garbled, "is not a readable layout"),
+    (truncated, "is not a readable layout"),
+    (other_cell, "holds no cell HA_1"),
+    (no_diffusion, "holds no diffusion"),
+])
+def test_tidy_unreadable_source_names_the_cell(tmp_path, make, message):
+    source = make(tmp_path / "raw.gds")
+    with pytest.raises(CellError, match=rf"^HA_1: .*{message}"):
+        repair.tidy(source, NAME, SITES)

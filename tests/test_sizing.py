@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------
-#  test_sizing.py : series-stack rule, width cap and least width
+#  test_sizing.py : series-stack rule, finger fold, width cap, least width
 # ------------------------------------------------------------------
 
 import re
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -33,6 +34,69 @@ def test_aoi21_lab_case_widths():
         ("n", "A"): 5000, ("n", "B"): 10000, ("n", "C"): 10000,
         ("p", "A"): 30000, ("p", "B"): 30000, ("p", "C"): 30000,
     }
+
+
+# ------------------------------------------------------------------
+#  Finger fold
+# ------------------------------------------------------------------
+
+def folded(devices):
+    """{kind: [(width, fingers, finger width)]} in nm."""
+    found = {"n": [], "p": []}
+    for device in devices:
+        found[device.kind].append((device.width, device.fingers, device.finger_width))
+    return found
+
+
+def test_fa_4_carry_stage_folds_into_the_pfets_two_fingers():
+    devices = [device for device in sizing.fold(sizing.size(function("FA"), 4, drawn=False)) if device.stage == 0]
+    assert [sizing.fingers_of(device.kind, device.width) for device in devices] == [1] * 5 + [2] * 5
+    assert folded(devices) == {"n": [(1120, 2, 560)] * 5, "p": [(1680, 2, 840)] * 5}
+    assert spice.device_line(devices[0]).endswith("w=0.56 l=0.15 m=2")
+
+
+@pytest.mark.parametrize("unit, expected", [
+    ((1300, 420), {"n": [(1300, 2, 650)], "p": [(420, 2, 420)]}),
+    ((420, 1500), {"n": [(420, 2, 420)], "p": [(1500, 2, 750)]}),
+], ids=["nfet_wider", "pfet_wider"])
+def test_the_pair_takes_the_larger_finger_count(unit, expected):
+    devices = sizing.size(INV, 1, unit=unit)
+    assert folded(devices) == expected
+    assert sizing.columns(devices) == [2]
+
+
+@pytest.mark.parametrize("kind, width, fingers", [
+    ("n", 1260, 1), ("n", 1265, 2), ("p", 1420, 1), ("p", 1425, 2),
+], ids=["nfet_at_widest", "nfet_past_widest", "pfet_at_widest", "pfet_past_widest"])
+def test_fingers_at_and_just_past_the_widest_finger(kind, width, fingers):
+    unit = (width, template.LEAST_WIDTH) if kind == "n" else (template.LEAST_WIDTH, width)
+    devices = sizing.size(INV, 1, unit=unit)
+    assert [device.fingers for device in devices] == [fingers, fingers]
+
+
+def test_the_lab_s_undrawn_cells_keep_the_rule_s_fingers():
+    unfolded = sizing.size(INV, 1, unit=(1300, 420), drawn=False)
+    assert folded(unfolded) == {"n": [(1300, 2, 650)], "p": [(420, 1, 420)]}
+
+
+def test_columns_count_one_a_finger_pair():
+    nand = Function("NAND2", ("A", "B"), ("Y",), (1,), (Stage("Y", series("A", "B")),))
+    counts = {("n", "A"): 2, ("n", "B"): 1, ("p", "A"): 1, ("p", "B"): 2}
+    devices = [replace(device, fingers=counts[(device.kind, device.gate)])
+               for device in sizing.size(nand, 1, drawn=False)]
+    assert sizing.columns(devices) == [4]
+    assert sizing.sites_needed(devices) == 6
+
+
+@pytest.mark.parametrize("pull_up, gate", [
+    (parallel("A", "A"), "A"),
+    ("A", "B"),
+], ids=["gate_twice", "gate_missing"])
+def test_a_stage_whose_trees_hold_other_gates_fails(pull_up, gate):
+    stage = SimpleNamespace(output="Y", pull_down=series("A", "B"), pull_up=pull_up, mirror=False)
+    garbled = Function("GARBLED", ("A", "B"), ("Y",), (1,), (stage,))
+    with pytest.raises(CellError, match=f"GARBLED_1 stage 0 .* gated by {gate},"):
+        sizing.fold(sizing.size(garbled, 1, drawn=False), "GARBLED_1")
 
 
 # ------------------------------------------------------------------

@@ -31,7 +31,7 @@ module INV_1 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.1266, 0.0746);
+        (A -=> Y) = (0.1277, 0.0752);
     endspecify
 
 endmodule

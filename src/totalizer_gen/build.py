@@ -67,6 +67,11 @@ def draw(entry, found, devices, folder, fresh=False):
     if entry.route == "own":
         drawing = generator.draw(entry.name, found, devices)
         drawing.write(raw)
+        if drawing.role != "tap":
+            from .layout import repair
+            record["tidied"] = repair.tidy(raw, entry.name, drawing.sites)
+            record.update(order=drawing.order, breaks=drawing.breaks, spread=drawing.spread,
+                          passes=drawing.passes)
         return raw, drawing.sites, drawing.pins, drawing.role, record
     from .layout import lclayout_route
     return mend(entry, *lclayout_route.draw(entry, found, devices, folder, fresh), folder, record)

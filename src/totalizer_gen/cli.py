@@ -43,8 +43,10 @@ def parser():
                       help="sign-off report whose figures are quoted")
 
     studied = commands.add_parser("study", help="the energy study of FA_1's form and sizing")
-    studied.add_argument("action", choices=["place", "run"])
-    studied.add_argument("name", nargs="?", metavar="CANDIDATE", help="for place: the candidate to place")
+    studied.add_argument("action", choices=["place", "draw", "run"])
+    studied.add_argument("names", nargs="*", metavar="NAME",
+                         help="for place: the candidate; for draw: the drawings (default: every one of the route)")
+    studied.add_argument("--route", choices=["own", "lclayout+repair"], help="for draw: the route (default: own)")
     studied.add_argument("--seed", type=int, default=0, help="for place: lclayout's hash seed")
     studied.add_argument("--adopt", metavar="PLACEMENT", help="for place: another candidate's placement file of the same form")
     studied.add_argument("--workers", type=int, help="parallel runs (default: the cores)")
@@ -117,14 +119,25 @@ def run(arguments):
     elif arguments.command == "study":
         from . import study
         from .characterise import corners
-        build.check_kit(arguments.kit)
+        if arguments.route and arguments.action != "draw":
+            raise CellError(f"study {arguments.action} takes no route")
         if arguments.action == "place":
-            if not arguments.name:
-                raise CellError("study place needs the candidate's name")
-            seconds = study.draw(study.find(arguments.name), arguments.out, arguments.seed, arguments.adopt)
-            print(f"{arguments.name}: placed with seed {arguments.seed}, routed and mended in {seconds:.0f} s; "
+            if len(arguments.names) != 1:
+                raise CellError("study place takes exactly one candidate's name")
+            candidate = study.find(arguments.names[0])
+            build.check_kit(arguments.kit)
+            seconds = study.placed(candidate, arguments.out, arguments.seed, arguments.adopt)
+            print(f"{candidate.name}: placed with seed {arguments.seed}, routed and mended in {seconds:.0f} s; "
                   f"placement in {arguments.out}/study/placements")
+        elif arguments.action == "draw":
+            chosen = study.named(arguments.names, arguments.route or "own")
+            build.check_kit(arguments.kit)
+            for drawing, seconds in study.draw(chosen, arguments.out, arguments.workers).items():
+                print(f"{drawing.name:12} {drawing.route:16} {seconds:6.1f} s")
         else:
+            if arguments.names:
+                raise CellError("study run takes no names; it draws every drawing of the study")
+            build.check_kit(arguments.kit)
             lines, pick = study.run(arguments.out, corners.find("tt_025C_1v80"), arguments.workers)
             print("\n".join(lines))
     elif arguments.command == "block":

@@ -4,10 +4,12 @@
 """Each device is the unit width times its series count times its stage's
 factor, rounded up to the grid and raised to the least width. A stage that
 drives a cell output takes the cell's drive as its factor; every inner
-stage takes the inner factor k times the drive (architecture, section 3)."""
+stage takes the inner factor k times the drive (architecture, section 3).
+An nfet and the pfet on the same gate share poly columns, so both are drawn
+in the larger of their two finger counts."""
 
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from fractions import Fraction
 
 from . import template
@@ -47,13 +49,39 @@ def stage_factor(found, number, drive, inner=INNER_FACTOR):
     return drive if output else inner * drive
 
 
-def columns(devices):
-    """Poly columns a stage needs: the larger of its nfet and pfet finger counts."""
-    by_stage = {}
+def pairs(devices, name="the cell"):
+    """(nfet, pfet) pairs that share poly: the k-th nfet and k-th pfet on a gate net within a stage."""
+    trees = {}
     for device in devices:
-        counts = by_stage.setdefault(device.stage, {"n": 0, "p": 0})
-        counts[device.kind] += device.fingers
-    return [max(counts.values()) for _, counts in sorted(by_stage.items())]
+        trees.setdefault((device.stage, device.gate), {"n": [], "p": []})[device.kind].append(device)
+
+    found = []
+    for (stage, gate), tree in sorted(trees.items()):
+        nfets, pfets = tree["n"], tree["p"]
+        if len(nfets) != len(pfets):
+            raise CellError(f"{name} stage {stage} has {len(nfets)} nfets but {len(pfets)} pfets "
+                            f"gated by {gate}, so they cannot share poly columns")
+        found += zip(nfets, pfets)
+    return found
+
+
+def fold(devices, name="the cell"):
+    """Both devices of every pair in the larger of their finger counts.
+
+    Each finger is still raised to the least width, so a narrow device folded
+    into many fingers comes out wider in total than its rule width."""
+    fingers = {}
+    for nfet, pfet in pairs(devices, name):
+        fingers[nfet.name] = fingers[pfet.name] = max(nfet.fingers, pfet.fingers)
+    return [replace(device, fingers=fingers[device.name]) for device in devices]
+
+
+def columns(devices):
+    """Poly columns each stage needs, one a finger pair."""
+    by_stage = {}
+    for nfet, pfet in pairs(devices):
+        by_stage[nfet.stage] = by_stage.get(nfet.stage, 0) + max(nfet.fingers, pfet.fingers)
+    return [count for _, count in sorted(by_stage.items())]
 
 
 def sites_needed(devices):
@@ -86,7 +114,8 @@ def header(found, unit=template.UNIT_PAIR, inner=INNER_FACTOR, form=None):
 
 
 def size(found, drive, unit=template.UNIT_PAIR, name=None, drawn=True, inner=INNER_FACTOR):
-    """Sized devices of a function at a drive factor. A cell to be drawn is refused past the width cap."""
+    """Sized devices of a function at a drive factor. A cell to be drawn has its finger pairs folded
+    alike and is refused past the width cap; the lab's undrawn cells keep the rule's fingers."""
     name = name or f"{found.name}_{drive}"
     units = {"n": unit[0], "p": unit[1]}
     result = []
@@ -96,5 +125,6 @@ def size(found, drive, unit=template.UNIT_PAIR, name=None, drawn=True, inner=INN
         fingers = fingers_of(device.kind, width)
         result.append(Sized(**asdict(device), width=width, fingers=fingers))
     if drawn:
+        result = fold(result, name)
         fit(name, sites_needed(result))
     return result

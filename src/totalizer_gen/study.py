@@ -1,8 +1,10 @@
 # ------------------------------------------------------------------
 #  study.py : the energy study's candidates for FA_1
 # ------------------------------------------------------------------
-"""Each candidate is the mirror adder in one form and sizing, drawn by the
-layout route, extracted by signoff and measured by the energy bench."""
+"""Each candidate is the mirror adder in one form and sizing. Every candidate
+is drawn by the own route, and one with a stored placement by lclayout and
+the repair step as well. Each drawing is extracted by signoff and measured
+by the energy bench beside its schematic."""
 
 import itertools
 import json
@@ -22,9 +24,16 @@ UNIT_PFETS = (420, 630)
 INNER_FACTORS = (Fraction(1), Fraction(1, 2), Fraction(1, 3))
 FORM_CODES = {"textbook": "T", "inputs_next": "I"}
 
+# Routes of the study, in the order that settles a full tie of the choice
+ROUTES = ("own", "lclayout+repair")
+
+# The library's sizing, drawn by the own route beside the candidates
+LIBRARY = {"HA_1": "HA", "FA_1": "FA"}
+
 ROOT = Path(__file__).resolve().parents[2]
 STORED = Path("layout/placements/study")
 PLACEMENT = re.compile(r"^(?P<name>FA_1_[TI]\d\d_K\d)\.seed(?P<seed>\d+)\.json$")
+VIEWS = (("gds", "gds"), ("lef", "lef"), ("spice", "spice"), ("layout", "json"))
 
 
 @dataclass(frozen=True)
@@ -95,11 +104,11 @@ def adopt(source, candidate, target):
     target.write_text(json.dumps(data, sort_keys=True) + "\n")
 
 
-def draw(candidate, out, seed=None, source=None):
-    """The candidate's views in out/study. With a seed, from a fresh placement kept beside
-    them, or from the placement file `source` of another candidate of its form; without,
-    from its stored placement."""
-    out = Path(out) / "study"
+def placed(candidate, out, seed=None, source=None):
+    """The candidate's views by lclayout and the repair step in out/study. With a seed, from
+    a fresh placement kept beside them, or from the placement file `source` of another
+    candidate of its form; without, from its stored placement."""
+    target = folder(out, "lclayout+repair")
     fresh = seed is not None
     if not fresh:
         placements = stored()
@@ -107,39 +116,135 @@ def draw(candidate, out, seed=None, source=None):
             raise CellError(f"{candidate.name} has no stored placement in {STORED}")
         placement, seed = placements[candidate.name]
     else:
-        placement = (out / "placements" / f"{candidate.name}.seed{seed}.json").resolve()
+        placement = (target / "placements" / f"{candidate.name}.seed{seed}.json").resolve()
         placement.parent.mkdir(parents=True, exist_ok=True)
         placement.unlink(missing_ok=True)
         if source is not None:
             adopt(source, candidate, placement)
-    return build.drawn(entry(candidate, placement, seed), candidate.found, candidate.devices(), out,
+    return build.drawn(entry(candidate, placement, seed), candidate.found, candidate.devices(), target,
                        candidate.header(), fresh=fresh)
+
+
+# ------------------------------------------------------------------
+#  Drawings by route
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Drawing:
+    """One cell of the study by one route: a candidate, or HA_1 or FA_1 at the library's sizing."""
+    name: str
+    route: str
+
+    @property
+    def candidate(self):
+        return None if self.name in LIBRARY else find(self.name)
+
+    @property
+    def function(self):
+        return LIBRARY.get(self.name, "FA")
+
+    @property
+    def found(self):
+        candidate = self.candidate
+        return candidate.found if candidate else topology.function(self.function)
+
+    def devices(self):
+        candidate = self.candidate
+        return candidate.devices() if candidate else sizing.size(self.found, 1, name=self.name)
+
+    def header(self):
+        candidate = self.candidate
+        return candidate.header() if candidate else sizing.header(self.found)
+
+    def entry(self):
+        return Entry(self.name, self.function, 1, "own", "energy study drawing by the own route")
+
+
+def folder(out, route):
+    """Where a route's drawings, extraction and figures go: out/study, or out/study/own."""
+    if route not in ROUTES:
+        raise CellError(f"the study draws by route {' or '.join(ROUTES)}, not {route!r}")
+    base = Path(out) / "study"
+    return base / "own" if route == "own" else base
+
+
+def drawings(route):
+    """Every drawing of a route: each candidate, HA_1 and FA_1 by the own route, and each
+    candidate with a stored placement by lclayout and the repair step."""
+    folder(".", route)
+    if route == "own":
+        return [Drawing(candidate.name, route) for candidate in candidates()] + [Drawing(name, route) for name in LIBRARY]
+    placements = stored()
+    return [Drawing(candidate.name, route) for candidate in candidates() if candidate.name in placements]
+
+
+def named(names, route):
+    """The drawings of a route by name, or all of them when none is named. An unknown name fails."""
+    known = {drawing.name: drawing for drawing in drawings(route)}
+    if not names:
+        return list(known.values())
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        hint = f" (only candidates with a stored placement in {STORED})" if route != "own" else ""
+        raise CellError(f"{', '.join(unknown)}: no drawing of the study by route {route}{hint}")
+    return [known[name] for name in dict.fromkeys(names)]
+
+
+def draw_one(drawing, out):
+    """One drawing's views, its old ones removed first so that a failed drawing leaves none."""
+    target = folder(out, drawing.route)
+    for kind, suffix in VIEWS:
+        (target / kind / f"{drawing.name}.{suffix}").unlink(missing_ok=True)
+    if drawing.route == "own":
+        return build.drawn(drawing.entry(), drawing.found, drawing.devices(), target, drawing.header())
+    return placed(drawing.candidate, out)
+
+
+def draw(chosen, out, workers=None):
+    """The drawings, one a worker, slowest route first: {drawing: seconds}. Every failure is
+    named once all have ended."""
+    workers = max(1, min(len(chosen), workers or sessions.cores()))
+    chosen = sorted(chosen, key=lambda drawing: drawing.route == "own")
+    times, failed = {}, []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {drawing: pool.submit(draw_one, drawing, out) for drawing in chosen}
+        for drawing, future in futures.items():
+            try:
+                times[drawing] = future.result()
+            except Exception as error:
+                failed.append(f"{drawing.name} by route {drawing.route}: {error}")
+    if failed:
+        raise CellError(f"{len(failed)} of {len(chosen)} drawings failed\n  " + "\n  ".join(failed))
+    return times
 
 
 # ------------------------------------------------------------------
 #  Extraction
 # ------------------------------------------------------------------
 
-def config(names, out):
-    """A sign-off configuration for the drawn candidates, used for extraction only."""
-    out = Path(out) / "study"
-    lines = ["# generated by totalizer_gen.study for the energy study's extraction",
+def config(names, out, route):
+    """A sign-off configuration for one route's drawings, used for extraction only. Each route
+    has its own in its own folder, so a candidate's two drawings never share a path."""
+    base = folder(out, route)
+    base.mkdir(parents=True, exist_ok=True)
+    lines = [f"# generated by totalizer_gen.study for the extraction of the study's drawings by route {route}",
              'kind = "cells"', 'kit  = "sky130"', "", "[library]",
-             f"cells     = [{', '.join(repr(name).replace(chr(39), chr(34)) for name in names)}]",
-             f'layout    = "{out}/gds/{{cell}}.gds"',
-             f'schematic = "{out}/spice/{{cell}}.spice"', ""]
-    path = out / "study.toml"
+             f"cells     = [{', '.join(json.dumps(name) for name in names)}]",
+             f"layout    = {json.dumps(str(base / 'gds' / '{cell}.gds'))}",
+             f"schematic = {json.dumps(str(base / 'spice' / '{cell}.spice'))}", ""]
+    path = base / "extraction.toml"
     path.write_text("\n".join(lines))
     return path
 
 
-def extract(names, out):
-    """signoff extract on the candidates: {name: extracted netlist}."""
-    return energy_report.signoff_extract(config(names, out), names, Path(out) / "study", "the study's candidates")
+def extract(names, out, route):
+    """signoff extract on one route's drawings into its folder: {name: extracted netlist}."""
+    return energy_report.signoff_extract(config(names, out, route), names, folder(out, route),
+                                         f"the study's drawings by route {route}")
 
 
 # ------------------------------------------------------------------
-#  Measurement and choice
+#  Choice
 # ------------------------------------------------------------------
 
 @dataclass(frozen=True)
@@ -147,96 +252,208 @@ class Row:
     name: str
     per_operation: float     # J, definition (c)
     worst_delay: float       # s
+    route: str = "own"
 
 
 def choose(rows, delay_limit):
     """The row of least energy whose worst delay is within the limit. Equal energies go to
-    the faster row, then to the name first in order, so the pick never follows list order."""
+    the faster row, then to the name first in order, then to the route first in ROUTES, so
+    the pick never follows list order."""
     if not rows:
         raise CellError("the study has no measured candidate")
     for row in rows:
         if not (row.per_operation > 0 and row.worst_delay > 0):
             raise CellError(f"{row.name}: energy and delay must both be positive")
+        if row.route not in ROUTES:
+            raise CellError(f"{row.name}: route {row.route!r} is none of the study's {', '.join(ROUTES)}")
+    order = lambda row: (row.name, ROUTES.index(row.route))
     fitting = [row for row in rows if row.worst_delay <= delay_limit]
     if not fitting:
-        fastest = min(rows, key=lambda row: row.worst_delay)
+        fastest = min(rows, key=lambda row: (row.worst_delay, *order(row)))
         raise CellError(f"no candidate is within the kit's extracted fa_1 ({delay_limit * 1e12:.0f} ps); "
-                        f"the fastest, {fastest.name}, takes {fastest.worst_delay * 1e12:.0f} ps")
-    return min(fitting, key=lambda row: (row.per_operation, row.worst_delay, row.name))
+                        f"the fastest, {fastest.name}, takes {fastest.worst_delay * 1e12:.0f} ps "
+                        f"by route {fastest.route}")
+    return min(fitting, key=lambda row: (row.per_operation, row.worst_delay, *order(row)))
 
 
-def area_of(name, out):
-    """Cell area in um2 from the build's layout record."""
-    path = Path(out) / "study" / "layout" / f"{name}.json"
+# ------------------------------------------------------------------
+#  Measurement
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Measured:
+    """One drawing's figures from its extraction beside its schematic's."""
+    name: str
+    route: str
+    sites: int
+    extracted: energy.Figures
+    schematic: energy.Figures = None     # none for a kit cell
+
+
+def parasitic(extracted, schematic):
+    """The energy the layout adds, definition (c): extracted less schematic, in J."""
+    return extracted.per_operation - schematic.per_operation
+
+
+def sites_of(name, record):
+    """The sites of a drawing from its layout record."""
     try:
-        sites = json.loads(path.read_text())["sites"]
-    except (OSError, ValueError, KeyError) as error:
-        raise CellError(f"{name}: no layout record with its sites at {path} ({error})") from None
-    return template.width_of(sites) * template.HEIGHT / 1e6
+        sites = json.loads(Path(record).read_text())["sites"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CellError(f"{name}: no layout record with its sites at {record} ({error})") from None
+    if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+        raise CellError(f"{name}: the layout record {record} gives {sites!r} sites")
+    return sites
 
 
 def schematics(out):
-    """{name: schematic netlist} of every candidate, drawn or not, for figures without parasitics."""
-    folder = Path(out) / "study" / "schematic"
-    folder.mkdir(parents=True, exist_ok=True)
+    """{name: schematic netlist} of every own-route drawing, for its figures without parasitics."""
+    target = Path(out) / "study" / "schematic"
+    target.mkdir(parents=True, exist_ok=True)
     found = {}
-    for candidate in candidates():
-        path = folder / f"{candidate.name}.spice"
-        path.write_text(spice.subcircuit(candidate.name, candidate.found.ports, candidate.devices(),
-                                         header=candidate.header()))
-        found[candidate.name] = path
+    for drawing in drawings("own"):
+        path = target / f"{drawing.name}.spice"
+        path.write_text(spice.subcircuit(drawing.name, drawing.found.ports, drawing.devices(),
+                                         header=drawing.header()))
+        found[drawing.name] = path
     return found
 
 
 def run(out, corner, workers=None):
-    """Every candidate with a stored placement drawn, extracted and measured, beside the kit's fa_1.
-    Returns (lines, chosen row)."""
+    """Every drawing of both routes drawn, extracted and measured beside its schematic, with
+    the kit's extracted fa_1 and ha_1 and the library's extracted HA_1 where it is at hand.
+    Writes out/report/energy_study.md; returns (lines, chosen row)."""
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
-    placements = stored()
-    chosen = [candidate for candidate in candidates() if candidate.name in placements]
-    missing = [candidate.name for candidate in candidates() if candidate.name not in placements]
     workers = workers or sessions.cores()
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(draw, chosen, [out] * len(chosen)))
-    netlists = extract([candidate.name for candidate in chosen], out)
-    kit = energy_report.extract_kit(out, "study")["fa_1"]
-    folder = Path(out) / "study" / "energy"
-    jobs = [(energy.measure, (energy.cell_of(name, netlist, "FA"), corner, folder / name, "extracted"))
-            for name, netlist in netlists.items()]
-    jobs.append((energy.measure, (energy.kit_cell("sky130_fd_sc_hd__fa_1", kit), corner, folder / "fa_1", "extracted")))
-    plain = schematics(out)
-    jobs += [(energy.measure, (energy.cell_of(name, netlist, "FA"), corner, folder / f"{name}.schematic", "schematic"))
-             for name, netlist in plain.items()]
-    found = sessions.run_all(jobs, workers)
-    measured, reference, unextracted = found[:len(netlists)], found[len(netlists)], found[len(netlists) + 1:]
-    rows = [Row(found.cell, found.per_operation, found.worst_delay) for found in measured]
-    pick = choose(rows, reference.worst_delay)
+    chosen = drawings("own") + drawings("lclayout+repair")
+    draw(chosen, out, workers)
 
-    lines = [f"Energy study run of {stamp} (`totalizer-gen study run`), at {corner['name']}.",
-             f"Kit fa_1, extracted: (c) {reference.per_operation * 1e15:.2f} fJ, (a) "
-             f"{reference.supply_only * 1e15:.2f} fJ, worst delay {reference.worst_delay * 1e12:.0f} ps.", "",
-             "| candidate | form | Wp um | k | seed | area um2 | (c) fJ | (a) fJ | worst delay ps | A fF | B fF | CIN fF |",
-             "|-----------|------|-------|---|------|----------|--------|--------|----------------|------|------|--------|"]
-    for candidate, found in zip(chosen, measured):
-        pins = found.pin_capacitance
-        lines.append(f"| {candidate.name} | {candidate.form.replace('_', ' ')} | {template.um(candidate.unit_p)} | "
-                     f"{candidate.inner} | {placements[candidate.name][1]} | {area_of(candidate.name, out):.2f} | "
-                     f"{found.per_operation * 1e15:.2f} | {found.supply_only * 1e15:.2f} | "
-                     f"{found.worst_delay * 1e12:.0f} | "
-                     + " | ".join(f"{pins[pin] * 1e15:.2f}" for pin in ("A", "B", "CIN")) + " |")
-    lines += ["", f"Chosen: {pick.name}, the least energy within the kit's extracted fa_1's "
-                  f"{reference.worst_delay * 1e12:.0f} ps.", "",
-              "Every candidate from its schematic, with no parasitics, for the record only:", "",
-              "| candidate | drawn | (c) fJ | (a) fJ | worst delay ps | A fF | B fF | CIN fF |",
-              "|-----------|-------|--------|--------|----------------|------|------|--------|"]
-    for found in unextracted:
-        pins = found.pin_capacitance
-        lines.append(f"| {found.cell} | {'yes' if found.cell in placements else 'no'} | "
-                     f"{found.per_operation * 1e15:.2f} | {found.supply_only * 1e15:.2f} | "
-                     f"{found.worst_delay * 1e12:.0f} | " + " | ".join(f"{pins[pin] * 1e15:.2f}" for pin in ("A", "B", "CIN")) + " |")
-    if missing:
-        lines.append(f"Not drawn (no stored placement): {', '.join(missing)}.")
+    # extraction, a configuration a route
+    netlists = {}
+    for route in ROUTES:
+        names = [drawing.name for drawing in chosen if drawing.route == route]
+        if names:
+            netlists.update({Drawing(name, route): path for name, path in extract(names, out, route).items()})
+    kit = energy_report.extract_kit(out, "study")
+    plain = schematics(out)
+    library_half = Path(out) / "extracted" / "HA_1.spice"
+
+    # one ngspice run a job
+    runs = Path(out) / "study" / "energy"
+    keys, jobs = [], []
+
+    def job(key, cell, target, source):
+        keys.append(key)
+        jobs.append((energy.measure, (cell, corner, target, source)))
+
+    for drawing in chosen:
+        job(drawing, energy.cell_of(drawing.name, netlists[drawing], drawing.function),
+            folder(out, drawing.route) / "energy" / drawing.name, "extracted")
+    for name, netlist in plain.items():
+        job(("schematic", name), energy.cell_of(name, netlist, LIBRARY.get(name, "FA")),
+            runs / f"{name}.schematic", "schematic")
+    for name in ("fa_1", "ha_1"):
+        job(("kit", name), energy.kit_cell(energy_report.KIT + name, kit[name]), runs / name, "extracted")
+    if library_half.is_file():
+        job(("library", "HA_1"), energy.cell_of("HA_1", library_half, "HA"), runs / "HA_1.library", "extracted")
+    found = dict(zip(keys, sessions.run_all(jobs, workers)))
+
+    measured = [Measured(drawing.name, drawing.route,
+                         sites_of(drawing.name, folder(out, drawing.route) / "layout" / f"{drawing.name}.json"),
+                         found[drawing], found[("schematic", drawing.name)]) for drawing in chosen]
+    order = list(plain)
+    adders = sorted((row for row in measured if LIBRARY.get(row.name) != "HA"),
+                    key=lambda row: (order.index(row.name), ROUTES.index(row.route)))
+    halves = [row for row in measured if LIBRARY.get(row.name) == "HA"]
+    absent = None
+    if ("library", "HA_1") in found:
+        halves.append(Measured("HA_1", "library", sites_of("HA_1", Path(out) / "layout" / "HA_1.json"),
+                               found[("library", "HA_1")], found[("schematic", "HA_1")]))
+    else:
+        absent = library_half
+    halves.append(Measured("ha_1", "kit", None, found[("kit", "ha_1")]))
+    missing = [name for name in order if name not in LIBRARY and Drawing(name, "lclayout+repair") not in chosen]
+
+    lines, pick = report(adders, halves, found[("kit", "fa_1")], corner["name"], stamp, missing, absent)
     target = Path(out) / "report" / "energy_study.md"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("Generated by totalizer_gen.study; rebuilt by `totalizer-gen study run`.\n\n" + "\n".join(lines) + "\n")
+    target.write_text("Generated by totalizer_gen.study; rebuilt by `totalizer-gen study run`.\n\n"
+                      + "\n".join(lines) + "\n")
+    return lines, pick
+
+
+# ------------------------------------------------------------------
+#  Report
+# ------------------------------------------------------------------
+
+def _fj(value):
+    return f"{value * 1e15:.2f}"
+
+
+def _pins(figures, pins):
+    missing = [pin for pin in pins if pin not in figures.pin_capacitance]
+    if missing:
+        raise CellError(f"{figures.cell} ({figures.source}): no pin capacitance of {', '.join(missing)}")
+    return [_fj(figures.pin_capacitance[pin]) for pin in pins]
+
+
+def line(row, pins):
+    """A table row: extracted figures, then the schematic's and the parasitic share of (c)."""
+    found = row.extracted
+    cells = [row.name, row.route, "-" if row.sites is None else str(row.sites), *_pins(found, pins),
+             _fj(found.per_operation), _fj(found.supply_only), f"{found.worst_delay * 1e12:.0f}"]
+    if row.schematic is None:
+        cells += ["-"] * (len(pins) + 2)
+    else:
+        cells += [*_pins(row.schematic, pins), _fj(row.schematic.per_operation),
+                  _fj(parasitic(found, row.schematic))]
+    return "| " + " | ".join(cells) + " |"
+
+
+def header_lines(first, pins):
+    names = [first, "route", "sites", *(f"{pin} fF" for pin in pins), "(c) fJ", "(a) fJ", "worst delay ps",
+             *(f"schematic {pin} fF" for pin in pins), "schematic (c) fJ", "parasitic (c) fJ"]
+    return ["| " + " | ".join(names) + " |", "|" + "|".join("-" * (len(name) + 2) for name in names) + "|"]
+
+
+def report(adders, halves, reference, corner_name, stamp, missing=(), absent=None):
+    """(lines, chosen row). The choice is over the candidates' drawings of both routes, and
+    FA_1 at the library's sizing is shown beside them only. `absent` is the library HA_1's
+    netlist where it is not at hand."""
+    rows = [Row(row.name, row.extracted.per_operation, row.extracted.worst_delay, row.route)
+            for row in adders if row.name not in LIBRARY]
+    pick = choose(rows, reference.worst_delay)
+    adder_pins = topology.function("FA").inputs
+    half_pins = topology.function("HA").inputs
+
+    lines = ["# Energy study of FA_1", "",
+             f"Run of {stamp} (`totalizer-gen study run`) at {corner_name}. Definition (c), definition (a), "
+             f"worst delay and pin capacitance are those of the energy report, with {energy.LOAD * 1e15:g} fF "
+             "on each output. Each extracted netlist is from `signoff extract`, and each schematic is the "
+             "drawing's own netlist with no parasitics. The parasitic share is (c) extracted less (c) from "
+             "the schematic.", "",
+             "## 1. Full adder drawings", "",
+             "Every candidate is drawn by the own route, and each with a stored placement by lclayout and the "
+             "repair step as well. A candidate's name gives its form (T textbook, I inputs next), its unit pfet "
+             "width in tens of nanometres and the denominator of its inner factor k. FA_1 is the library's "
+             "sizing by the own route, shown for comparison. Table 1 gives every drawing.", "",
+             *header_lines("drawing", adder_pins)]
+    lines += [line(row, adder_pins) for row in adders]
+    if missing:
+        lines += ["", f"Not drawn by lclayout and the repair step, for want of a stored placement: {', '.join(missing)}."]
+
+    lines += ["", "## 2. Choice", "",
+              f"The kit's fa_1, extracted, draws {_fj(reference.per_operation)} fJ by (c) and "
+              f"{_fj(reference.supply_only)} fJ by (a), with a worst delay of {reference.worst_delay * 1e12:.0f} ps.", "",
+              f"Chosen: {pick.name} by route {pick.route}, the least energy by (c) of the candidates' drawings "
+              "whose worst delay is within the kit's extracted fa_1's. Equal energies go to the faster drawing, and "
+              "two drawings of one candidate equal in both to the own route. The library's FA_1 and HA_1 keep the "
+              "routes recorded in cells.toml until the study's second round applies this choice."]
+
+    lines += ["", "## 3. Half adder", "",
+              "HA_1 at the library's sizing is drawn by the own route. Table 2 gives it beside the library's HA_1 "
+              "and the kit's ha_1, both extracted.", "", *header_lines("cell", half_pins)]
+    lines += [line(row, half_pins) for row in halves]
+    if absent is not None:
+        lines += ["", f"The library's HA_1 is not at hand (no extracted netlist at {absent}), so it is not shown."]
     return lines, pick

@@ -258,6 +258,37 @@ def require_clean(source, name, sites):
                         f"lclayout+repair in cells.toml")
 
 
+def tidy(source, name, sites):
+    """An own-route cell: notches inside a net filled and small pieces padded, as the repair step
+    does, then the same rules checked. Nothing else is moved, and a rule still broken fails the cell.
+    Returns {rule: shapes mended}."""
+    layout, shapes = read(source, name)
+    width = template.width_of(sites)
+    add_rails(shapes, width)
+    mended = {}
+    for key, layer, spacing in (("li", layers.LI1, rules.LI_SPACE), ("m1", layers.MET1, rules.MET1_SPACE)):
+        shapes[layer], count = fill_notches(shapes[layer], spacing)
+        mended[RULE_NAMES["notch"][key]] = mended.get(RULE_NAMES["notch"][key], 0) + count
+    for key, (layer, _, _, spacing, _, area) in METALS.items():
+        shapes[layer], count = pad_area(shapes[layer], area, spacing, name, RULE_NAMES["area"][key])
+        mended[RULE_NAMES["area"][key]] = mended.get(RULE_NAMES["area"][key], 0) + count
+    left = broken(shapes)
+    if side_margin(shapes[layers.DIFF], width) < SIDE_MARGIN:
+        left.append(("difftap.3", "a cell side"))
+    if left:
+        listed = "; ".join(f"{rule} at {place}" for rule, place in left[:8])
+        raise CellError(f"{name}: the own route left {len(left)} broken rule(s): {listed}")
+    out = db.Layout()
+    out.dbu = layout.dbu
+    cell = out.create_cell(name)
+    for layer, region in shapes.items():
+        cell.shapes(out.layer(*layer)).insert(region)
+    options = db.SaveLayoutOptions()
+    options.format, options.write_context_info = "GDS2", False
+    out.write(str(source), options)
+    return {rule: count for rule, count in mended.items() if count}
+
+
 def repair(source, target, name, sites, points):
     """Mend the raw lclayout cell `source` into `target`. Returns a Repaired record."""
     layout, shapes = read(source, name)
