@@ -157,3 +157,43 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
      - The default stands only until the study, which must find its margin in the unit pair, the sum stage's order and the layout's parasitics. A margin under 5 % is printed and listed as a miss.
      - the energy report, section 4, and ``signoff/pending``, where FA_1's margin on the kit's extracted fa_1 stands as a miss
 
+
+4. Third round
+--------------
+
+The first drawn adders changed the plan's template, sizing, layout, studies and order of work. A review of those sections raised rows R9 to R13, all of which held on checking. Table 4 keeps each row with the test or run that covers it. R9 and R11 wait for steps 8 and 9 of the order of work (TIE to FA_4, then CMPR42_1 and the full block) and stand in ``signoff/pending`` until then.
+
+.. list-table:: Table 4. Third-round findings
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - covered by
+   * - R9
+     - high
+     - The order of work put the characterisation budget and the full block before CMPR42_1, which takes 80 % of the projected characterisation time and is needed for a block that uses every core cell.
+     - Step 8 brings the characteriser within its budget on a projection that counts CMPR42_1's own changes and routes a block with every cell drawn so far; step 9 measures CMPR42_1 and routes the full block.
+     - not yet: waits for steps 8 and 9 (``signoff/pending``)
+   * - R10
+     - high
+     - Three rules gave a repaired cell's route, so FA_1 could take a different route under each.
+     - One rule: ``lclayout`` for a cell lclayout draws clean, else ``lclayout+repair`` or ``own``, whichever draws less energy by (c) within the delay limit, and ``own`` where the repair cannot make it clean.
+     - the study's rows for both routes (energy document, section 6), which give each drawing's (c) energy, delay, sites and pin capacitances from one run; ``tests/test_study.py`` (the choice over both routes' drawings, ties in both orders). The choice for FA_1 and HA_1 is the study's second round, listed in ``signoff/pending``
+   * - R11
+     - high
+     - The carry-bar fault is planted in the repair stage of the lclayout route, so a move of FA_1 to the own route would leave it unplanted and missed.
+     - A planted fault whose cell changes route is planted again in the new route's layout stage. FA_4 is drawn by the own route, or its patched build is shown to route.
+     - the ``[[fault]]`` ``fa_1_carry_bar_cut_own`` in ``signoff/study.toml``, a second patch that leaves out the contacts of the sum stage's carry-bar gates in the own route and is caught by ``lvs`` on FA_1 drawn by that route, in CI's study sign-off. FA_4 is not built (``signoff/pending``)
+   * - R12
+     - medium
+     - FA_4's carry-stage gates have a 1.12 um nfet in one finger beside a 1.68 um pfet in two, so one poly column cannot hold each gate's pair.
+     - A gate's nfet and pfet are folded into the same finger count, the larger of the two.
+     - ``sizing.fold`` and ``tests/test_sizing.py`` (FA at drive 4 gives two fingers of 0.56 and 0.84 um, pairs folded in both orders, a garbled stage fails); ``tests/test_generator.py`` (a pair of unequal finger counts is refused naming both devices); the folded sum-stage nfets of FA_1_T63_K1 and FA_1_I63_K1, drawn and signed off in the study sign-off. FA_4 itself is not built
+   * - R13
+     - low
+     - The mirror adder's pull-down has four nodes of odd degree, so each row needs a break, and at a 0.46 um pitch throughout the cell needs more than 16 sites.
+     - Columns that share an uncontacted node sit at 0.36 um, contacted ones at 0.46 um. 16 sites stays the aim, and a miss is listed with its figure.
+     - ``tests/test_generator.py`` (every candidate's rows break exactly where their odd nodes require, the half adder's OAI stage without a break); the study's site counts (energy document, section 6). FA_1's sizing takes 18 sites, a miss listed in ``signoff/pending``

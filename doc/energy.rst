@@ -290,7 +290,7 @@ Every candidate was drawn by the layout route (lclayout and the repair step), at
      - 8.01
      - 6.08
 
-Table 5 gives every candidate from its schematic, with no parasitics, from the same study run (``study.schematics``). These figures are not used for the choice. They show that the undrawn FA_1_T42_K3, with every device at 0.42 um, would draw the least energy before parasitics, and that the schematic delays are about 60 % of the extracted ones, so whether it would meet the delay limit after extraction is not known.
+Table 5 gives every candidate from its schematic, with no parasitics, from the same study run (``study.schematics``). These figures are not used for the choice. They show that the undrawn FA_1_T42_K3, with every device at 0.42 um, would draw the least energy before parasitics, and that the schematic delays are about 60 % of the extracted ones. Drawn by the own route (section 6), it takes 613 ps after extraction, over the kit's extracted fa_1.
 
 .. list-table:: Table 5. Every candidate from its schematic, tt_025C_1v80
    :header-rows: 1
@@ -403,7 +403,7 @@ Table 5 gives every candidate from its schematic, with no parasitics, from the s
 4. The library against the kit
 -------------------------------
 
-Table 6 gives the library's adders beside the kit's cells, from the report run of 2026-12-20 12:15 UTC. FA_1 draws 44.62 fJ at tt, 1.529 times the kit's fa_1 from its own SPICE, which carries no parasitics, and 0.983 times the kit's extracted fa_1. The first misses the specification row ``fa_1_energy_vs_kit`` (at most 1.0), which ``signoff run`` judged by the ``energy`` bench at 1.5288 in its run of 12:18 UTC. The second is a margin of 1.7 %, under the 5 % of finding F6. Both misses stand in ``signoff/pending``. HA_1 draws 0.995 times the kit's extracted ha_1 with a worst delay of 315 ps against its 296 ps.
+Table 6 gives the library's adders beside the kit's cells, from the report run of 2026-12-20 18:40 UTC, made after INV_1 was redrawn by the own generator's general route and HA_1's and FA_1's pins were brought over track crossings. FA_1 draws 44.64 fJ at tt, 1.530 times the kit's fa_1 from its own SPICE, which carries no parasitics, and 0.983 times the kit's extracted fa_1. The first misses the specification row ``fa_1_energy_vs_kit`` (at most 1.0), which ``signoff run`` judged by the ``energy`` bench at 1.5296 in its run of 18:45 UTC. The second is a margin of 1.7 %, under the 5 % of finding F6. Both misses stand in ``signoff/pending``. HA_1 draws 0.998 times the kit's extracted ha_1 with a worst delay of 316 ps against its 296 ps.
 
 .. list-table:: Table 6. Library cells by definition (c), extracted
    :header-rows: 1
@@ -418,37 +418,316 @@ Table 6 gives the library's adders beside the kit's cells, from the report run o
      - over kit extracted
    * - FA_1
      - ss_100C_1v60
-     - 20.82
-     - 35.05
-     - 988
+     - 20.84
+     - 35.07
+     - 989
      - fa_1
-     - 1.549
-     - 0.982
+     - 1.550
+     - 0.983
    * - FA_1
      - tt_025C_1v80
-     - 26.23
-     - 44.62
+     - 26.26
+     - 44.64
      - 573
      - fa_1
-     - 1.529
+     - 1.530
      - 0.983
    * - HA_1
      - tt_025C_1v80
-     - 23.35
-     - 30.50
-     - 315
+     - 23.45
+     - 30.59
+     - 316
      - ha_1
-     - 1.344
-     - 0.995
+     - 1.348
+     - 0.998
 
-No candidate drawn could meet the row: the least energy among them is 44.70 fJ, against 29.19 fJ for the kit's fa_1 before parasitics. Before parasitics the same adders draw 26.57 to 29.19 fJ at k = 1/3 (table 5), so the row's comparison sets an extracted cell against a schematic one.
+No candidate drawn in the first round could meet the row: the least energy among them is 44.70 fJ, against 29.19 fJ for the kit's fa_1 before parasitics. Before parasitics the same adders draw 26.57 to 29.19 fJ at k = 1/3 (table 5), so the row's comparison sets an extracted cell against a schematic one.
 
 5. Hand calculation
 -------------------
 
-One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.3 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 12:15 UTC the change drew 19.21 fJ from VPWR against 17.53 fJ by the hand calculation, a ratio of 1.096, and the reverse change drew 25.60 fJ, a ratio of 1.461, because SUMb and the nodes of the sum stage's pfet stacks charge.
+One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.3 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 18:40 UTC the change drew 19.28 fJ from VPWR against 17.60 fJ by the hand calculation, a ratio of 1.095, and the reverse change drew 25.62 fJ, a ratio of 1.455, because SUMb and the nodes of the sum stage's pfet stacks charge.
 
-6. Not done
+6. Drawings by the own route
+----------------------------
+
+The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each stage's finger pairs along an Euler path of both rows, contacts each gate in the gap between the rows, where a column that shares an uncontacted node at the 0.36 um poly pitch has no room it contacts beside a row, and routes on li1 with met1 where nets cross. Every one of the twelve candidates is drawn by it, with HA_1 and FA_1 at the library's sizing. Their layouts pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment`` in ``signoff run signoff/study.toml``, which CI runs on every build (``make study-signoff``), and a second carry-bar cut, planted in the own route's layout stage, is caught there by ``lvs`` on FA_1.
+
+Table 7 gives every drawing of both routes, from the study run of 2026-12-20 18:39 UTC (``totalizer-gen study run`` on the machine's eight cores), at tt_025C_1v80 with the conditions of table 1. Pin capacitances are from the extracted netlist, and the schematic's (c) energy is that of the drawing's own netlist with no parasitics, whose pin capacitances table 5 gives. The parasitic share is the extracted (c) energy less the schematic's. FA_1 by the own route has FA_1_T63_K3's devices and the same figures.
+
+.. list-table:: Table 7. Drawings of the study by both routes, extracted, tt_025C_1v80
+   :header-rows: 1
+
+   * - drawing
+     - route
+     - sites
+     - A fF
+     - B fF
+     - CIN fF
+     - (c) fJ
+     - (a) fJ
+     - worst delay ps
+     - schematic (c) fJ
+     - parasitic fJ
+   * - FA_1_T42_K1
+     - own
+     - 19
+     - 11.19
+     - 11.30
+     - 7.99
+     - 61.33
+     - 33.28
+     - 493
+     - 43.72
+     - 17.61
+   * - FA_1_T42_K1
+     - lclayout and repair
+     - 24
+     - 11.77
+     - 10.88
+     - 8.14
+     - 61.16
+     - 32.81
+     - 468
+     - 43.72
+     - 17.44
+   * - FA_1_T42_K2
+     - own
+     - 18
+     - 7.04
+     - 7.25
+     - 5.22
+     - 44.68
+     - 26.68
+     - 659
+     - 28.20
+     - 16.47
+   * - FA_1_T42_K2
+     - lclayout and repair
+     - 24
+     - 7.80
+     - 7.48
+     - 5.83
+     - 45.80
+     - 26.34
+     - 620
+     - 28.20
+     - 17.60
+   * - FA_1_T42_K3
+     - own
+     - 18
+     - 6.81
+     - 6.95
+     - 4.87
+     - 42.36
+     - 25.18
+     - 613
+     - 26.57
+     - 15.79
+   * - FA_1_T63_K1
+     - own
+     - 23
+     - 12.59
+     - 13.35
+     - 10.31
+     - 71.91
+     - 38.58
+     - 388
+     - 50.99
+     - 20.92
+   * - FA_1_T63_K2
+     - own
+     - 18
+     - 8.11
+     - 8.05
+     - 5.81
+     - 49.13
+     - 28.88
+     - 511
+     - 32.26
+     - 16.87
+   * - FA_1_T63_K2
+     - lclayout and repair
+     - 22
+     - 8.40
+     - 8.32
+     - 6.01
+     - 49.93
+     - 28.98
+     - 503
+     - 32.26
+     - 17.68
+   * - FA_1_T63_K3
+     - own
+     - 18
+     - 7.04
+     - 7.11
+     - 5.03
+     - 44.02
+     - 26.34
+     - 597
+     - 27.93
+     - 16.09
+   * - FA_1_T63_K3
+     - lclayout and repair
+     - 20
+     - 7.25
+     - 7.18
+     - 5.61
+     - 44.75
+     - 26.27
+     - 575
+     - 27.93
+     - 16.82
+   * - FA_1_I42_K1
+     - own
+     - 19
+     - 10.88
+     - 10.30
+     - 7.08
+     - 63.54
+     - 37.55
+     - 502
+     - 46.28
+     - 17.27
+   * - FA_1_I42_K1
+     - lclayout and repair
+     - 24
+     - 11.17
+     - 10.41
+     - 7.45
+     - 64.81
+     - 38.09
+     - 503
+     - 46.28
+     - 18.54
+   * - FA_1_I42_K2
+     - own
+     - 19
+     - 6.56
+     - 6.55
+     - 4.48
+     - 44.25
+     - 28.03
+     - 644
+     - 29.47
+     - 14.79
+   * - FA_1_I42_K3
+     - own
+     - 18
+     - 6.20
+     - 6.34
+     - 4.06
+     - 42.39
+     - 27.08
+     - 617
+     - 27.83
+     - 14.56
+   * - FA_1_I63_K1
+     - own
+     - 25
+     - 14.38
+     - 12.41
+     - 9.22
+     - 79.57
+     - 46.44
+     - 457
+     - 54.08
+     - 25.49
+   * - FA_1_I63_K2
+     - own
+     - 19
+     - 7.67
+     - 7.35
+     - 5.06
+     - 49.43
+     - 30.93
+     - 517
+     - 33.80
+     - 15.63
+   * - FA_1_I63_K2
+     - lclayout and repair
+     - 22
+     - 8.63
+     - 8.01
+     - 6.08
+     - 53.18
+     - 32.23
+     - 535
+     - 33.80
+     - 19.38
+   * - FA_1_I63_K3
+     - own
+     - 18
+     - 6.43
+     - 6.49
+     - 4.23
+     - 44.04
+     - 28.22
+     - 599
+     - 29.19
+     - 14.85
+   * - FA_1
+     - own
+     - 18
+     - 7.04
+     - 7.11
+     - 5.03
+     - 44.02
+     - 26.34
+     - 597
+     - 27.93
+     - 16.09
+
+The own route draws each sizing at k = 1/2 and 1/3 in 18 or 19 sites, against 20 to 24 for lclayout and the repair step, and the two sizings with fingered pfets (Wp = 0.63 um, k = 1), which lclayout did not route, in 23 and 25. It brings FA_1_T63_K3 from 44.75 to 44.02 fJ, its parasitic share from 16.82 to 16.09 fJ and its CIN pin from 5.61 to 5.03 fF, and it is a little slower (597 against 575 ps). Of the sizings that lclayout did not draw, FA_1_T42_K3 and FA_1_I42_K3 draw the least energy of all (42.36 and 42.39 fJ), but their worst delays (613 and 617 ps) are over the kit's extracted fa_1 (601 ps). By the study's rule the least energy within that limit is therefore FA_1_T63_K3 by the own route, at 0.970 times the kit's extracted fa_1. The library keeps FA_1 and HA_1 on their recorded routes in this round; the second round applies the one route rule of architecture section 5 to them (``signoff/pending``).
+
+The own route draws FA_1's sizing in 18 sites, not the kit's 16 that the third review keeps as the aim. A gate contacted in the gap needs a 0.48 um pitch to its neighbour's contact, and a net that crosses the gap in li1 needs 0.34 um on each side of it to the gate contacts, which makes 0.68 um at its boundary. Table 8 gives HA_1 by the own route beside the library's HA_1 and the kit's ha_1, from the same run.
+
+.. list-table:: Table 8. HA_1 by the own route, tt_025C_1v80
+   :header-rows: 1
+
+   * - cell
+     - route
+     - sites
+     - A fF
+     - B fF
+     - (c) fJ
+     - (a) fJ
+     - worst delay ps
+     - schematic (c) fJ
+     - parasitic fJ
+   * - HA_1
+     - own
+     - 12
+     - 3.10
+     - 3.23
+     - 30.47
+     - 23.62
+     - 333
+     - 20.80
+     - 9.67
+   * - HA_1
+     - library
+     - 15
+     - 3.36
+     - 3.24
+     - 30.59
+     - 23.45
+     - 316
+     - 20.80
+     - 9.79
+   * - ha_1
+     - kit
+     - -
+     - 3.26
+     - 3.03
+     - 30.65
+     - 23.89
+     - 296
+     - -
+     - -
+
+7. Not done
 -----------
 
-The transmission-gate adder, among the rivals of the design review's table 2, is not drawn (next release). Six of the twelve candidates were not drawn (section 3). The series-multiplier fault could not be planted on FA_1, because lclayout does not route the narrowed widths from FA_1's placement (``signoff/pending``). FA_2, FA_4 and CMPR42_1 are not built, so the report gives FA_1 and HA_1 only.
+The transmission-gate adder, among the rivals of the design review's table 2, is not drawn (next release). Six of the twelve candidates are drawn by the own route only, because lclayout routed them from no placement tried (section 3). The series-multiplier fault could not be planted on FA_1, because lclayout does not route the narrowed widths from FA_1's placement, and it waits for FA_4 (``signoff/pending``). FA_2, FA_4 and CMPR42_1 are not built, so the report gives FA_1 and HA_1 only. FA_1's 18 sites by the own route miss the 16-site aim (``signoff/pending``).
