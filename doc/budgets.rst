@@ -4,7 +4,7 @@ Budgets
 1. Measured stage times
 -----------------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 16:30 to 16:46 UTC, on a clean clone of commit 17479d0, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1 and FA_1, every one characterised, and the first routed block.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-20 from 18:49 to 19:07 UTC, on a clean clone of commit 7dc0a93, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1 and FA_1, every one characterised, the first routed block, and the energy study's drawings by the own generator.
 
 .. list-table:: Table 1. Stage times, two cores
    :header-rows: 1
@@ -14,37 +14,43 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
      - measured
      - budget
    * - installs (venv, lclayout, gdstk, klayout, numpy, pytest)
-     - 60 s
+     - 50 s
      - 3 min
    * - layout of the listed cells (FA_1 and HA_1 by lclayout and the repair step, INV_1 and TAP by the own generator)
-     - 99 s
+     - 83 s
      - 4 min
    * - extraction (``signoff extract``)
-     - 4 s
+     - 3 s
      - 1 min
    * - characterisation, INV_1, HA_1 and FA_1 at both corners with their case passes (18 ngspice sessions on 2 workers)
-     - 310 s
+     - 236 s
      - 12 min
    * - Liberty and Verilog
-     - under 1 s
+     - 1 s
      - (in characterisation)
-   * - unit tests (421 tests)
-     - 77 s
+   * - unit tests (529 tests)
+     - 86 s
      - 2 min
    * - energy check (100 tables, one session a corner), lab comparison and energy report (13 ngspice runs and the kit's extraction)
-     - 35 s, 27 s and 128 s
+     - 37 s, 29 s and 124 s
      - 4 min with the case pass, reports and datasheets
    * - block, from the generator to the routed GDS, with both gate-level simulations (``make block``, the flow on 2 cores)
-     - 81 s
+     - 83 s
      - 4 min
-   * - ``signoff run`` with its two faults and ``routed`` (the faults 117 s of it)
-     - 160 s
+   * - ``signoff run`` with its two faults and ``routed`` (the faults 126 s of it)
+     - 167 s
      - 14 min plus 6 min for fault builds
+   * - the study's 14 drawings by the own generator, 2 workers (``make study-signoff``)
+     - 104 s
+     - none of its own (reserve of 10 min)
+   * - ``signoff run signoff/study.toml`` on DRC, LVS, extraction, LEF, abutment and the own route's fault
+     - 81 s
+     - none of its own (reserve of 10 min)
    * - whole ``.ci/run``
-     - 983 s
+     - 1083 s
      - 60 min
 
-Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The case pass runs inside the characterisation stage, so the line of 4 minutes holds 190 s of the energy check, lab comparison and energy report beside it. The block took 81 s against its line of 4 minutes: 7 s to generate, map and simulate the mapped netlist, 70 s in the OpenROAD flow scripts, and 4 s for the checks of the routed block. The same block routed on eight cores gave the same final DEF.
+Most of the characterisation and energy-check time is spent loading the device models, which takes 7 to 10 s a session on this machine. The case pass runs inside the characterisation stage, so the line of 4 minutes holds 190 s of the energy check, lab comparison and energy report beside it. The block took 83 s against its line of 4 minutes. Of the study's drawings, FA_1_I63_K1 and FA_1_T63_K1 take the longest (68 and 36 s), because their wiring fits only at wider pitches, which the generator tries in turn; every other drawing takes under 10 s. The two study stages take 185 s of the plan's 10 min reserve.
 
 2. Characterisation time and grid size
 --------------------------------------

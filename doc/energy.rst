@@ -451,7 +451,7 @@ One change of FA_1's extracted netlist is compared with a hand calculation on ev
 6. Drawings by the own route
 ----------------------------
 
-The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each stage's finger pairs along an Euler path of both rows, contacts each gate in the gap between the rows, where a column that shares an uncontacted node at the 0.36 um poly pitch has no room it contacts beside a row, and routes on li1 with met1 where nets cross. Every one of the twelve candidates is drawn by it, with HA_1 and FA_1 at the library's sizing. Their layouts pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment`` in ``signoff run signoff/study.toml``, which CI runs on every build (``make study-signoff``), and a second carry-bar cut, planted in the own route's layout stage, is caught there by ``lvs`` on FA_1.
+The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each stage's finger pairs along an Euler path of both rows, contacts each gate in the gap between the rows, where a column that shares an uncontacted node at the 0.36 um poly pitch has no room it contacts beside a row, and routes on li1 with met1 where nets cross. Every one of the twelve candidates is drawn by it, with HA_1 and FA_1 at the library's sizing. Their layouts pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment`` in ``signoff run signoff/study.toml``, which CI runs on every build (``make study-signoff``), and a second carry-bar cut, planted in the own route's layout stage, is caught there by ``lvs`` on FA_1. The CI run of 2026-12-20 from 18:49 to 19:07 UTC on commit 7dc0a93 passed all six of those checks in 81 s on two cores (budgets, section 1).
 
 Table 7 gives every drawing of both routes, from the study run of 2026-12-20 18:39 UTC (``totalizer-gen study run`` on the machine's eight cores), at tt_025C_1v80 with the conditions of table 1. Pin capacitances are from the extracted netlist, and the schematic's (c) energy is that of the drawing's own netlist with no parasitics, whose pin capacitances table 5 gives. The parasitic share is the extracted (c) energy less the schematic's. FA_1 by the own route has FA_1_T63_K3's devices and the same figures.
 

@@ -244,6 +244,17 @@ def read(source, name):
     return layout, shapes
 
 
+def write(shapes, dbu, name, target):
+    out = db.Layout()
+    out.dbu = dbu
+    cell = out.create_cell(name)
+    for layer, region in shapes.items():
+        cell.shapes(out.layer(*layer)).insert(region)
+    options = db.SaveLayoutOptions()
+    options.format, options.write_context_info = "GDS2", False
+    out.write(str(target), options)
+
+
 def require_clean(source, name, sites):
     """A cell recorded under the plain lclayout route must need no mending."""
     _, shapes = read(source, name)
@@ -278,14 +289,7 @@ def tidy(source, name, sites):
     if left:
         listed = "; ".join(f"{rule} at {place}" for rule, place in left[:8])
         raise CellError(f"{name}: the own route left {len(left)} broken rule(s): {listed}")
-    out = db.Layout()
-    out.dbu = layout.dbu
-    cell = out.create_cell(name)
-    for layer, region in shapes.items():
-        cell.shapes(out.layer(*layer)).insert(region)
-    options = db.SaveLayoutOptions()
-    options.format, options.write_context_info = "GDS2", False
-    out.write(str(source), options)
+    write(shapes, layout.dbu, name, source)
     return {rule: count for rule, count in mended.items() if count}
 
 
@@ -323,12 +327,5 @@ def repair(source, target, name, sites, points):
         listed = "; ".join(f"{rule} at {place}" for rule, place in left[:8])
         raise CellError(f"{name}: the repair left {len(left)} broken rule(s): {listed}")
 
-    out = db.Layout()
-    out.dbu = layout.dbu
-    cell = out.create_cell(name)
-    for layer, region in shapes.items():
-        cell.shapes(out.layer(*layer)).insert(region)
-    options = db.SaveLayoutOptions()
-    options.format, options.write_context_info = "GDS2", False
-    out.write(str(target), options)
+    write(shapes, layout.dbu, name, target)
     return result

@@ -60,6 +60,6 @@ Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout w
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed schematics, abstracts, Liberty and Verilog, copies of the built ones |
 | `layout/placements/` | lclayout placements of the cells on an lclayout route, one JSON file a cell, and in `study/` those of the energy study's candidates, named CANDIDATE.seedN.json |
 | `benches/`    | probes for the plan's review and the characterisation time bench |
-| `signoff/`    | sign-off configuration, the locked limits, the pending list     |
+| `signoff/`    | sign-off configurations of the library and of the study's own-route drawings, the locked limits, the pending list |
 | `tests/`      | unit tests, `cases/` for inputs written here, `faults/` for planted faults |
 | `doc/`        | layout routes, characterisation, energy, routed block, design review, budgets |
