@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from totalizer_gen import lef
+from totalizer_gen import catalogue, lef
 from totalizer_gen.errors import CellError
 from totalizer_gen.layout import crossings, layers, post, rules
 
@@ -171,3 +171,9 @@ VIEWS = sorted(REPOSITORY.glob("lef/*.lef")) + sorted(REPOSITORY.glob("build/**/
 @pytest.mark.parametrize("path", VIEWS, ids=[str(path.relative_to(REPOSITORY)) for path in VIEWS])
 def test_view_signal_pins_on_crossings(path):
     lef.check_crossings(path.read_text(), str(path.relative_to(REPOSITORY)))
+
+
+def test_every_listed_cell_has_a_committed_view_to_check():
+    # An empty glob would leave the check above with nothing to run.
+    listed = {entry.name for entry in catalogue.read(REPOSITORY / "cells.toml")}
+    assert listed <= {path.stem for path in VIEWS if path.parent == REPOSITORY / "lef"}
