@@ -44,7 +44,7 @@ Table 2 gives the measurement conventions, which are written into the Liberty he
    * - wells
      - VPB tied to VPWR and VNB to VGND, so well currents count in VPWR
    * - time step
-     - at most a tenth of the input ramp and at most 10 ps
+     - 0.99 times the lesser of a tenth of the input ramp and 10 ps, so that no ramp is a whole number of largest steps. At exactly 10 ps, ngspice 45 stopped with "timestep too small" at the end of a 2.5 ns ramp of FA_2 at tt_025C_1v80 (1.5 ns slew, 26.75 fF), having landed a few ulps short of it
    * - simulator
      - ngspice 45 in batch mode, one thread (``set num_threads=1``), one run folder a session
 

@@ -39,17 +39,17 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - A fault build through Make re-characterises the library, and the new Liberty then matches the faulty cell.
      - high
      - A fault's build remakes only its cell, up to ``signoff extract``; the committed Liberty is judged against it.
-     - the ``internal_power_halved`` fault rewrites only the Liberty from the stored records, and ``fa_1_carry_bar_cut`` remakes FA_1 alone (``totalizer-gen cell FA``); neither characterises anything again. The series-multiplier fault, which would judge the committed Liberty against a changed cell, is not planted (``signoff/pending``)
+     - the ``internal_power_halved`` fault rewrites only the Liberty from the stored records, and ``fa_1_carry_bar_cut`` remakes FA_1 alone (``totalizer-gen cell FA``); neither characterises anything again. ``series_multiplier_one`` remakes FA_4 alone (``totalizer-gen cell FA --drive 4``, then ``signoff extract``), so the committed Liberty is judged against the narrowed cell, and ``arcs`` catches it (59 of 333 items failed in the ``signoff run`` of 2026-12-21 01:54 UTC)
    * - F6
      - At the 0.42/0.63 unit pair FA_1's margin on the kit's fa_1 (1.5 %) is under the 5 % agreement of the energy runs.
      - high
      - The default unit pair is 0.42/0.42; the report prints the margin beside the runs' agreement.
-     - the energy report, section 4, which prints FA_1's margin on the kit's fa_1 from both netlists and lists a margin under 5 % as a miss. The study's second round chose the pair 0.42/0.42, at which the margin on the extracted fa_1 is 11.3 % (energy report run of ENERGYRUN); the margin on the kit's fa_1 from its SPICE stands in ``signoff/pending`` under the specification row
+     - the energy report, section 4, which prints FA_1's margin on the kit's fa_1 from both netlists and lists a margin under 5 % as a miss. The study's second round chose the pair 0.42/0.42, at which the margin on the extracted fa_1 is 11.3 % (energy report run of 2026-12-21 01:49 UTC); the margin on the kit's fa_1 from its SPICE stands in ``signoff/pending`` under the specification row
    * - F7
      - No net of the reduction tree calls for FA_2 or FA_4, so ``routed`` misses them.
      - high
      - The block generator places FA_2, FA_4, BUF_2 and INV_4 by name, marked dont_touch.
-     - in part: ``tests/test_block.py`` counts the masters of the first block's synthesised netlist before placement (48 FA_1, 15 HA_1, 17 INV_1), and ``make block`` counts them again in the routed netlist. FA_2, FA_4, BUF_2 and INV_4 are not drawn, so no cell is placed by name yet, and the rest stands in ``signoff/pending`` as ``project:review:F7_named_drives``
+     - in part: ``tests/test_block.py`` counts the masters of the first block's synthesised netlist before placement (48 FA_1, 15 HA_1, 17 INV_1), and ``make block`` counts them again in the routed netlist. FA_2 and FA_4 are drawn and pass every check of their own (``signoff run`` of 2026-12-21 01:54 UTC), but the block generator places none of FA_2, FA_4, BUF_2 and INV_4 by name, so ``routed`` fails on the uses of FA_2 and FA_4. That part waits for the block of step 8 and stands in ``signoff/pending`` as ``totalizer:routed:uses/FA_2``, ``totalizer:routed:uses/FA_4`` and ``project:review:F7_named_drives``
    * - F8
      - The first block has no filler and no TIE; narrow gaps split the nwell (nwell.2a) and the constants have no source.
      - high
@@ -135,7 +135,7 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
      - high
      - At k = 1/3 every device of FA_1 and HA_1 sits on the 0.42 um clamp, so the series multiplier patched to 1 changes no width there, and with inner stages not scaled by drive FA_2 and FA_4 would change only in their output inverters.
      - Inner stages are sized at k d. The fault's entry targets a cell whose slowest arc runs through a narrowed stack, and stays pending until that cell is built. No width is raised so that the fault shows.
-     - ``tests/test_sizing.py`` (inner stages at k times the drive). At the pair 0.42/0.42 and k = 1/3 that the study's second round chose, every device of INV_1, HA_1 and FA_1 sits on the clamp, so the fault is not planted; its row stands in ``signoff/pending`` until FA_4 is built
+     - ``tests/test_sizing.py`` (inner stages at k times the drive, and FA_4 device by device against a table worked from the rule). At the pair 0.42/0.42 and k = 1/3 every device of INV_1, HA_1 and FA_1 sits on the clamp, but FA_4's inner stages (1.12 and 1.68 um) do not. The ``[[fault]]`` ``series_multiplier_one`` narrows them to 0.56 um and is caught by ``arcs`` in CI's ``signoff run``: in the run of 2026-12-21 01:54 UTC, A to SUM fall at tt (10 ps, 160 fF) took 876.7 ps in ngspice against 642.6 ps in the committed table
    * - R5
      - medium
      - The inner factor was defined as a load in unit-inverter inputs and also called 1 for FA_1, so the definition and table 4 disagreed.
@@ -155,13 +155,13 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
      - medium
      - Under (c) the default sizing's schematic margin over the kit is 3.4 %, under the 5 % of F6, before any parasitic.
      - The default stands only until the study, which must find its margin in the unit pair, the sum stage's order and the layout's parasitics. A margin under 5 % is printed and listed as a miss.
-     - the energy report, section 4. FA_1's margin on the kit's extracted fa_1 is 11.3 % since the study's second round (energy report run of ENERGYRUN), over 5 %, so its row has left ``signoff/pending``; its margin on the kit's fa_1 from its SPICE stands there under the specification row
+     - the energy report, section 4. FA_1's margin on the kit's extracted fa_1 is 11.3 % since the study's second round (energy report run of 2026-12-21 01:49 UTC), over 5 %, so its row has left ``signoff/pending``; its margin on the kit's fa_1 from its SPICE stands there under the specification row
 
 
 4. Third round
 --------------
 
-The first drawn adders changed the plan's template, sizing, layout, studies and order of work. A review of those sections raised rows R9 to R13, all of which held on checking. Table 4 keeps each row with the test or run that covers it. R9 and R11 wait for steps 8 and 9 of the order of work (TIE to FA_4, then CMPR42_1 and the full block) and stand in ``signoff/pending`` until then.
+The first drawn adders changed the plan's template, sizing, layout, studies and order of work. A review of those sections raised rows R9 to R13, all of which held on checking. Table 4 keeps each row with the test or run that covers it. R9 waits for steps 8 and 9 of the order of work (the characteriser's budget and the block with every cell so far, then CMPR42_1 and the full block) and stands in ``signoff/pending`` until then. R11 is covered since FA_4 was built.
 
 .. list-table:: Table 4. Third-round findings
    :header-rows: 1
@@ -186,12 +186,12 @@ The first drawn adders changed the plan's template, sizing, layout, studies and 
      - high
      - The carry-bar fault is planted in the repair stage of the lclayout route, so a move of FA_1 to the own route would leave it unplanted and missed.
      - A planted fault whose cell changes route is planted again in the new route's layout stage. FA_4 is drawn by the own route, or its patched build is shown to route.
-     - FA_1 moved to the own route in the study's second round, and the ``[[fault]]`` ``fa_1_carry_bar_cut`` in ``signoff/totalizer.toml`` now applies the own route's patch, which leaves out the contacts of the sum stage's carry-bar gates in that route's layout stage and is caught by ``lvs`` in CI's ``signoff run``; ``fa_1_carry_bar_cut_own`` in ``signoff/study.toml`` plants the same patch on the study's drawing. FA_4 is not built (``signoff/pending``)
+     - FA_1 moved to the own route in the study's second round, and the ``[[fault]]`` ``fa_1_carry_bar_cut`` in ``signoff/totalizer.toml`` now applies the own route's patch, which leaves out the contacts of the sum stage's carry-bar gates in that route's layout stage and is caught by ``lvs`` in CI's ``signoff run``; ``fa_1_carry_bar_cut_own`` in ``signoff/study.toml`` plants the same patch on the study's drawing. FA_4 is drawn by the own route and passes every check of its own at both corners, and the series-multiplier fault's build redraws the narrowed FA_4 by the own route, which routes in 20 sites, and is caught by ``arcs`` (``signoff run`` of 2026-12-21 01:54 UTC)
    * - R12
      - medium
      - FA_4's carry-stage gates have a 1.12 um nfet in one finger beside a 1.68 um pfet in two, so one poly column cannot hold each gate's pair.
      - A gate's nfet and pfet are folded into the same finger count, the larger of the two.
-     - ``sizing.fold`` and ``tests/test_sizing.py`` (FA at drive 4 at the first round's unit pair gives two fingers of 0.56 and 0.84 um, pairs folded in both orders, a garbled stage fails); ``tests/test_generator.py`` (a pair of unequal finger counts is refused naming both devices); the folded sum-stage nfets of FA_1_T63_K1, drawn and signed off in the study sign-off (FA_1_I63_K1 has not been drawn since the second round's pin rule). FA_4 itself is not built
+     - ``sizing.fold`` and ``tests/test_sizing.py`` (FA at drive 4 at the first round's unit pair gives two fingers of 0.56 and 0.84 um, pairs folded in both orders, a garbled stage fails); ``tests/test_generator.py`` (a pair of unequal finger counts is refused naming both devices); the folded sum-stage nfets of FA_1_T63_K1, drawn and signed off in the study sign-off, with FA_1_I63_K1's since the own route keeps pin pads clear while routing (energy document, section 11); FA_4, whose three-high stack and output inverters each fold into two fingers of 0.84 um on shared columns, passes ``lvs`` in the ``signoff run`` of 2026-12-21 01:54 UTC
    * - R13
      - low
      - The mirror adder's pull-down has four nodes of odd degree, so each row needs a break, and at a 0.46 um pitch throughout the cell needs more than 16 sites.

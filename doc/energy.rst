@@ -451,7 +451,7 @@ One change of FA_1's extracted netlist is compared with a hand calculation on ev
 6. Drawings by the own route
 ----------------------------
 
-The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each stage's finger pairs along an Euler path of both rows, contacts each gate in the gap between the rows, where a column that shares an uncontacted node at the 0.36 um poly pitch has no room it contacts beside a row, and routes on li1 with met1 where nets cross. In the first round every one of the twelve candidates was drawn by it, with HA_1 and FA_1 at the library's sizing; since the second round's pin rule FA_1_I63_K1 is not (section 7). The drawings pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment`` in ``signoff run signoff/study.toml``, which CI runs on every build (``make study-signoff``), and a second carry-bar cut, planted in the own route's layout stage, is caught there by ``lvs`` on FA_1. The CI run of 2026-12-20 from 22:05 UTC on commit f79c139 passed all six of those checks in 73 s on two cores, on the thirteen drawings and TAP (budgets, section 1).
+The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each stage's finger pairs along an Euler path of both rows, contacts each gate in the gap between the rows, where a column that shares an uncontacted node at the 0.36 um poly pitch has no room it contacts beside a row, and routes on li1 with met1 where nets cross. In the first round every one of the twelve candidates was drawn by it, with HA_1 and FA_1 at the library's sizing; since the second round's pin rule FA_1_I63_K1 is not (section 7). FA_1_I63_K1 has been drawn again since the route began holding each pin's via pad clear while it routes (section 11). The drawings pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment`` in ``signoff run signoff/study.toml``, which CI runs on every build (``make study-signoff``), and a second carry-bar cut, planted in the own route's layout stage, is caught there by ``lvs`` on FA_1. The CI run of 2026-12-20 from 22:05 UTC on commit f79c139 passed all six of those checks in 73 s on two cores, on the thirteen drawings and TAP (budgets, section 1).
 
 Table 7 gives every drawing of both routes, from the study run of 2026-12-20 18:39 UTC (``totalizer-gen study run`` on the machine's eight cores), at tt_025C_1v80 with the conditions of table 1. Pin capacitances are from the extracted netlist, and the schematic's (c) energy is that of the drawing's own netlist with no parasitics, whose pin capacitances table 5 gives. The parasitic share is the extracted (c) energy less the schematic's. FA_1 by the own route has FA_1_T63_K3's devices and the same figures.
 
@@ -841,7 +841,7 @@ The first library rebuild at the new sizing routed no block. HA_1's B pin lay wh
 
 lclayout gives one control over where its rows sit, ``transistor_offset_y``, which puts every nfet's bottom that far above the cell's lower edge and every pfet's top that far below its upper edge, and it gives each gate one terminal, on the end that faces the other row. Every gate contact must therefore fit on the row tracks between the rows, and moving the rows inward takes those tracks away. With the rows at the band edges, where the own route draws them, one track is left and lclayout found no route within 60 iterations. It found none at offsets of 580 and 495 nm either, nor, in probes run outside the product, at 835 and 920 nm or with a terminal at both ends of each gate. At 500 nm it routed, with less field poly (6.12 against 7.12 um2) but more met1 (13.93 against 11.57 um2) and 66 mcon against 54, so the energy did not change. The costs by capacitance take each layer's area and fringe capacitance to substrate from the kit's Magic tech file (``layout/wire_caps.py``): a minimum-width wire of poly, li1 and met1 has 126.46, 87.69 and 84.75 aF/um, which gives weights of 1.442, 1.000 and 0.966 against the module's 2, 1 and 2. They made the router take more met1 and drew 1.3 fJ more. Of the fresh placements from hash seeds 1 to 12 only seed 12 routed within 60 iterations, and of the other textbook candidates' stored placements only FA_1_T42_K1's, so the stored placement of seed 0 kept the least input capacitance (20.04 fF over the three pins). ``totalizer-gen study levers`` runs every trial (``levers.py``, with the tech modules ``sky130a_tech_rows.py``, ``sky130a_tech_rows_band.py`` and ``sky130a_tech_weighted.py``) and writes ``build/report/lclayout_levers.md``. Its figures in table 9 are from its runs of 20:37 and 20:51 to 21:19 UTC on cores 5 to 7. Its last run, of 21:21 to 21:49 UTC, came after the pin rule above and found FA_1_T63_K3 by lclayout failing it (pin SUM). In that last run HA_1 at the second round's sizing drew 29.89 fJ with the project's tech module, 29.34 fJ with the rows at 500 nm and 29.96 fJ with the weights, and found no route at the band edges, all above its own-route drawing (table 11).
 
-Table 10 gives every drawing of the study by both routes, from the study run of 2026-12-20 21:43 UTC (``totalizer-gen study run`` on cores 0 to 2), with the conditions of table 1. The own route drew eleven of the twelve sizings. FA_1_I63_K1 stands in ``signoff/pending``: at none of its spreads, by either order, did the route give a drawing whose wiring converged, whose tidy step left no rule broken and whose every pin had room for a via, where before the pin rule it drew in 25 sites. Five other drawings took more sites to give their pins room: FA_1_T63_K2, FA_1_I42_K1, FA_1_I42_K3, FA_1_I63_K2 and FA_1_I63_K3 take 23 sites each, against 18 to 20 in the run of 20:42 UTC, before the pin rule. By lclayout and the repair step, FA_1_T63_K3 and FA_1_I63_K2 now fail the pin rule, so the run lists them as failed and measures the other four.
+Table 10 gives every drawing of the study by both routes, from the study run of 2026-12-20 21:43 UTC (``totalizer-gen study run`` on cores 0 to 2), with the conditions of table 1. The own route drew eleven of the twelve sizings. FA_1_I63_K1 stands in ``signoff/pending``: at none of its spreads, by either order, did the route give a drawing whose wiring converged, whose tidy step left no rule broken and whose every pin had room for a via, where before the pin rule it drew in 25 sites. Five other drawings took more sites to give their pins room: FA_1_T63_K2, FA_1_I42_K1, FA_1_I42_K3, FA_1_I63_K2 and FA_1_I63_K3 take 23 sites each, against 18 to 20 in the run of 20:42 UTC, before the pin rule. By lclayout and the repair step, FA_1_T63_K3 and FA_1_I63_K2 now fail the pin rule, so the run lists them as failed and measures the other four. The own route has since drawn FA_1_I63_K1 in 28 sites and FA_1_I42_K1 in 19, and FA_1_T42_K1 and FA_1_T63_K1 a little differently, as section 11 gives.
 
 .. list-table:: Table 10. Drawings of the second round by both routes, extracted, tt_025C_1v80
    :header-rows: 1
@@ -1212,4 +1212,109 @@ The locked row ``fa_1_energy_vs_kit`` asks FA_1, from its extracted netlist, to 
 10. Not done
 ------------
 
-The transmission-gate adder is measured at schematic level only and is drawn in the next release as TGFA_1. FA_1_I63_K1 is not drawn by the own route, and six of the twelve sizings are drawn by the own route only, because lclayout routed them from no placement tried (section 3); two more fail the pin rule by lclayout (section 7). The series-multiplier fault is not planted: at the second round's sizing every device of INV_1, HA_1 and FA_1 sits on the 0.42 um clamp, so the patch changes none of them, and it waits for FA_4 (``signoff/pending``). FA_2, FA_4 and CMPR42_1 are not built, so the report gives FA_1 and HA_1 only. FA_1 misses the second round's aims, with a parasitic share of 13.70 fJ against 8.4 fJ and 18 sites against 16 (``signoff/pending``). The study itself is outside CI, and its runs are named where their figures stand.
+The transmission-gate adder is measured at schematic level only and is drawn in the next release as TGFA_1. FA_1_I63_K1 is not drawn by the own route, and six of the twelve sizings are drawn by the own route only, because lclayout routed them from no placement tried (section 3); two more fail the pin rule by lclayout (section 7). The own route has since drawn FA_1_I63_K1 as well (section 11). The series-multiplier fault is not planted: at the second round's sizing every device of INV_1, HA_1 and FA_1 sits on the 0.42 um clamp, so the patch changes none of them, and it waits for FA_4 (``signoff/pending``). FA_2, FA_4 and CMPR42_1 are not built, so the report gives FA_1 and HA_1 only. FA_1 misses the second round's aims, with a parasitic share of 13.70 fJ against 8.4 fJ and 18 sites against 16 (``signoff/pending``). The study itself is outside CI, and its runs are named where their figures stand.
+
+11. Pin pads held while routing
+-------------------------------
+
+The own route now holds each pin's via pad clear while it routes, in a cell whose widest finger leaves no li1 track free beside a device row (``generator.rows_closed``). The pad is the flat met1 pad of an mcon on the pin's track crossing. Every other net's met1 and the pin's own met1 must keep m1.2 from it, and a clash with it is negotiated like any other clash. Before, a pin was given room for its via only after routing, by the mending or the wider spread of section 7. The rule was added so that FA_4, with fingers of 1.12 um, can be drawn. In the study it applies to the four sizings at k = 1, whose widest fingers are 1.26 um, and to no other drawing.
+
+A KLayout LayoutDiff of the own route's GDS of every study drawing, drawn at commit c103c38 and again with the rule, found FA_1_T42_K1, FA_1_T63_K1 and FA_1_I42_K1 changed and every other drawing (the other eight candidates, HA_1 and FA_1) geometrically identical. The comparison covered the own route's drawings only. FA_1_I63_K1, which no spread drew under the pin rule of section 7, is drawn in 28 sites with 240 nm added to every column pitch, and FA_1_I42_K1 now fits at its least pitches in 19 sites, where it took 23 with 240 nm added.
+
+Table 15 gives the four drawings before the change, from the study run of 2026-12-20 21:43 UTC (table 10), and after it, from the study run of 2026-12-21 01:19 UTC (``totalizer-gen study run --workers 3``, into a build folder of its own), with the conditions of table 1. In the later run every other drawing of both routes gave the figures of tables 10 and 11 again to the last digit printed, and the same two drawings by lclayout and the repair step failed the pin rule. A ``signoff run`` of the four drawings and TAP alone, with ``--only drc,lvs,pex,lef,abutment``, passed every item.
+
+.. list-table:: Table 15. Drawings changed by the pin pads, own route, extracted, tt_025C_1v80
+   :header-rows: 1
+
+   * - drawing
+     - study run
+     - sites
+     - A fF
+     - B fF
+     - CIN fF
+     - (c) fJ
+     - (a) fJ
+     - worst delay ps
+     - parasitic (c) fJ
+   * - FA_1_T42_K1
+     - 2026-12-20 21:43 UTC
+     - 19
+     - 10.49
+     - 10.24
+     - 7.89
+     - 58.38
+     - 32.03
+     - 462
+     - 14.66
+   * - FA_1_T42_K1
+     - 2026-12-21 01:19 UTC
+     - 19
+     - 10.61
+     - 10.24
+     - 8.01
+     - 58.58
+     - 32.02
+     - 462
+     - 14.86
+   * - FA_1_T63_K1
+     - 2026-12-20 21:43 UTC
+     - 23
+     - 13.04
+     - 12.19
+     - 9.16
+     - 69.63
+     - 38.06
+     - 387
+     - 18.64
+   * - FA_1_T63_K1
+     - 2026-12-21 01:19 UTC
+     - 23
+     - 13.04
+     - 12.23
+     - 9.17
+     - 69.68
+     - 38.08
+     - 387
+     - 18.69
+   * - FA_1_I42_K1
+     - 2026-12-20 21:43 UTC
+     - 23
+     - 10.79
+     - 10.06
+     - 7.37
+     - 65.75
+     - 39.77
+     - 551
+     - 19.48
+   * - FA_1_I42_K1
+     - 2026-12-21 01:19 UTC
+     - 19
+     - 10.90
+     - 10.72
+     - 7.40
+     - 66.06
+     - 39.35
+     - 536
+     - 19.79
+   * - FA_1_I63_K1
+     - 2026-12-20 21:43 UTC
+     - not drawn
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - FA_1_I63_K1
+     - 2026-12-21 01:19 UTC
+     - 28
+     - 12.51
+     - 12.39
+     - 9.10
+     - 78.69
+     - 47.40
+     - 485
+     - 24.61
+
+The choice did not change. FA_1_T42_K3 by the own route is still the least energy within the kit's extracted fa_1, 40.27 fJ at 574 ps in 18 sites, and HA_1 still takes the own route, 28.24 fJ in 11 sites. The least of the four changed drawings, FA_1_T42_K1, draws 58.58 fJ. FA_1_I63_K1 carries the largest parasitic share of the second round's drawings, 24.61 fJ, against 25.49 fJ for its drawing of the first round (table 7).

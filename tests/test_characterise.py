@@ -138,6 +138,28 @@ def test_a_falling_output_is_not_charged_its_load():
 
 
 # ------------------------------------------------------------------
+#  Largest transient step
+# ------------------------------------------------------------------
+
+def largest_steps(slews):
+    cell = bench.Cell("INV_1", "INV_1.spice", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), {"Y": "!A"})
+    runs = [bench.Run(f"s{index}", slew, 1e-15, 5e-9) for index, slew in enumerate(slews)]
+    deck = bench.walk_deck(cell, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 25}, [0, 1, 0], runs, "steps")
+    steps = [float(line.split()[4]) for line in deck.splitlines() if line.startswith("tran ")]
+    return list(zip((run.ramp for run in runs), steps))
+
+
+def test_no_ramp_is_a_whole_number_of_largest_steps():
+    slews = [value * 1e-9 for value in grid.grid().slews] + [0.03e-9, 6e-9]
+    found = largest_steps(slews)
+    assert len(found) == len(slews)
+    for ramp, step in found:
+        assert step <= min(ramp / 10, bench.LONGEST_STEP)
+        ratio = ramp / step
+        assert abs(ratio - round(ratio)) > 0.05, (ramp, step)
+
+
+# ------------------------------------------------------------------
 #  ngspice runs
 # ------------------------------------------------------------------
 

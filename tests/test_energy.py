@@ -135,6 +135,26 @@ def test_the_reverse_change_must_fall_outside_the_band(simulated, reverse, passe
     assert energy.hand_judged(simulated, reverse, 1.0)[0] is passed
 
 
+@pytest.mark.parametrize("name, low, high", [("FA_2", 1.1, 1.4), ("FA_4", 1.15, 1.9)])
+def test_each_drive_band_passes_at_its_edges_and_fails_just_past_them(name, low, high):
+    for ratio, passed in ((low - 0.001, False), (low, True), (high, True), (high + 0.001, False)):
+        assert energy_report.judged(name, 5e-15, ratio * 1e-15, 3.5e-15, 1e-15).passed is passed
+    assert energy.hand_band("FA_1") == (1.0, 1.2)
+
+
+# Ratios and reverse ratios of the run of 2026-12-21 01:23 UTC
+RUN_RATIOS = [("FA_2", 5e-15, 1.286, 1.730), ("FA_2", 10e-15, 1.155, 0.903),
+              ("FA_4", 5e-15, 1.766, 3.431), ("FA_4", 20e-15, 1.215, 0.921)]
+
+
+@pytest.mark.parametrize("name, load, ratio, reverse", RUN_RATIOS)
+def test_the_runs_ratios_pass_and_a_factor_of_two_or_a_swapped_edge_does_not(name, load, ratio, reverse):
+    judge = lambda simulated, back: energy_report.judged(name, load, simulated * 1e-15, back * 1e-15, 1e-15).passed
+    assert judge(ratio, reverse)
+    assert not judge(ratio * 2, reverse) and not judge(ratio / 2, reverse)
+    assert not judge(reverse, ratio)
+
+
 # ------------------------------------------------------------------
 #  Study choice
 # ------------------------------------------------------------------
@@ -184,10 +204,23 @@ def test_candidate_names_are_unique_and_found():
 #  Targets
 # ------------------------------------------------------------------
 
+def made(value, load=energy.LOAD):
+    return energy.Figures("x", "tt_025C_1v80", "", value, value, 1e-10, {}, 56, load)
+
+
 def figures(mine, spice, extracted):
-    make = lambda value: energy.Figures("x", "tt_025C_1v80", "", value, value, 1e-10, {}, 56)
-    return {("FA_1", "tt_025C_1v80", "extracted"): make(mine), ("fa_1", "tt_025C_1v80", "kit SPICE"): make(spice),
-            ("fa_1", "tt_025C_1v80", "extracted"): make(extracted)}
+    return {("FA_1", "tt_025C_1v80", "extracted", energy.LOAD): made(mine),
+            ("fa_1", "tt_025C_1v80", "kit SPICE", energy.LOAD): made(spice),
+            ("fa_1", "tt_025C_1v80", "extracted", energy.LOAD): made(extracted)}
+
+
+def every_kit_row(found):
+    """`found` with the rows of table 10 that it lacks, each copied from fa_1 at tt and 5 fF."""
+    for name, corner in energy_report.KIT_ROWS:
+        for load in energy_report.loads(name):
+            for source in ("kit SPICE", "extracted"):
+                found.setdefault((name, corner, source, load), found[("fa_1", "tt_025C_1v80", source, energy.LOAD)])
+    return found
 
 
 def test_a_ratio_just_over_the_target_is_a_miss():
@@ -201,16 +234,101 @@ def test_a_margin_just_under_five_percent_is_a_miss_and_one_over_is_not():
 
 
 def test_the_report_states_each_cells_route_and_sizing_and_none_for_an_unreported_one():
-    found = figures(44e-15, 29.2e-15, 45e-15)
-    for key in [key for key in found if key[0] == "fa_1"]:
-        found[(key[0], "ss_100C_1v60", key[2])] = found[key]
-    for name in ("fa_2", "fa_4", "ha_1"):
-        found[(name, "tt_025C_1v80", "kit SPICE")] = found[("fa_1", "tt_025C_1v80", "kit SPICE")]
-        found[(name, "tt_025C_1v80", "extracted")] = found[("fa_1", "tt_025C_1v80", "extracted")]
+    found = every_kit_row(figures(44e-15, 29.2e-15, 45e-15))
     chosen = [("FA_1", "own", "FA_1_T63_K3 by the study's second round"), ("HA_1", "own", "")]
     lines = energy_report.report(found, {"FA_1": ("FA", "x.spice")}, None, "now", chosen)
     assert "- FA_1, route own: FA_1_T63_K3 by the study's second round" in lines
     assert not any(line.startswith("- HA_1") for line in lines)
+
+
+MINE = {"FA_1": ("FA", "x.spice"), "FA_2": ("FA", "x.spice"), "FA_4": ("FA", "x.spice")}
+
+
+def driven(ratio_2, ratio_4, kit=30e-15):
+    """FA_1 on its target, and FA_2 and FA_4 at both loads at the ratios given over both forms of their kit cells."""
+    found = every_kit_row(figures(27e-15, 30e-15, 40e-15))
+    for name, ratio in (("FA_2", ratio_2), ("FA_4", ratio_4)):
+        for load in energy_report.loads(name):
+            for source in ("kit SPICE", "extracted"):
+                found[(name.lower(), "tt_025C_1v80", source, load)] = made(kit * load / energy.LOAD, load)
+            found[(name, "tt_025C_1v80", "extracted", load)] = made(ratio * kit * load / energy.LOAD, load)
+    return found
+
+
+def test_drive_loads_are_the_report_load_and_the_drive_times_it():
+    assert energy_report.loads("FA_2") == (near(5e-15), near(10e-15))
+    assert energy_report.loads("fa_4") == (near(5e-15), near(20e-15))
+    assert energy_report.loads("FA_1") == energy_report.loads("ha_1") == (energy.LOAD,)
+
+
+@pytest.mark.parametrize("ratio_2, ratio_4", [(0.9, 1.1), (1.1, 0.9)])
+def test_the_report_prints_drive_rows_at_both_loads_and_their_margins_and_misses(ratio_2, ratio_4):
+    lines = energy_report.report(driven(ratio_2, ratio_4), MINE, [], "now")
+    for name, kit, load in (("FA_2", "fa_2", 10), ("FA_4", "fa_4", 20)):
+        for size in (5, load):
+            assert any(line.startswith(f"| {kit} | tt_025C_1v80 | {size} | ") for line in lines)
+            assert any(line.startswith(f"| {name} | tt_025C_1v80 | {size} | ") for line in lines)
+    verdict = {0.9: "margin", 1.1: "miss"}
+    for name, ratio, load in (("FA_2", ratio_2, 10), ("FA_4", ratio_4, 20)):
+        for size in (5, load):
+            found = [line for line in lines if line.startswith(f"{verdict[ratio]}: {name} at {size} fF ")]
+            assert len(found) == 2 and all(f"draws {ratio:.3f} times" in line for line in found)
+    assert energy_report.misses(driven(ratio_2, ratio_4)) == []
+    assert "Every target of FA_1 is met." in lines
+
+
+@pytest.mark.parametrize("ratio, verdict", [(1.001, "miss"), (1.0, "margin"), (0.999, "margin")])
+def test_a_drive_ratio_just_over_1_is_a_miss(ratio, verdict):
+    lines = energy_report.drive_lines(driven(ratio, 0.5), {"FA_2": MINE["FA_2"]})
+    assert len(lines) == 4 and all(line.startswith(f"{verdict}: FA_2 ") for line in lines)
+
+
+@pytest.mark.parametrize("key", [("FA_2", "tt_025C_1v80", "extracted", 10e-15),
+                                 ("fa_4", "tt_025C_1v80", "kit SPICE", 20e-15)])
+def test_a_built_drive_cell_or_kit_cell_missing_a_load_fails(key):
+    found = driven(0.9, 1.1)
+    del found[key]
+    with pytest.raises(CellError, match=f"{key[0]}.* at tt_025C_1v80 and {key[3] * 1e15:g} fF"):
+        energy_report.report(found, MINE, [], "now")
+
+
+def test_a_report_without_fa_2_and_fa_4_prints_no_drive_lines():
+    mine = {"FA_1": MINE["FA_1"]}
+    lines = energy_report.report(every_kit_row(figures(27e-15, 30e-15, 40e-15)), mine, [], "now")
+    assert not any(line.startswith(("| FA_2", "| FA_4", "margin", "miss")) for line in lines)
+    assert "Not built yet, so not reported: FA_2, FA_4, HA_1, CMPR42_1." in lines
+    assert "## 3. Hand calculation" not in lines
+
+
+def test_every_adder_is_hand_checked_at_each_of_its_loads():
+    keys, jobs = energy_report.hand_jobs({**MINE, "HA_1": ("HA", "y.spice")}, {"name": "tt_025C_1v80"}, "hand")
+    assert keys == [("FA_1", 5e-15), ("FA_2", 5e-15), ("FA_2", 10e-15), ("FA_4", 5e-15), ("FA_4", 20e-15)]
+    assert [arguments[-1] for _, arguments in jobs] == [load for _, load in keys]
+    assert len({str(arguments[4]) for _, arguments in jobs}) == len(jobs)
+    assert energy_report.hand_jobs({"HA_1": ("HA", "y.spice")}, {}, "hand") == ([], [])
+
+
+@pytest.mark.parametrize("doubled", [None, ("FA_4", 20e-15), ("FA_2", 5e-15)])
+def test_the_report_fails_on_a_hand_check_and_never_on_a_miss(monkeypatch, cells_file, tmp_path, doubled):
+    ratios = {(name, load): (ratio, reverse) for name, load, ratio, reverse in RUN_RATIOS}
+    ratios[("FA_1", energy.LOAD)] = (1.109, 1.221)
+
+    def hand_check(name, netlist, function_name, corner, folder, load):
+        ratio, reverse = ratios[(name, load)]
+        return ratio * (2 if (name, load) == doubled else 1) * 1e-15, reverse * 1e-15, 1e-15
+
+    monkeypatch.setattr(energy_report, "measure_all", lambda *_: (driven(0.9, 1.1), MINE))
+    monkeypatch.setattr(energy, "hand_check", hand_check)
+    lines, failed = energy_report.run(cells_file, tmp_path, workers=1)
+    assert failed is (doubled is not None)
+    section = lines[lines.index("## 3. Hand calculation"):lines.index("## 4. Targets")]
+    rows = [line for line in section if line.startswith("| FA_")]
+    assert [row.split(" | ")[:2] for row in rows] == [["| FA_1", "5"], ["| FA_2", "5"], ["| FA_2", "10"],
+                                                      ["| FA_4", "5"], ["| FA_4", "20"]]
+    assert [row for row in rows if row.endswith("FAILED |")] == \
+        [row for row in rows if doubled and row.startswith(f"| {doubled[0]} | {doubled[1] * 1e15:g} |")]
+    assert any(line.startswith("miss: FA_4 at 20 fF") for line in lines)
+    assert (tmp_path / "report" / "energy.md").read_text().splitlines() == lines
 
 
 def test_the_bench_outside_signoff_fails(monkeypatch):
@@ -261,6 +379,30 @@ def test_a_header_file_takes_the_place_of_the_corner_models(cases, tmp_path):
     header.write_text(".temp 25\n")
     text, _, _ = energy.deck(inverter(cases), corners.find("tt_025C_1v80"), header)
     assert f".include {header}" in text and ".lib" not in text
+
+
+def deck_load(text):
+    """(load of the .param line, load of the run's alterparam line) in F, read back from the deck."""
+    first = next(line for line in text.splitlines() if line.startswith(".param ramp="))
+    run = next(line for line in text.splitlines() if line.startswith("alterparam load="))
+    return float(first.split("load=")[1].split()[0]), float(run.split("=")[1])
+
+
+@pytest.mark.parametrize("load", [10e-15, 20e-15])
+def test_the_load_reaches_the_output_capacitor_of_the_deck(cases, load):
+    from totalizer_gen.characterise import corners
+    corner = corners.find("tt_025C_1v80")
+    text, _, run = energy.deck(inverter(cases), corner, load=load)
+    assert "Cload_y n_y 0 {load}" in text
+    assert deck_load(text) == (near(load), near(load)) and run.load == load
+    assert deck_load(energy.deck(inverter(cases), corner)[0]) == (near(energy.LOAD), near(energy.LOAD))
+
+
+@pytest.mark.parametrize("load", [0.0, -5e-15, float("nan"), "10f", None])
+def test_a_load_that_is_no_positive_capacitance_fails(cases, load):
+    from totalizer_gen.characterise import corners
+    with pytest.raises(CellError, match="positive capacitance"):
+        energy.deck(inverter(cases), corners.find("tt_025C_1v80"), load=load)
 
 
 def test_an_unknown_kit_cell_fails():

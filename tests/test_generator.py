@@ -242,3 +242,85 @@ def test_inverter_draws_one_poly_column_in_three_sites():
     assert drawing.sites == 3
     assert drawing.order == ["A"]
     assert len({x0 + x1 for x0, _, x1, _ in drawing.boxes[layers.POLY]}) == 1
+
+
+# ------------------------------------------------------------------
+#  Rows with no li1 track beside them: pins keep their via pads
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, width, free", [
+    ("n", 420, [510, 850]), ("n", 800, [510]), ("n", 805, []), ("n", 1120, []),
+    ("p", 420, [3230, 3570]), ("p", 945, [3570]), ("p", 1120, []),
+], ids=["n_least", "n_last_track_at_li3", "n_just_past", "n_fa_4", "p_least", "p_one_track", "p_fa_4"])
+def test_tracks_beside_a_row_of_fingers(kind, width, free):
+    assert generator.tracks_beside(kind, width) == free
+
+
+def widths(n_widths, p_width=420):
+    return [generator.Column(index, "A", 0, SimpleNamespace(drain="Y", source="VGND", finger_width=width),
+                             SimpleNamespace(drain="Y", source="VPWR", finger_width=p_width))
+            for index, width in enumerate(n_widths)]
+
+
+@pytest.mark.parametrize("n_widths, p_width, closed", [
+    ((420, 800), 420, False), ((805, 420), 420, True), ((420, 805), 420, True), ((420,), 1120, True),
+], ids=["open", "wide_first", "wide_last", "p_row_closed"])
+def test_a_row_is_closed_by_its_widest_finger_wherever_it_stands(n_widths, p_width, closed):
+    assert generator.rows_closed(widths(n_widths, p_width)) is closed
+
+
+def pad_router():
+    xs, ys = [230, 690, 1150, 1610], [850, 1190, 1530]
+    router = generator.Router("PADS", 1840, generator.Shapes(), xs, ys, pads=True)
+    router.pins["A"] = (690, 1190)
+    router.routed.add("m1", generator.pad_box(690, 1190), generator.pin_owner("A"))
+    return router
+
+
+@pytest.mark.parametrize("owner, gap, clash", [
+    ("B", 140, False), ("B", 135, True), ("A", 140, False), ("A", 135, True),
+], ids=["other_at_m1_2", "other_just_inside", "own_at_m1_2", "own_just_inside"])
+def test_a_pin_pad_clashes_with_any_met1_inside_m1_2(owner, gap, clash):
+    router = pad_router()
+    left = generator.pad_box(690, 1190)[2] + gap
+    router.routed.add("m1", (left, 1120, left + 140, 1260), owner)
+    assert (("pad", ("li", 690, 1190)) in router.clashes()) is clash
+
+
+def test_a_pin_pad_on_a_fixed_shape_is_refused():
+    router = pad_router()
+    router.fixed.add("m1", (900, 1120, 1040, 1260), "VPWR")
+    assert router.pad_cost("A", ("li", 690, 1190)) is None
+    assert router.pad_cost("A", ("li", 1610, 1190)) is not None
+
+
+@pytest.fixture
+def pad_flags(monkeypatch):
+    """The pads argument of every routing try, in order."""
+    flags = []
+    original = generator._route
+
+    def spy(*arguments):
+        flags.append(arguments[-1])
+        return original(*arguments)
+
+    monkeypatch.setattr(generator, "_route", spy)
+    return flags
+
+
+def test_a_closed_cell_keeps_every_pin_pad_clear_of_met1(pad_flags):
+    found = function("HA")
+    devices = sizing.size(found, 2, name="HA_2")
+    drawing = generator.draw("HA_2", found, devices)
+    assert pad_flags and all(pad_flags)
+    met1 = drawing.boxes[layers.MET1]
+    for port, (x, y) in drawing.pins.items():
+        x0, y0, x1, y1 = generator.pad_box(x, y)
+        gaps = [max(left - x1, x0 - right, bottom - y1, y0 - top) for left, bottom, right, top in met1]
+        assert min(gaps) >= generator.rules.MET1_SPACE, port
+
+
+def test_an_open_cell_routes_without_pin_pads(pad_flags):
+    found, devices = sized("HA")
+    generator.draw("HA", found, devices)
+    assert pad_flags == [False]

@@ -222,3 +222,48 @@ def test_the_header_states_the_sizing():
     library = sizing.header(function("HA"))
     assert len(library) == 2 and "chosen by the energy study" in library[1]
     assert len(sizing.header(function("HA"), (420, 420), sizing.Fraction(1, 2))) == 1
+
+
+# ------------------------------------------------------------------
+#  FA_4, device by device
+# ------------------------------------------------------------------
+
+# The rule at the library's unit pair (Wn = Wp = 0.42 um) and k = 1/3, drive d = 4:
+#   carry stage (COUTb), every device in a two-high path:  0.42 * 2 * (4/3) = 1.12 um
+#   sum stage (SUMb), the CIN-B-A stack, three high:       0.42 * 3 * (4/3) = 1.68 um
+#   sum stage, COUTb and the A, B, CIN group, two high:    0.42 * 2 * (4/3) = 1.12 um
+#   output inverters (COUT, SUM), alone, at the drive:     0.42 * 1 * 4     = 1.68 um
+# Widest fingers are 1.26 um (nfet) and 1.42 um (pfet), so 1.12 um stays one finger
+# and 1.68 um becomes two of 0.84 um, for the nfet and pfet of a gate alike.
+FA_4_BY_HAND = {
+    # carry stage, pull-down then its mirror pull-up
+    "MN0": ("B", 1.12, 1), "MN1": ("A", 1.12, 1), "MN2": ("CIN", 1.12, 1), "MN3": ("A", 1.12, 1),
+    "MN4": ("B", 1.12, 1),
+    "MP0": ("B", 1.12, 1), "MP1": ("A", 1.12, 1), "MP2": ("CIN", 1.12, 1), "MP3": ("A", 1.12, 1),
+    "MP4": ("B", 1.12, 1),
+    # sum stage: the three-high stack, then COUTb over the parallel group
+    "MN5": ("CIN", 0.84, 2), "MN6": ("B", 0.84, 2), "MN7": ("A", 0.84, 2), "MN8": ("COUTb", 1.12, 1),
+    "MN9": ("A", 1.12, 1), "MN10": ("B", 1.12, 1), "MN11": ("CIN", 1.12, 1),
+    "MP5": ("CIN", 0.84, 2), "MP6": ("B", 0.84, 2), "MP7": ("A", 0.84, 2), "MP8": ("COUTb", 1.12, 1),
+    "MP9": ("A", 1.12, 1), "MP10": ("B", 1.12, 1), "MP11": ("CIN", 1.12, 1),
+    # output inverters
+    "MN12": ("COUTb", 0.84, 2), "MP12": ("COUTb", 0.84, 2),
+    "MN13": ("SUMb", 0.84, 2), "MP13": ("SUMb", 0.84, 2),
+}
+
+
+def schematic_devices(text):
+    """{device: (gate, finger width in um, fingers)} from a schematic's device lines."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            values = dict(field.split("=") for field in fields[6:])
+            found[fields[0][1:]] = (fields[2], float(values["w"]), int(values.get("m", 1)))
+    return found
+
+
+def test_fa_4_schematic_holds_the_widths_and_fingers_worked_by_hand():
+    found = function("FA")
+    text = spice.subcircuit("FA_4", found.ports, sizing.size(found, 4, name="FA_4"), header=sizing.header(found))
+    assert schematic_devices(text) == FA_4_BY_HAND

@@ -23,23 +23,40 @@ def figures(name, per_operation, delay=500e-12, pins=None):
 #  Drawings by route
 # ------------------------------------------------------------------
 
-def test_every_candidate_but_the_undrawn_and_the_library_adders_are_drawn_by_the_own_route():
+UNDRAWN = {"FA_1_I63_K1": "its wiring does not converge at any spread"}
+
+
+@pytest.mark.parametrize("undrawn", [None, UNDRAWN], ids=["as_listed", "one_undrawn"])
+def test_every_candidate_but_the_undrawn_and_the_library_adders_are_drawn_by_the_own_route(monkeypatch, undrawn):
+    if undrawn is not None:
+        monkeypatch.setattr(study, "UNDRAWN", undrawn)
     names = [drawing.name for drawing in study.drawings(OWN)]
     assert names == [candidate.name for candidate in study.candidates()
                      if candidate.name not in study.UNDRAWN] + ["HA_1", "FA_1"]
     assert {drawing.name for drawing in study.drawings(PLACED)} == set(study.stored())
+    if undrawn is not None:
+        assert "FA_1_I63_K1" not in names
 
 
-def test_an_undrawn_candidate_named_for_the_own_route_fails_with_its_reason():
-    name, reason = next(iter(study.UNDRAWN.items()))
-    with pytest.raises(CellError, match=f"{name} is not drawn by the own route: {reason}"):
-        study.named([name], OWN)
+def test_an_undrawn_candidate_named_for_the_own_route_fails_with_its_reason(monkeypatch):
+    monkeypatch.setattr(study, "UNDRAWN", UNDRAWN)
+    with pytest.raises(CellError, match="FA_1_I63_K1 is not drawn by the own route: its wiring does not converge"):
+        study.named(["FA_1_I63_K1"], OWN)
 
 
-def test_the_report_names_each_undrawn_candidate_and_why():
+def test_the_report_names_each_undrawn_candidate_and_why(monkeypatch):
+    monkeypatch.setattr(study, "UNDRAWN", {})
     lines, _ = lines_of(45e-15, 30e-15)
-    for name, reason in study.UNDRAWN.items():
-        assert f"Not drawn by the own route: {name}, because {reason}." in lines
+    assert not any(line.startswith("Not drawn by the own route") for line in lines)
+
+    monkeypatch.setattr(study, "UNDRAWN", UNDRAWN)
+    lines, _ = lines_of(45e-15, 30e-15)
+    assert "Not drawn by the own route: FA_1_I63_K1, because its wiring does not converge at any spread." in lines
+
+
+def test_the_sign_off_configuration_lists_every_drawing_of_the_own_route():
+    data = tomllib.loads((study.ROOT / "signoff" / "study.toml").read_text())
+    assert data["library"]["cells"] == [drawing.name for drawing in study.drawings(OWN)] + ["TAP"]
 
 
 def test_the_library_adders_take_the_library_sizing():
@@ -309,7 +326,11 @@ def test_a_row_of_an_unknown_route_fails():
 #  A whole run, with tools and simulator stood in
 # ------------------------------------------------------------------
 
-def test_a_study_run_reports_every_drawing_of_both_routes(monkeypatch, tmp_path):
+@pytest.mark.parametrize("undrawn", [None, UNDRAWN], ids=["as_listed", "one_undrawn"])
+def test_a_study_run_reports_every_drawing_of_both_routes(monkeypatch, tmp_path, undrawn):
+    if undrawn is not None:
+        monkeypatch.setattr(study, "UNDRAWN", undrawn)
+
     def draw(chosen, out, workers=None, failures=None):
         for drawing in chosen:
             if (drawing.name, drawing.route) == ("FA_1_T63_K2", PLACED):
@@ -352,3 +373,5 @@ def test_a_study_run_reports_every_drawing_of_both_routes(monkeypatch, tmp_path)
     assert "| FA_1_T63_K3 | lclayout+repair | 17 |" in text and "| HA_1 | own | 17 |" in text
     assert "| HA_1 | lclayout+repair | 17 |" in text
     assert "HA_1 takes route own" in text
+    for name in study.UNDRAWN:
+        assert f"| {name} | own |" not in text and f"Not drawn by the own route: {name}," in text

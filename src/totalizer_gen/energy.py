@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-#  energy.py : energy per operation and worst delay at 5 fF
+#  energy.py : energy per operation and worst delay
 # ------------------------------------------------------------------
 """Definition (c): the mean over every ordered pair of distinct input
 vectors of the energy of one change, which is the energy drawn from VPWR
@@ -37,6 +37,7 @@ class Figures:
     worst_delay: float       # s, slowest single-input change to an output
     pin_capacitance: dict    # F, charge over swing on the input's rises
     changes: int
+    load: float = LOAD       # F, on each output
 
 
 # ------------------------------------------------------------------
@@ -105,30 +106,33 @@ def kit_cell(name, netlist=None):
     return cell_of(name, netlist or kit_library(), KIT_FUNCTIONS[base])
 
 
-def transient(label):
-    """The bench's run: 50 ps full ramps (given as their 20 to 80 % slew), 5 fF, 2 ns a vector."""
-    return Run(label, RAMP * (SLEW_POINTS[1] - SLEW_POINTS[0]), LOAD, STEP)
+def transient(label, load=LOAD):
+    """The bench's run: 50 ps full ramps (given as their 20 to 80 % slew), `load` on each
+    output, 2 ns a vector."""
+    if not isinstance(load, (int, float)) or not load > 0:
+        raise CellError(f"the energy bench's load must be a positive capacitance in farads, not {load!r}")
+    return Run(label, RAMP * (SLEW_POINTS[1] - SLEW_POINTS[0]), float(load), STEP)
 
 
-def deck(cell, corner, header=None):
+def deck(cell, corner, header=None, load=LOAD):
     """One transient over every ordered pair of vectors. `header` is a file of model and
     temperature lines to include in place of the corner's own."""
-    run = transient("energy")
+    run = transient("energy", load)
     path = walks.all_pairs(len(cell.inputs))
     title = f"energy per operation: {cell.name} at {corner['name']}"
     return bench.walk_deck(cell, corner, path, [run], title, models=header), path, run
 
 
-def measure(cell, corner, folder, source, header=None):
-    """Figures of one cell at one corner, from one ngspice run in `folder`."""
-    text, path, run = deck(cell, corner, header)
+def measure(cell, corner, folder, source, header=None, load=LOAD):
+    """Figures of one cell at one corner and load, from one ngspice run in `folder`."""
+    text, path, run = deck(cell, corner, header, load)
     ngspice.run(text, folder, "energy", bench.DONE)
     table = ngspice.read_table(Path(folder) / "energy.txt")
     changes = measure_walk(table, cell, path, run, corner["vdd"])
     supply = corner["vdd"]
     c, a = per_operation(changes, supply)
     return Figures(cell.name, corner["name"], source, c, a, worst_delay(changes),
-                   pin_capacitance(changes, supply), len(changes))
+                   pin_capacitance(changes, supply), len(changes), run.load)
 
 
 # ------------------------------------------------------------------
@@ -146,6 +150,20 @@ GROUND_PLATES = ("VGND", "VNB")
 # its reverse 1.22, so the band stops at 1.2, under the reverse.
 HAND_CHANGE = {"FA": (0b000, 0b100, "SUM", {"SUM": 1, "sumb": -1, "A": 1})}
 HAND_BAND = (1.0, 1.2)
+
+# The wider output inverters of FA_2 and FA_4 add junction and crowbar energy that the hand
+# figure leaves out, near 5 and 14 fJ at either load, so each cell has a band of its own over
+# both its loads. Each top is under twice its bottom, so a factor of 2 lands outside.
+HAND_BANDS = {
+    # In the energy report's run of 2026-12-21 01:49 UTC the ratios were 1.286 at 5 fF and 1.155 at 10 fF, reverses 1.730 and 0.903.
+    "FA_2": (1.1, 1.4),
+    # In the energy report's run of 2026-12-21 01:49 UTC the ratios were 1.766 at 5 fF and 1.215 at 20 fF, reverses 3.431 and 0.921.
+    "FA_4": (1.15, 1.9),
+}
+
+
+def hand_band(name):
+    return HAND_BANDS.get(name, HAND_BAND)
 
 
 def capacitors(netlist):
@@ -191,21 +209,21 @@ def hand_supply_energy(caps, output, moves, load, vdd):
     return total * vdd ** 2
 
 
-def hand_check(name, netlist, function_name, corner, folder):
+def hand_check(name, netlist, function_name, corner, folder, load=LOAD):
     """(VPWR energy of the hand change, of the reverse change, hand figure) on the cell's
-    extracted netlist, both changes in one transient."""
+    extracted netlist at `load`, both changes in one transient."""
     if function_name not in HAND_CHANGE:
         raise CellError(f"no hand change is written for function {function_name}")
     start, end, output, moves = HAND_CHANGE[function_name]
     cell = cell_of(name, netlist, function_name)
-    run = transient("hand")
-    title = f"hand change and its reverse: {name} at {corner['name']}"
+    run = transient("hand", load)
+    title = f"hand change and its reverse: {name} at {corner['name']}, {load * 1e15:g} fF"
     path = [start, end, start]
     ngspice.run(bench.walk_deck(cell, corner, path, [run], title), folder, "hand", bench.DONE)
     change, reverse = measure_walk(ngspice.read_table(Path(folder) / "hand.txt"), cell, path, run, corner["vdd"])
     if change.outputs.get(output, {}).get("edge") != "rise":
         raise CellError(f"{name}: {output} does not rise in the hand change")
-    hand = hand_supply_energy(capacitors(netlist), output, moves, LOAD, corner["vdd"])
+    hand = hand_supply_energy(capacitors(netlist), output, moves, run.load, corner["vdd"])
     return change.energy, reverse.energy, hand
 
 

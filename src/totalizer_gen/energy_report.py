@@ -5,6 +5,7 @@
 import os
 import subprocess
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import catalogue, energy
@@ -15,6 +16,8 @@ KIT = "sky130_fd_sc_hd__"
 KIT_ROWS = (("fa_1", "tt_025C_1v80"), ("fa_1", "ss_100C_1v60"), ("fa_2", "tt_025C_1v80"),
             ("fa_4", "tt_025C_1v80"), ("ha_1", "tt_025C_1v80"))
 NEAREST = {"FA_1": ("fa_1",), "FA_2": ("fa_2",), "FA_4": ("fa_4",), "HA_1": ("ha_1",), "CMPR42_1": ("fa_1", "fa_1")}
+DRIVES = {"FA_2": 2, "FA_4": 4, "fa_2": 2, "fa_4": 4}
+HAND_CELLS = ("FA_1", "FA_2", "FA_4")
 TARGET = ("FA_1", "fa_1", "tt_025C_1v80")
 TARGET_RATIO = 1.0
 MARGIN = 0.05
@@ -59,8 +62,19 @@ def project_cells(cells_file, out):
     return found
 
 
+def loads(name):
+    """Loads of the cell's rows in F: the report's 5 fF, and its drive times that where the drive is over 1."""
+    drive = DRIVES.get(name, 1)
+    return (energy.LOAD,) if drive == 1 else (energy.LOAD, drive * energy.LOAD)
+
+
+def _load_folder(folder, load):
+    # Rows at 5 fF keep the folders they had before the drive loads.
+    return folder if load == energy.LOAD else folder.with_name(f"{folder.name}.{_ff(load)}fF")
+
+
 def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
-    """{(cell, corner, source): Figures} for table 10 and the project's cells, one ngspice run a job."""
+    """{(cell, corner, source, load): Figures} for table 10 and the project's cells, one ngspice run a job."""
     kit_netlists = extract_kit(out)
     mine = project_cells(cells_file, out)
     kit_corners = {}
@@ -72,15 +86,55 @@ def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
         corner = corners.find(corner_name, limits)
         for source, netlist in (("kit SPICE", None), ("extracted", kit_netlists[name])):
             cell = energy.kit_cell(KIT + name, netlist)
-            keys.append((name, corner_name, source))
-            jobs.append((energy.measure, (cell, corner, folder / f"{name}.{corner_name}.{source.split()[0]}", source)))
+            for load in loads(name):
+                keys.append((name, corner_name, source, load))
+                target = _load_folder(folder / f"{name}.{corner_name}.{source.split()[0]}", load)
+                jobs.append((energy.measure, (cell, corner, target, source, None, load)))
     for name, (function_name, netlist) in mine.items():
         for corner_name in sorted({corner for kit in NEAREST[name] for corner in kit_corners.get(kit, [])}):
             corner = corners.find(corner_name, limits)
-            keys.append((name, corner_name, "extracted"))
-            jobs.append((energy.measure, (energy.cell_of(name, netlist, function_name), corner,
-                                          folder / f"{name}.{corner_name}", "extracted")))
+            for load in loads(name):
+                keys.append((name, corner_name, "extracted", load))
+                jobs.append((energy.measure, (energy.cell_of(name, netlist, function_name), corner,
+                                              _load_folder(folder / f"{name}.{corner_name}", load),
+                                              "extracted", None, load)))
     return dict(zip(keys, sessions.run_all(jobs, workers))), mine
+
+
+# ------------------------------------------------------------------
+#  Hand checks
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Hand:
+    cell: str
+    load: float
+    simulated: float     # J, VPWR energy of the hand change
+    reverse: float       # J, of its reverse
+    figure: float        # J, by hand
+    band: tuple
+    passed: bool
+    ratio: float
+    reverse_ratio: float
+
+
+def hand_jobs(mine, corner, folder):
+    """([(cell, load)], [job]) of a hand check of every checked cell at each of its loads."""
+    keys, jobs = [], []
+    for name in HAND_CELLS:
+        if name not in mine:
+            continue
+        function_name, netlist = mine[name]
+        for load in loads(name):
+            keys.append((name, load))
+            jobs.append((energy.hand_check, (name, netlist, function_name, corner,
+                                             _load_folder(Path(folder) / name, load), load)))
+    return keys, jobs
+
+
+def judged(name, load, simulated, reverse, figure):
+    band = energy.hand_band(name)
+    return Hand(name, load, simulated, reverse, figure, band, *energy.hand_judged(simulated, reverse, figure, band))
 
 
 # ------------------------------------------------------------------
@@ -91,18 +145,29 @@ def _fj(value):
     return f"{value * FEMTO:.2f}"
 
 
+def _ff(value):
+    return f"{value * FEMTO:g}"
+
+
 def _ps(value):
     return f"{value * PICO:.0f}"
+
+
+def kit_figure(figures, kit, corner, source, load):
+    key = (kit, corner, source, load)
+    if key not in figures:
+        raise CellError(f"no figures of the kit's {kit} ({source}) at {corner} and {_ff(load)} fF")
+    return figures[key]
 
 
 def target_figures(figures):
     """(ratio over the kit's SPICE, ratio over the kit's extraction) of the target row, or None."""
     name, kit, corner = TARGET
-    if (name, corner, "extracted") not in figures:
+    if (name, corner, "extracted", energy.LOAD) not in figures:
         return None
-    mine = figures[(name, corner, "extracted")].per_operation
-    return (mine / figures[(kit, corner, "kit SPICE")].per_operation,
-            mine / figures[(kit, corner, "extracted")].per_operation)
+    mine = figures[(name, corner, "extracted", energy.LOAD)].per_operation
+    return (mine / kit_figure(figures, kit, corner, "kit SPICE", energy.LOAD).per_operation,
+            mine / kit_figure(figures, kit, corner, "extracted", energy.LOAD).per_operation)
 
 
 def misses(figures):
@@ -124,8 +189,33 @@ def misses(figures):
     return lines
 
 
+def drive_lines(figures, mine):
+    """A margin or miss line of each built cell of drive over 1, at each corner and load of its
+    kit cell, over each form of that kit cell."""
+    lines = []
+    for name in sorted(name for name in mine if DRIVES.get(name, 1) > 1):
+        kit, = NEAREST[name]
+        points = [(corner, load) for kit_name, corner in KIT_ROWS if kit_name == kit for load in loads(name)]
+        for corner, load in points:
+            key = (name, corner, "extracted", load)
+            if key not in figures:
+                raise CellError(f"no figures of {name} at {corner} and {_ff(load)} fF")
+            for source, form in (("kit SPICE", f"the kit's {kit} from its SPICE"),
+                                 ("extracted", f"the kit's extracted {kit}")):
+                ratio = figures[key].per_operation / kit_figure(figures, kit, corner, source, load).per_operation
+                if ratio > 1:
+                    lines.append(f"miss: {name} at {_ff(load)} fF draws {ratio:.3f} times {form}, "
+                                 f"{(ratio - 1) * 100:.1f} % over it")
+                else:
+                    lines.append(f"margin: {name} at {_ff(load)} fF draws {ratio:.3f} times {form}, "
+                                 f"{(1 - ratio) * 100:.1f} % under it")
+    return lines
+
+
 def report(figures, mine, hand, stamp="", chosen=()):
-    """The report's lines. `chosen` gives (cell, route, sizing) from cells.toml for each reported cell."""
+    """The report's lines. `hand` is a list of Hand, `chosen` gives (cell, route, sizing) from
+    cells.toml for each reported cell."""
+    driven = ", ".join(f"{name} at {_ff(loads(name)[-1])} fF" for name in DRIVES)
     lines = ["# Energy per operation", "",
              "Generated by totalizer_gen.energy_report; rebuilt by `totalizer-gen report energy`"
              + (f", whose run of {stamp} made these figures." if stamp else "."), "",
@@ -134,27 +224,33 @@ def report(figures, mine, hand, stamp="", chosen=()):
              f"(0 to 100 %), {energy.STEP * 1e9:g} ns a vector. A change draws its VPWR energy plus the corner's "
              "supply voltage times the charge of each input source that rises. (a) is VPWR alone. Worst delay "
              "is the slowest output of any change of one input, 50 % to 50 %.", "",
+             f"Cells of drive 2 and 4 are also measured at their drive times {energy.LOAD * FEMTO:g} fF, the load "
+             f"they are sized for ({driven}). Every row states its load on each output.", "",
              "## 1. Kit cells", "",
              "The kit's cells from its own SPICE and from `signoff extract`.", "",
-             "| cell | corner | SPICE (a) fJ | SPICE (c) fJ | SPICE worst delay ps | extracted (a) fJ "
+             "| cell | corner | load fF | SPICE (a) fJ | SPICE (c) fJ | SPICE worst delay ps | extracted (a) fJ "
              "| extracted (c) fJ | extracted worst delay ps |",
-             "|------|--------|--------------|--------------|----------------------|------------------"
+             "|------|--------|---------|--------------|--------------|----------------------|------------------"
              "|------------------|--------------------------|"]
     for name, corner in KIT_ROWS:
-        spice, extracted = figures[(name, corner, "kit SPICE")], figures[(name, corner, "extracted")]
-        lines.append(f"| {name} | {corner} | {_fj(spice.supply_only)} | {_fj(spice.per_operation)} | "
-                     f"{_ps(spice.worst_delay)} | {_fj(extracted.supply_only)} | {_fj(extracted.per_operation)} | "
-                     f"{_ps(extracted.worst_delay)} |")
+        for load in loads(name):
+            spice = kit_figure(figures, name, corner, "kit SPICE", load)
+            extracted = kit_figure(figures, name, corner, "extracted", load)
+            lines.append(f"| {name} | {corner} | {_ff(load)} | {_fj(spice.supply_only)} | {_fj(spice.per_operation)} | "
+                         f"{_ps(spice.worst_delay)} | {_fj(extracted.supply_only)} | {_fj(extracted.per_operation)} | "
+                         f"{_ps(extracted.worst_delay)} |")
     lines += ["", "## 2. Library cells", "",
-              "The library's cells from `signoff extract`, each beside its nearest kit cell (CMPR42_1 beside "
-              "two fa_1). Ratios are of definition (c).", "",
-              "| cell | corner | (a) fJ | (c) fJ | worst delay ps | kit cell | over kit SPICE | over kit extracted |",
-              "|------|--------|--------|--------|----------------|----------|----------------|--------------------|"]
-    for (name, corner, _), found in sorted((key, value) for key, value in figures.items() if key[0] in mine):
+              "The library's cells from `signoff extract`, each beside its nearest kit cell at the same corner and "
+              "load (CMPR42_1 beside two fa_1). Ratios are of definition (c).", "",
+              "| cell | corner | load fF | (a) fJ | (c) fJ | worst delay ps | kit cell | over kit SPICE "
+              "| over kit extracted |",
+              "|------|--------|---------|--------|--------|----------------|----------|----------------"
+              "|--------------------|"]
+    for (name, corner, _, load), found in sorted((key, value) for key, value in figures.items() if key[0] in mine):
         kits = NEAREST[name]
-        spice = sum(figures[(kit, corner, "kit SPICE")].per_operation for kit in kits)
-        extracted = sum(figures[(kit, corner, "extracted")].per_operation for kit in kits)
-        lines.append(f"| {name} | {corner} | {_fj(found.supply_only)} | {_fj(found.per_operation)} | "
+        spice = sum(kit_figure(figures, kit, corner, "kit SPICE", load).per_operation for kit in kits)
+        extracted = sum(kit_figure(figures, kit, corner, "extracted", load).per_operation for kit in kits)
+        lines.append(f"| {name} | {corner} | {_ff(load)} | {_fj(found.supply_only)} | {_fj(found.per_operation)} | "
                      f"{_ps(found.worst_delay)} | {' + '.join(kits)} | {found.per_operation / spice:.3f} | "
                      f"{found.per_operation / extracted:.3f} |")
     stated = [(name, route, sizing) for name, route, sizing in chosen if name in mine]
@@ -164,35 +260,36 @@ def report(figures, mine, hand, stamp="", chosen=()):
     missing = [name for name in NEAREST if name not in mine]
     if missing:
         lines += ["", f"Not built yet, so not reported: {', '.join(missing)}."]
-    if hand is not None:
-        simulated, reverse, figure, passed, ratio, reverse_ratio = hand
+    if hand:
         lines += ["", "## 3. Hand calculation", "",
-                  f"FA_1, A rising with B and CIN low (SUM rises): VPWR energy {_fj(simulated)} fJ simulated, "
-                  f"{_fj(figure)} fJ by the hand calculation from the load and the extracted capacitors on SUM, ratio {ratio:.3f} "
-                  f"against the band {energy.HAND_BAND[0]:g} to {energy.HAND_BAND[1]:g}. The reverse change "
-                  f"(SUM falls) drew {_fj(reverse)} fJ, ratio {reverse_ratio:.3f}, which must lie outside the band. "
-                  f"{'Passed' if passed else 'FAILED'}."]
-    found = misses(figures)
-    lines += ["", "## 4. Targets", ""] + (found or ["Every target is met."])
+                  f"Each adder's VPWR energy at {TARGET[2]} as A rises with B and CIN low (SUM rises), simulated "
+                  "and by the hand calculation from the row's load and the extracted capacitors on SUM. The ratio "
+                  "must lie within the cell's band and that of the reverse change (SUM falls) outside it.", "",
+                  "| cell | load fF | simulated fJ | hand fJ | ratio | band | reverse fJ | reverse ratio | verdict |",
+                  "|------|---------|--------------|---------|-------|------|------------|---------------|---------|"]
+        lines += [f"| {found.cell} | {_ff(found.load)} | {_fj(found.simulated)} | {_fj(found.figure)} | "
+                  f"{found.ratio:.3f} | {found.band[0]:g} to {found.band[1]:g} | {_fj(found.reverse)} | "
+                  f"{found.reverse_ratio:.3f} | {'passed' if found.passed else 'FAILED'} |" for found in hand]
+    target = misses(figures) or ["Every target of FA_1 is met."]
+    lines += ["", "## 4. Targets", ""] + target
+    driven = drive_lines(figures, mine)
+    if driven:
+        lines += ["", "Cells of drive 2 and 4 over their kit cells at each load, by definition (c):", ""] + driven
     return lines
 
 
 def run(cells_file, out, limits=corners.LIMITS, workers=None):
-    """(report lines, failed). Failed only where the hand calculation disagrees; misses of the
-    target are printed and stand in the pending list."""
+    """(report lines, failed). Failed only where a hand calculation disagrees; misses of the
+    target and of the drive cells are printed and stand in the pending list."""
     figures, mine = measure_all(cells_file, out, limits, workers)
-    hand = None
-    if "FA_1" in mine:
-        function_name, netlist = mine["FA_1"]
-        simulated, reverse, figure = energy.hand_check("FA_1", netlist, function_name,
-                                                       corners.find(TARGET[2], limits), Path(out) / "energy" / "hand")
-        hand = (simulated, reverse, figure, *energy.hand_judged(simulated, reverse, figure))
+    keys, jobs = hand_jobs(mine, corners.find(TARGET[2], limits), Path(out) / "energy" / "hand")
+    hand = [judged(name, load, *found) for (name, load), found in zip(keys, sessions.run_all(jobs, workers))]
     chosen = [(entry.name, entry.route, entry.sizing) for entry in catalogue.read(cells_file)]
     lines = report(figures, mine, hand, time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), chosen)
     target = Path(out) / "report" / "energy.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
-    return lines, hand is not None and not hand[3]
+    return lines, any(not found.passed for found in hand)
 
 
 # ------------------------------------------------------------------

@@ -31,10 +31,9 @@ ROUTES = ("own", "lclayout+repair")
 # The library's sizing, drawn by the own route beside the candidates
 LIBRARY = {"HA_1": "HA", "FA_1": "FA"}
 
-# Candidates the own route does not draw, each with its reason; each stands in signoff/pending.
-UNDRAWN = {"FA_1_I63_K1": "at none of its spreads, by neither order, does the own route give a drawing whose wiring "
-                          "converges, whose tidy step leaves no rule broken and whose every pin has room for a via "
-                          "clear of met1"}
+# Candidates the own route cannot draw, each with its reason. Each must also stand in
+# signoff/pending and be left out of signoff/study.toml.
+UNDRAWN = {}
 
 ROOT = Path(__file__).resolve().parents[2]
 STORED = Path("layout/placements/study")

@@ -122,7 +122,7 @@ FUNCTIONS = {
     "TAP": Function("TAP", (), (), (1,), role="tap"),
     "HA": Function("HA", ("A", "B"), ("COUT", "SUM"), (1,), HALF_ADDER,
                    {"COUT": "A&B", "SUM": "A^B"}),
-    "FA": Function("FA", ("A", "B", "CIN"), ("COUT", "SUM"), (1,), MIRROR_ADDER,
+    "FA": Function("FA", ("A", "B", "CIN"), ("COUT", "SUM"), (1, 2, 4), MIRROR_ADDER,
                    {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}),
 }
 

@@ -85,6 +85,11 @@ class Run:
 
 LEAD = 0.5e-9
 LONGEST_STEP = 10e-12
+# The largest step is kept 1 % short of a tenth of the ramp and of LONGEST_STEP, so that no
+# ramp is a whole number of largest steps. ngspice 45 otherwise can land a few ulps short of
+# a ramp's end, where it fails with "timestep too small" (FA_2 at tt_025C_1v80, 1.5 ns slew,
+# 26.75 fF).
+STEP_SHORTFALL = 0.99
 
 
 def start_of(change, step):
@@ -130,7 +135,7 @@ def walk_deck(cell, corner, path, runs, title, leakage=False, models=None):
     changes = len(path) - 1
     for run in runs:
         stop = LEAD + changes * run.step
-        most = min(run.ramp / 10, LONGEST_STEP)
+        most = STEP_SHORTFALL * min(run.ramp / 10, LONGEST_STEP)
         control += [f"alterparam ramp={run.ramp:.6e}", f"alterparam step={run.step:.9e}",
                     f"alterparam load={run.load:.6e}", "reset",
                     f"tran {most:.3e} {stop:.9e} 0 {most:.3e}",

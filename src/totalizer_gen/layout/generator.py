@@ -659,6 +659,20 @@ def edge_boxes(node, following):
     return via_boxes(node[1], node[2], metal)
 
 
+def pad_box(x, y):
+    """The flat met1 pad of a via on a pin's crossing, as the pin rule of post.pins asks."""
+    return (x - PAD_END, y - PAD_SIDE, x + PAD_END, y + PAD_SIDE)
+
+
+def pin_owner(net):
+    """Owner of a pin's pad among the routed shapes, so that the pin's own met1 keeps clear too."""
+    return f"{net} pin"
+
+
+# Marks a frontier entry whose path ends on a pin crossing with its via pad paid for
+PAD = ("pad",)
+
+
 @dataclass
 class Net:
     name: str
@@ -670,9 +684,11 @@ class Router:
     """Negotiated routing: drawn terminals of other nets are hard obstacles, routed wires of other
     nets cost more on every pass that they still conflict, until none do."""
 
-    def __init__(self, name, width, fixed, xs, ys):
+    def __init__(self, name, width, fixed, xs, ys, pads=False):
         self.name, self.width = name, width
         self.fixed = fixed
+        self.pads = pads
+        self.pins = {}         # net: crossing of its pin, where pads are kept clear
         self.routed = Shapes()
         self.xs, self.ys = sorted(set(xs)), sorted(set(ys))
         self.column = {x: index for index, x in enumerate(self.xs)}
@@ -734,17 +750,35 @@ class Router:
         key = (node, following) if node < following else (following, node)
         return value * (1 + self.history.get(key, 0)) + crowd * self.pressure * CROWD_COST
 
-    def connect(self, net, tree, targets):
-        """Least-cost path from the tree to any target; its nodes, or None."""
+    def pad_cost(self, net, node):
+        """Cost of a pin's via pad at a crossing: other wiring within m1.2 of it, the pin's own
+        met1 included, weighed as crowding is; None where a fixed shape is in the way."""
+        box = pad_box(node[1], node[2])
+        if self.fixed.conflicts("m1", box, pin_owner(net)):
+            return None
+        crowd = len(self.routed.conflicts("m1", box, pin_owner(net)))
+        return (VIA_COST * (1 + self.history.get(("pad", node), 0))
+                + crowd * self.pressure * CROWD_COST)
+
+    def connect(self, net, tree, targets, pin=False):
+        """Least-cost path from the tree to any target; its nodes, or None. For a pin, reaching
+        a crossing also pays for its via pad, and the tree may end on a crossing it holds."""
         frontier, best, back = [], {}, {}
         for node in sorted(tree):
             best[node] = 0
             heapq.heappush(frontier, (0, node, None))
+            if pin and node in targets and (pad := self.pad_cost(net, node)) is not None:
+                heapq.heappush(frontier, (pad, node, PAD))
         while frontier:
             spent, node, previous = heapq.heappop(frontier)
+            if previous is PAD:
+                path = [node]
+                while path[-1] in back and path[-1] not in tree:
+                    path.append(back[path[-1]])
+                return path[::-1]
             if spent > best.get(node, math.inf):
                 continue
-            if node in targets and node not in tree:
+            if not pin and node in targets and node not in tree:
                 path = [node]
                 while path[-1] in back:
                     path.append(back[path[-1]])
@@ -757,12 +791,16 @@ class Router:
                     best[following] = total
                     back[following] = node
                     heapq.heappush(frontier, (total, following, node))
+                    if pin and following in targets and (pad := self.pad_cost(net, following)) is not None:
+                        heapq.heappush(frontier, (total + pad, following, PAD))
         return None
 
     def rip(self, net):
         for node, following in self.edges.pop(net, []):
             for kind, box in edge_boxes(node, following):
                 self.routed.remove(kind, box, net)
+        if net in self.pins:
+            self.routed.remove("m1", pad_box(*self.pins.pop(net)), pin_owner(net))
 
     def commit(self, net, path):
         for node, following in zip(path, path[1:]):
@@ -780,15 +818,19 @@ class Router:
         while remaining:
             terminals = [group for group in remaining if group[1]] or remaining
             targets = set().union(*(nodes for nodes, _ in terminals))
-            if tree & targets:
+            pin = self.pads and net.pin and not any(group[1] for group in terminals)
+            if tree & targets and not pin:
                 end = min(tree & targets)
             else:
-                path = self.connect(net.name, tree, targets)
+                path = self.connect(net.name, tree, targets, pin)
                 if path is None:
                     raise CellError(f"{self.name}: net {net.name} has no legal way to a terminal")
                 self.commit(net.name, path)
                 tree |= set(path)
                 end = path[-1]
+                if pin:
+                    self.pins[net.name] = end[1:]
+                    self.routed.add("m1", pad_box(*end[1:]), pin_owner(net.name))
             for group in terminals:
                 if end in group[0]:
                     tree |= group[0] if group[1] else set()
@@ -804,6 +846,9 @@ class Router:
                 for kind, box in edge_boxes(node, following):
                     if self.routed.conflicts(kind, box, net):
                         found.add((node, following) if node < following else (following, node))
+        for net, (x, y) in self.pins.items():
+            if self.routed.conflicts("m1", pad_box(x, y), pin_owner(net)):
+                found.add(("pad", ("li", x, y)))
         return found
 
     def wires(self):
@@ -871,7 +916,30 @@ def _nets(found, terminals, crossings, rail_xs):
     return sorted(nets, key=lambda net: (net.name not in RAILS.values(), -len(net.groups), net.name))
 
 
-def _route(name, cell_plan, found, fixed, terminals):
+def strip_of(kind, width):
+    """(bottom, top) of the li1 strip over a finger's diffusion contacts."""
+    rows = contact_rows(*band(kind, width), rules.DIFF_ENCLOSES_LICON_END)
+    return rows[0] - HALF_LICON - rules.LI_ENCLOSES_LICON_END, rows[-1] + HALF_LICON + rules.LI_ENCLOSES_LICON_END
+
+
+def tracks_beside(kind, width):
+    """Inner row tracks outside a row of fingers this wide that its contact strips leave free for li1."""
+    bottom, top = strip_of(kind, width)
+    inner = [track.position for track in template.row_tracks()][1:-1]
+    if kind == "n":
+        return [y for y in inner if y + HALF_LI + rules.LI_SPACE <= bottom]
+    return [y for y in inner if y - HALF_LI - rules.LI_SPACE >= top]
+
+
+def rows_closed(cells):
+    """True where the widest finger of a row leaves no li1 track beside it. Such a cell's wiring
+    crosses the rows in met1, where it would cover the pins' crossings, so its pins keep their
+    via pads clear while it is routed."""
+    return any(not tracks_beside(kind, max(column.width(kind) for column in cells)) for kind in KINDS) \
+        if cells else False
+
+
+def _route(name, cell_plan, found, fixed, terminals, pads=False):
     width = cell_plan.width
     columns_x = [track.position for track in template.column_tracks(width // template.SITE_WIDTH)]
     rows_y = [track.position for track in template.row_tracks()][1:-1]
@@ -882,13 +950,15 @@ def _route(name, cell_plan, found, fixed, terminals):
         for group in groups:
             ys |= {y for _, y in group}
     nets = _nets(found, terminals, crossings, xs)
-    router = Router(name, width, fixed, xs, ys)
+    router = Router(name, width, fixed, xs, ys, pads)
     on_crossing = set(crossings)
     for _ in range(ROUTE_PASSES):
         pins = {}
         for net in nets:
             tree = router.route(net)
-            if net.pin:
+            if net.pin and pads:
+                pins[net.name] = router.pins[net.name]
+            elif net.pin:
                 pins[net.name] = min((x, y) for layer, x, y in tree if layer == "li" and (x, y) in on_crossing)
         clashes = router.clashes()
         router.passes += 1
@@ -925,7 +995,9 @@ def cell(name, found, devices, check=None):
     the drawing, raises no CellError; the order of least wiring first, then the first found."""
     check_devices(name, found, devices)
     misses = []
-    for rank, (placed, spans, whole) in enumerate(orders(name, columns(name, devices), found.inputs)):
+    cells = columns(name, devices)
+    pads = rows_closed(cells)
+    for rank, (placed, spans, whole) in enumerate(orders(name, cells, found.inputs)):
         for spread in SPREADS:
             cell_plan, breaks = plan(name, found, placed, spread)
             drawing = Drawing(name, sites=cell_plan.width // template.SITE_WIDTH)
@@ -938,7 +1010,7 @@ def cell(name, found, devices, check=None):
             _rails(shapes, cell_plan.width)
             _devices(drawing, cell_plan, shapes, terminals)
             try:
-                router, pins = _route(name, cell_plan, found, shapes, terminals)
+                router, pins = _route(name, cell_plan, found, shapes, terminals, pads)
                 _wiring(drawing, router)
                 drawing.pins = pins
                 drawing.passes = router.passes

@@ -46,7 +46,7 @@ The command `totalizer-gen` does the same work from the shell: `totalizer-gen ce
 | devices                | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, W of 0.42 um or more |
 | widest cell            | 48 sites                                         |
 
-Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own generator (`own`). The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each gate's nfet and pfet finger pair on one poly column so that diffusion is shared along an Euler path of both rows, breaking only where the rows' odd nodes demand it and, among such orders, keeping each input's columns as close together as the search finds, places the rows against the inner edges of their bands, contacts each gate in the gap between them (or beside the rows where a 0.36 um pitch leaves no room there), and routes the nets on li1 with met1 where they cross, by negotiated rip-up and reroute. A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised; no cell waits now. Every cell is sized at the unit pair Wn = Wp = 0.42 um and inner factor k = 1/3, with FA_1 in the textbook form of the mirror adder, which the energy study chose in its second round together with the own route for FA_1 and HA_1 (energy document, section 7), so every cell of the library is now drawn by the own generator. Each signal pin lands on a track crossing and has room for a via whose met1 clears the cell's own met1. `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
+Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own generator (`own`). The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each gate's nfet and pfet finger pair on one poly column so that diffusion is shared along an Euler path of both rows, breaking only where the rows' odd nodes demand it and, among such orders, keeping each input's columns as close together as the search finds, places the rows against the inner edges of their bands, contacts each gate in the gap between them (or beside the rows where a 0.36 um pitch leaves no room there), and routes the nets on li1 with met1 where they cross, by negotiated rip-up and reroute. Where a row's widest finger leaves no li1 track free beside it (FA_2 and FA_4, whose wiring must cross the rows in met1), each pin's via pad is kept clear of every met1 wire, the pin's own included, while the cell is routed. A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised; no cell waits now. Every cell is sized at the unit pair Wn = Wp = 0.42 um and inner factor k = 1/3, with the full adders (FA_1, FA_2 and FA_4, output inverters at the drive d and inner stages at k d) in the textbook form of the mirror adder, which the energy study chose in its second round together with the own route for FA_1 and HA_1 (energy document, section 7), so every cell of the library is now drawn by the own generator. Each signal pin lands on a track crossing and has room for a via whose met1 clears the cell's own met1. `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
 
 ## 4. Routed block
 

@@ -12,6 +12,8 @@ Each cell is drawn by the route recorded in cells.toml, and by no other. A cell 
 | TAP | TAP | 1 | own gdstk generator | none | no device to place, so there is nothing for lclayout to do; the own generator draws the ties and implants |
 | HA_1 | HA | 1 | own gdstk generator | none | lclayout 0.0.18 routes it from its stored placement and passes its own LVS, but leaves li1 short of li.5 at contacts and diffusion 0.085 um from the sides (difftap.3 once abutted), among other rules, so by the one route rule of architecture section 5 it takes lclayout+repair or own, whichever draws less by (c); own draws less (28.24 against 29.89 fJ) and takes 11 sites against 15 |
 | FA_1 | FA | 1 | own gdstk generator | none | lclayout 0.0.18 draws no multi-device cell clean, and found no route for this sizing from any placement tried in the study's first round, so by the one route rule of architecture section 5 FA_1 takes lclayout+repair or own, whichever draws less by (c) within the delay limit. The least energy of a drawing by lclayout and the repair step within that limit is 49.93 fJ (FA_1_T63_K2), against 40.27 fJ for this sizing by the own route |
+| FA_2 | FA | 2 | own gdstk generator | none | every adder of the library is drawn by the own route, which FA_1 took by the one route rule of architecture section 5; lclayout 0.0.18 drew no multi-device cell clean |
+| FA_4 | FA | 4 | own gdstk generator | none | every adder of the library is drawn by the own route, which FA_1 took by the one route rule of architecture section 5; lclayout 0.0.18 drew no multi-device cell clean, and found no route for FA_1's first-round sizing with the series multiplier patched to 1 |
 
 ## 2. Cells lclayout did not draw clean
 
@@ -19,7 +21,7 @@ No cell of the list is drawn by lclayout.
 
 ## 3. Sign-off figures
 
-Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-20 21:45 UTC, verdict OPEN (build/signoff/totalizer/report.json), beside the figures recorded in cells.toml with the run that measured them.
+Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-21 01:54 UTC, verdict FAIL (build/signoff/totalizer/report.json), beside the figures recorded in cells.toml with the run that measured them.
 
 | cell | area (um2) | wiring (fF) | recorded area (um2) | recorded wiring (fF) | recorded from |
 |------|------------|-------------|---------------------|----------------------|---------------|
@@ -27,3 +29,5 @@ Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-2
 | TAP | 1.877 | 0.401 | 1.877 | 0.401 | signoff run 1.6c of 2026-12-20 21:45 UTC |
 | HA_1 | 20.64 | 8.161 | 20.64 | 8.161 | signoff run 1.6c of 2026-12-20 21:45 UTC |
 | FA_1 | 33.78 | 14.73 | 33.78 | 14.73 | signoff run 1.6c of 2026-12-20 21:45 UTC |
+| FA_2 | 35.66 | 14.21 | 35.66 | 14.21 | signoff run 1.6c of 2026-12-21 01:54 UTC |
+| FA_4 | 56.3 | 25.72 | 56.3 | 25.72 | signoff run 1.6c of 2026-12-21 01:54 UTC |
