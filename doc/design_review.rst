@@ -49,7 +49,7 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - No net of the reduction tree calls for FA_2 or FA_4, so ``routed`` misses them.
      - high
      - The block generator places FA_2, FA_4, BUF_2 and INV_4 by name, marked dont_touch.
-     - in part: ``tests/test_block.py`` counts the masters of the first block's synthesised netlist before placement (48 FA_1, 15 HA_1, 17 INV_1), and ``make block`` counts them again in the routed netlist. FA_2 and FA_4 are drawn and pass every check of their own (``signoff run`` of 2026-12-21 01:54 UTC), but the block generator places none of FA_2, FA_4, BUF_2 and INV_4 by name, so ``routed`` fails on the uses of FA_2 and FA_4. That part waits for the block of step 8 and stands in ``signoff/pending`` as ``totalizer:routed:uses/FA_2``, ``totalizer:routed:uses/FA_4`` and ``project:review:F7_named_drives``
+     - in part: ``tests/test_block.py`` counts the masters of the first block's synthesised netlist before placement (48 FA_1, 15 HA_1, 17 INV_1), and ``make block`` counts them again in the routed netlist. FA_2 and FA_4 are drawn and pass every check of their own (``signoff run`` of 2026-12-21 01:54 UTC, and CI's in the run of 2026-12-21 from 02:09 UTC on commit e8473cb), but the block generator places none of FA_2, FA_4, BUF_2 and INV_4 by name, so ``routed`` fails on the uses of FA_2 and FA_4. That part waits for the block of step 8 and stands in ``signoff/pending`` as ``totalizer:routed:uses/FA_2``, ``totalizer:routed:uses/FA_4`` and ``project:review:F7_named_drives``
    * - F8
      - The first block has no filler and no TIE; narrow gaps split the nwell (nwell.2a) and the constants have no source.
      - high
@@ -186,7 +186,7 @@ The first drawn adders changed the plan's template, sizing, layout, studies and 
      - high
      - The carry-bar fault is planted in the repair stage of the lclayout route, so a move of FA_1 to the own route would leave it unplanted and missed.
      - A planted fault whose cell changes route is planted again in the new route's layout stage. FA_4 is drawn by the own route, or its patched build is shown to route.
-     - FA_1 moved to the own route in the study's second round, and the ``[[fault]]`` ``fa_1_carry_bar_cut`` in ``signoff/totalizer.toml`` now applies the own route's patch, which leaves out the contacts of the sum stage's carry-bar gates in that route's layout stage and is caught by ``lvs`` in CI's ``signoff run``; ``fa_1_carry_bar_cut_own`` in ``signoff/study.toml`` plants the same patch on the study's drawing. FA_4 is drawn by the own route and passes every check of its own at both corners, and the series-multiplier fault's build redraws the narrowed FA_4 by the own route, which routes in 20 sites, and is caught by ``arcs`` (``signoff run`` of 2026-12-21 01:54 UTC)
+     - FA_1 moved to the own route in the study's second round, and the ``[[fault]]`` ``fa_1_carry_bar_cut`` in ``signoff/totalizer.toml`` now applies the own route's patch, which leaves out the contacts of the sum stage's carry-bar gates in that route's layout stage and is caught by ``lvs`` in CI's ``signoff run``; ``fa_1_carry_bar_cut_own`` in ``signoff/study.toml`` plants the same patch on the study's drawing. FA_4 is drawn by the own route and passes every check of its own at both corners, and the series-multiplier fault's build redraws the narrowed FA_4 by the own route, which routes in 20 sites, and is caught by ``arcs``, in the ``signoff run`` of 2026-12-21 01:54 UTC and again in the CI run of 2026-12-21 from 02:09 UTC on commit e8473cb (budgets document, section 1)
    * - R12
      - medium
      - FA_4's carry-stage gates have a 1.12 um nfet in one finger beside a 1.68 um pfet in two, so one poly column cannot hold each gate's pair.

@@ -1212,7 +1212,7 @@ The locked row ``fa_1_energy_vs_kit`` asks FA_1, from its extracted netlist, to 
 10. Not done
 ------------
 
-The transmission-gate adder is measured at schematic level only and is drawn in the next release as TGFA_1. FA_1_I63_K1 is not drawn by the own route, and six of the twelve sizings are drawn by the own route only, because lclayout routed them from no placement tried (section 3); two more fail the pin rule by lclayout (section 7). The own route has since drawn FA_1_I63_K1 as well (section 11). The series-multiplier fault is not planted: at the second round's sizing every device of INV_1, HA_1 and FA_1 sits on the 0.42 um clamp, so the patch changes none of them, and it waits for FA_4 (``signoff/pending``). FA_2, FA_4 and CMPR42_1 are not built, so the report gives FA_1 and HA_1 only. FA_1 misses the second round's aims, with a parasitic share of 13.70 fJ against 8.4 fJ and 18 sites against 16 (``signoff/pending``). The study itself is outside CI, and its runs are named where their figures stand.
+The transmission-gate adder is measured at schematic level only and is drawn in the next release as TGFA_1. FA_1_I63_K1 is not drawn by the own route, and six of the twelve sizings are drawn by the own route only, because lclayout routed them from no placement tried (section 3); two more fail the pin rule by lclayout (section 7). The own route has since drawn FA_1_I63_K1 as well (section 11). The series-multiplier fault is not planted: at the second round's sizing every device of INV_1, HA_1 and FA_1 sits on the 0.42 um clamp, so the patch changes none of them, and it waits for FA_4 (``signoff/pending``). FA_2, FA_4 and CMPR42_1 are not built, so the report gives FA_1 and HA_1 only. FA_2 and FA_4 have since been built, and the energy report gives them beside the kit's fa_2 and fa_4 at 5 fF and at their drive times 5 fF, and the series-multiplier fault is planted on FA_4 and caught by ``arcs`` (design review, table 3). FA_1 misses the second round's aims, with a parasitic share of 13.70 fJ against 8.4 fJ and 18 sites against 16 (``signoff/pending``). The study itself is outside CI, and its runs are named where their figures stand.
 
 11. Pin pads held while routing
 -------------------------------

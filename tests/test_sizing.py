@@ -235,7 +235,7 @@ def test_the_header_states_the_sizing():
 #   output inverters (COUT, SUM), alone, at the drive:     0.42 * 1 * 4     = 1.68 um
 # Widest fingers are 1.26 um (nfet) and 1.42 um (pfet), so 1.12 um stays one finger
 # and 1.68 um becomes two of 0.84 um, for the nfet and pfet of a gate alike.
-FA_4_BY_HAND = {
+FA_4_FROM_THE_RULE = {
     # carry stage, pull-down then its mirror pull-up
     "MN0": ("B", 1.12, 1), "MN1": ("A", 1.12, 1), "MN2": ("CIN", 1.12, 1), "MN3": ("A", 1.12, 1),
     "MN4": ("B", 1.12, 1),
@@ -263,7 +263,7 @@ def schematic_devices(text):
     return found
 
 
-def test_fa_4_schematic_holds_the_widths_and_fingers_worked_by_hand():
+def test_fa_4_schematic_holds_the_widths_and_fingers_worked_from_the_rule():
     found = function("FA")
     text = spice.subcircuit("FA_4", found.ports, sizing.size(found, 4, name="FA_4"), header=sizing.header(found))
-    assert schematic_devices(text) == FA_4_BY_HAND
+    assert schematic_devices(text) == FA_4_FROM_THE_RULE

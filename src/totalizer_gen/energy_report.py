@@ -111,7 +111,7 @@ class Hand:
     load: float
     simulated: float     # J, VPWR energy of the hand change
     reverse: float       # J, of its reverse
-    figure: float        # J, by hand
+    figure: float        # J, from the hand calculation
     band: tuple
     passed: bool
     ratio: float
