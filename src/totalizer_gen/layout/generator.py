@@ -935,8 +935,8 @@ def rows_closed(cells):
     """True where the widest finger of a row leaves no li1 track beside it. Such a cell's wiring
     crosses the rows in met1, where it would cover the pins' crossings, so its pins keep their
     via pads clear while it is routed."""
-    return any(not tracks_beside(kind, max(column.width(kind) for column in cells)) for kind in KINDS) \
-        if cells else False
+    return bool(cells) and any(not tracks_beside(kind, max(column.width(kind) for column in cells))
+                               for kind in KINDS)
 
 
 def _route(name, cell_plan, found, fixed, terminals, pads=False):
