@@ -44,7 +44,7 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - At the 0.42/0.63 unit pair FA_1's margin on the kit's fa_1 (1.5 %) is under the 5 % agreement of the energy runs.
      - high
      - The default unit pair is 0.42/0.42; the report prints the margin beside the runs' agreement.
-     - the energy report, section 4, which prints FA_1's margin on the kit's fa_1 from both netlists and lists a margin under 5 % as a miss. The study's second round chose the pair 0.42/0.42, at which the margin on the extracted fa_1 is 11.3 % (energy report run of 2026-12-21 01:49 UTC); the margin on the kit's fa_1 from its SPICE stands in ``signoff/pending`` under the specification row
+     - the energy report, section 4, which prints FA_1's margin on the kit's fa_1 from both netlists and lists a margin under 5 % as a miss. The study's second round chose the pair 0.42/0.42, at which the margin on the extracted fa_1 is 11.3 % (energy report run of 2026-12-21 03:18 UTC); the margin on the kit's fa_1 from its SPICE stands in ``signoff/pending`` under the specification row
    * - F7
      - No net of the reduction tree calls for FA_2 or FA_4, so ``routed`` misses them.
      - high
@@ -155,7 +155,7 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
      - medium
      - Under (c) the default sizing's schematic margin over the kit is 3.4 %, under the 5 % of F6, before any parasitic.
      - The default stands only until the study, which must find its margin in the unit pair, the sum stage's order and the layout's parasitics. A margin under 5 % is printed and listed as a miss.
-     - the energy report, section 4. FA_1's margin on the kit's extracted fa_1 is 11.3 % since the study's second round (energy report run of 2026-12-21 01:49 UTC), over 5 %, so its row has left ``signoff/pending``; its margin on the kit's fa_1 from its SPICE stands there under the specification row
+     - the energy report, section 4. FA_1's margin on the kit's extracted fa_1 is 11.3 % since the study's second round (energy report run of 2026-12-21 03:18 UTC), over 5 %, so its row has left ``signoff/pending``; its margin on the kit's fa_1 from its SPICE stands there under the specification row
 
 
 4. Third round

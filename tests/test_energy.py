@@ -261,6 +261,17 @@ def test_drive_loads_are_the_report_load_and_the_drive_times_it():
     assert energy_report.loads("FA_1") == energy_report.loads("ha_1") == (energy.LOAD,)
 
 
+@pytest.mark.parametrize("name, drive", [("FA_4", 4), ("fa_2", 2), ("CMPR42_1", 1)])
+def test_the_drive_is_read_from_the_end_of_the_name(name, drive):
+    assert energy_report.drive_of(name) == drive
+
+
+@pytest.mark.parametrize("name", ["FA", "FA_", "FA_x", "FA_0", "_4"])
+def test_a_name_that_does_not_end_in_a_drive_fails(name):
+    with pytest.raises(CellError, match="does not end in its drive"):
+        energy_report.drive_of(name)
+
+
 @pytest.mark.parametrize("ratio_2, ratio_4", [(0.9, 1.1), (1.1, 0.9)])
 def test_the_report_prints_drive_rows_at_both_loads_and_their_margins_and_misses(ratio_2, ratio_4):
     lines = energy_report.report(driven(ratio_2, ratio_4), MINE, [], "now")

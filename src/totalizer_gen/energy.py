@@ -155,9 +155,9 @@ HAND_BAND = (1.0, 1.2)
 # figure leaves out, near 5 and 14 fJ at either load, so each cell has a band of its own over
 # both its loads. Each top is under twice its bottom, so a factor of 2 lands outside.
 HAND_BANDS = {
-    # In the energy report's run of 2026-12-21 01:49 UTC the ratios were 1.286 at 5 fF and 1.155 at 10 fF, reverses 1.730 and 0.903.
+    # In the energy report's run of 2026-12-21 03:18 UTC the ratios were 1.286 at 5 fF and 1.155 at 10 fF, reverses 1.730 and 0.903.
     "FA_2": (1.1, 1.4),
-    # In the energy report's run of 2026-12-21 01:49 UTC the ratios were 1.766 at 5 fF and 1.215 at 20 fF, reverses 3.431 and 0.921.
+    # In the energy report's run of 2026-12-21 03:18 UTC the ratios were 1.766 at 5 fF and 1.215 at 20 fF, reverses 3.431 and 0.921.
     "FA_4": (1.15, 1.9),
 }
 
