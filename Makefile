@@ -44,6 +44,7 @@ extract:
 
 characterise: venv
 	@start=$$($(STAMP)); $(GEN) characterise && $(call SPENT,characterisation)
+	@PYTHONPATH=src $(PYTHON) benches/budget/projection.py
 
 liberty: venv
 	@start=$$($(STAMP)); $(GEN) views && $(call SPENT,liberty and verilog)

@@ -44,30 +44,72 @@ Table 2 gives the measurement conventions, which are written into the Liberty he
    * - wells
      - VPB tied to VPWR and VNB to VGND, so well currents count in VPWR
    * - time step
-     - 0.99 times the lesser of a tenth of the input ramp and 10 ps, so that no ramp is a whole number of largest steps. At exactly 10 ps, ngspice 45 stopped with "timestep too small" at the end of a 2.5 ns ramp of FA_2 at tt_025C_1v80 (1.5 ns slew, 26.75 fF), having landed a few ulps short of it
+     - largest step 0.99 times a tenth of the input ramp, held between 20 and 200 ps, with ngspice's charge tolerance at 1e-18 C (from 1e-14 C) and its truncation factor at 1 (from 7), so that the step shrinks on every edge and grows where the cell is still. The step bench of section 2 sets the three figures. The factor of 0.99 keeps every ramp off a whole number of largest steps, at which ngspice 45 stopped with "timestep too small" a few ulps short of a ramp's end (FA_2 at tt_025C_1v80, 1.5 ns slew, 26.75 fF)
+   * - crossings
+     - each output crossing is the root of the cubic through the four samples around it, or the straight line's where there are no four. Input crossings, on straight ramps, take the straight line
    * - simulator
      - ngspice 45 in batch mode, one thread (``set num_threads=1``), one run folder a session
 
 2. Sessions
 -----------
 
-A grid session loads the models once and runs one transient per grid point, stepping the slew and load with ``alterparam`` and ``reset``. In each transient the inputs walk an Eulerian circuit over every change of a single input (2 changes for INV_1, 24 for a three-input cell, 160 for a five-input one), so every output change of every side state is measured at every grid point. Each change holds a window of the full ramp plus 2 ns plus 100 ns per pF of load (1 ns left FA_1 at ss_100C_1v60 10 % short of its rail after A fell with CIN high). At the end of its window every output must lie within 5 % of the supply of the value that the cell's function gives, or the session fails naming the change, so a window too short for a slow corner, or a netlist that does not do what its function says, stops the build.
+Each corner's work is dealt among as many ngspice sessions as there are workers, largest first by an estimate of simulated time over largest step times devices, and every session loads the models once. A session holds several cells. Every cell's circuit, on its walk, sits in its own branch of an ``.if`` on a parameter, and the control script selects a branch with ``alterparam`` and ``reset`` before that cell's transients, so each transient simulates one cell alone. With an ``.if`` in the deck, ngspice 45 keeps every model of the kit instead of dropping the unused ones, and some of the kit's unused resistor and capacitor models name parameters that neither the tt nor the ss section defines. A session of several cells therefore sets those 89 names to 0 first (``characterise/switch.py``). No model that a cell uses reads them, which ``tests/test_sessions.py`` checks against the kit's files for both corners. In a probe of 2026-12-21 a transient of INV_1 or FA_1 switched in this way wrote waveforms identical byte for byte to those of a deck holding that cell alone.
 
-The grid of a cell and corner is split by slew into as many sessions as there are cores, and a further session a cell and corner runs the case pass and the leakage. All sessions go through one ``concurrent.futures`` thread pool sized to the cores, each in its own folder under ``build/char/CORNER/CELL/``. Waveforms are written with ``wrdata`` and measured in Python. A crossing that is not there, a waveform line that does not parse, an ngspice error line, a non-zero exit, and a control script that stops before its last line each fail the run with the deck named, and none of them gives a zero.
+A transient walks an Eulerian circuit over every change of a single input (2 changes for INV_1, 24 for a three-input cell, 160 for a five-input one), so every output change of every side state is measured. Each change holds a window of the full ramp plus 2 ns plus 100 ns per pF of load divided by the drive, since a cell's loads scale with its drive (1 ns left FA_1 at ss_100C_1v60 10 % short of its rail after A fell with CIN high). At the end of its window every output must lie within 5 % of the supply of the value that the cell's function gives, or the session fails naming the change, so a window too short for a slow corner, or a netlist that does not do what its function says, stops the build.
+
+The grid is run in two rounds. The first walks every single change at the nine points of the power template (the first, middle and last slew by the first, middle and last load) and runs each cell's case pass and leakage. For every arc and edge it then takes, at each template point, the change with the greatest delay and the change with the greatest output slew. The second round walks the other sixteen points through those changes alone, each after the change that precedes it in the full walk, so that the charge left on floating inner nodes is as it was there, and where the walk is not at that predecessor's start every differing input moves at once. A cell whose chosen changes make a walk no shorter than the full one takes the full walk in the second round too. Without the predecessor, HA_1's A falling with B high took 273.4 ps at the fastest slew and a light load against 281.2 ps in the full walk, since its sum stage holds charge from the change before.
+
+Every control script announces each run and prints ngspice's elapsed time after the model load and after each run. A session's folder (``build/char/CORNER/firstN`` or ``secondN``) keeps its deck, log, waveforms and ``timing.json``. Waveforms are written with ``wrdata`` and measured in Python. A crossing that is not there, a waveform line that does not parse, an ngspice error line, a non-zero exit, and a control script that stops before its last line each fail the run, naming the corner, the deck and the cell and run it was in, and none of them gives a zero.
+
+Jobs go to a ``concurrent.futures`` thread pool sized to the cores. ``totalizer-gen characterise --scheduler ADDRESS`` sends the same jobs to a running dask.distributed scheduler, and a scheduler that can't be reached fails with its address named before anything is written. Without the option nothing of dask is imported.
+
+The step bench (``benches/budget/step_bench.py``) runs FA_1's whole grid at both corners at the characteriser's largest step, at a tenth of it, and at the rule it replaced (a tenth of the ramp, at most 10 ps, ngspice's own tolerances). It reports the greatest difference of every delay, slew and energy between the first two runs, change by change. Delays and slews must lie within 1 ps or 1 %, whichever is larger, and the energy each change draws from VPWR within 1 %. Its internal energy, which is the supply energy less the load's C V\ :sup:`2` and leakage, is printed beside it and not judged. Where a change puts nearly all of its energy into the load, its internal energy is near zero, and no step tried held it within 1 % of itself (FA_1's B rising alone at 13 fF drew 0.02 fJ of internal energy out of 43 fJ). The run of 2026-12-21 from 05:07 to 05:12 UTC passed at both corners (``benches/budget/step_bench.txt``). The greatest delay difference was 0.59 ps against a limit of 6.2 ps, the greatest slew difference 1.15 ps against 1.24 ps (FA_1's SUM falling at 0.43 ns and 4.5 fF at ss_100C_1v60), and the greatest energy difference 0.004 fJ against 0.010 fJ. Against the rule before, delays moved by at most 0.58 ps and slews by at most 1.08 ps. Internal energies moved by up to 0.005 fJ against either run, up to 13.6 times 1 % of their own value, on a change of FA_1 whose internal energy is near zero (B rising with A and CIN low, 0.02 to 0.06 fJ).
+
+Four settings were tried in the same bench on rows of the tt grid before this one was chosen. Table 3 gives them, with the time that FA_1's five slew rows at tt took in one session on one core for each.
+
+.. list-table:: Table 3. Largest step settings tried on FA_1 (step bench, 2026-12-21, tt_025C_1v80)
+   :header-rows: 1
+
+   * - largest step
+     - tolerances
+     - result against a tenth of the step
+     - FA_1's five rows, one core
+   * - 0.99 times a tenth of the ramp, at most 10 ps (the rule before)
+     - ngspice's own
+     - reference for the others
+     - 235 s
+   * - the same, at least 5 ps
+     - ngspice's own
+     - delays and slews within their limits, the supply energy not compared in that run; at least 7.5 or 10 ps, the fastest row's supply energy was 1.7 to 3.0 times its limit
+     - 191 s
+   * - 0.99 times a tenth of the ramp, 5 to 200 ps
+     - charge 1e-18 C, truncation factor 1
+     - within every limit on rows 0, 2 and 4
+     - 166 s
+   * - 198 ps throughout
+     - charge 1e-18 C, truncation factor 1
+     - delays and slews within their limits, the fastest row's energy 1.8 times its limit
+     - 110 s
+   * - 0.99 times a tenth of the ramp, 20 to 200 ps (chosen)
+     - charge 1e-18 C, truncation factor 1
+     - within every limit over the whole grid at both corners
+     - 133 s
+
+With ngspice's own charge tolerance, a largest step of 250 ps on the slowest row moved slews by up to 240 times their limit against a run at 1 ps, even with the truncation factor at 1, since the truncation error then never held the step on an output edge (probe of 2026-12-21). On the 0.12 ns row at 0.5 fF and a 10 ps step, the straight-line crossing put FA_1's 20 to 80 % times up to 1.07 ps from a run at 2 ps, and the cubic crossing within 0.37 ps.
 
 3. Tables
 ---------
 
-The delay of an arc (input, output, output edge) at a grid point is that of the slowest side state, so the Liberty carries no ``when`` on timing. The slew table holds the largest slew over the same side states, which need not be the slowest delay's.
+The delay of an arc (input, output, output edge) at a grid point is that of the slowest side state measured there, so the Liberty carries no ``when`` on timing. The slew table holds the largest slew over the same side states, which need not be the slowest delay's.
 
-Internal energy follows the plan's table 7 and finding R2. For each change, the energy drawn from VPWR over its window is reduced by C V\ :sup:`2` of the load of every output that rises, and by leakage over the window (the mean of the start and end states' leakage). What is left is shared equally among the outputs that switch and stored in each one's table for that input, side state (``when``) and edge, so the tables of one change add up to its measured internal energy. A change that switches no output is stored in the input pin's own table, taken at the middle load. Energies are in pJ (pF times V squared).
+Internal energy follows the plan's table 7 and finding R2. For each change, the energy drawn from VPWR over its window is reduced by C V\ :sup:`2` of the load of every output that rises, and by leakage over the window (the mean of the start and end states' leakage). What is left is shared equally among the outputs that switch and stored in each one's table for that input, side state (``when``) and edge, so the tables of one change add up to its measured internal energy. Internal power is kept on the power template only, where every side state was walked, so the Liberty's power tables are 3 by 3 (``power_3x3``, and ``power_inputs_3`` for an input alone) against 5 by 5 for timing, and every entry of either is simulated. A change that switches no output is stored in the input pin's own table, taken at the middle load. Energies are in pJ (pF times V squared).
 
 Leakage is the VPWR power of a separate instance of the cell, held at each input state by DC sources, from an operating point in the case session, and stored as ``leakage_power`` with ``when``. Pin capacitance is the charge that the input's source delivers over its window, divided by the supply, at the datasheet point, as the mean over the side states, for the rise and the fall apart. ``capacitance`` is the mean of the two.
 
 4. Energy check
 ---------------
 
-``totalizer-gen check energy`` (``make energy-check``) reads every internal-power table back from the written Liberty files in ``build/lib`` and compares the entry at the datasheet point (the middle index) with its change simulated again by a deck of the check's own. The side inputs and the start state are taken from the Liberty's ``when`` and function, the edge of the related pin from the function. Each cell at each slew and load of the checks gets one subcircuit deck (``build/energy_check/CORNER/walkN.cir``) holding its own supply, input sources that walk every single change in the characteriser's order one window apart, the cell and the loads, and each table's change is measured at its place in that walk. The walk matters for the mirror adder, whose floating stack nodes carry charge from one change to the next. Started from a settled state instead, FA_1's B to SUM rise with A and CIN low drew -0.53 fJ of internal energy against the table's -0.37 fJ, and -0.20 to -1.20 fJ after each other single change tried before it, so the first energy check after the study's second round failed three tables, by 9 to 190 %, while every table of INV_1 agreed to 0.01 %. Walked as the characteriser walks, every table agrees within 0.21 % (check of 2026-12-20 21:42 UTC). The corner's session includes every walk deck and runs them in one transient, so the models are loaded once a corner, and the two corners run in parallel. The simulated internal energy follows the rule of section 3, with the leakage read back from the Liberty. A table passes when it lies within 5 % of the simulation. A Liberty file that is missing, holds no internal-power table or cannot be parsed fails the check.
+``totalizer-gen check energy`` (``make energy-check``) reads every internal-power table back from the written Liberty files in ``build/lib`` and compares two entries of each, at the datasheet point (the middle index) and at the slowest slew and lightest load (the last index and the first), with its change simulated again by a deck of the check's own. The side inputs and the start state are taken from the Liberty's ``when`` and function, the edge of the related pin from the function. Each cell at each slew and load of the checks gets one subcircuit deck, walking with the characteriser's windows for the cell's drive, (``build/energy_check/CORNER/walkN.cir``) holding its own supply, input sources that walk every single change in the characteriser's order one window apart, the cell and the loads, and each table's change is measured at its place in that walk. The walk matters for the mirror adder, whose floating stack nodes carry charge from one change to the next. Started from a settled state instead, FA_1's B to SUM rise with A and CIN low drew -0.53 fJ of internal energy against the table's -0.37 fJ, and -0.20 to -1.20 fJ after each other single change tried before it, so the first energy check after the study's second round failed three tables, by 9 to 190 %, while every table of INV_1 agreed to 0.01 %. Walked as the characteriser walks, every table agrees within 0.21 % (check of 2026-12-20 21:42 UTC). The corner's session includes every walk deck and runs them in one transient, so the models are loaded once a corner, and the two corners run in parallel. The simulated internal energy follows the rule of section 3, with the leakage read back from the Liberty. A table passes when it lies within 5 % of the simulation. A Liberty file that is missing, holds no internal-power table or cannot be parsed fails the check.
 
 The planted fault ``internal_power_halved`` (``tests/faults/internal_power_halved.patch``) halves INV_1's A to Y rise table in the Liberty writer. Its build rewrites the Liberty from the stored records only, and the energy check is its command.
 
@@ -83,9 +125,9 @@ For a cell with inner stages the stage that drives the output is an inverter, so
 6. The lab's AOI21
 ------------------
 
-The lab's AOI21 (Y = !(A + B C), ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` at L = 0.5 um, widths 5, 10, 10 and 30, 30, 30 um by the sizing rule, 1.5 pF) was walked through all 56 ordered changes at tt, with 60 ps input slews, by ``totalizer-gen report lab`` on 2026-12-20. Table 3 gives the picks. Vectors are written as A B C.
+The lab's AOI21 (Y = !(A + B C), ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` at L = 0.5 um, widths 5, 10, 10 and 30, 30, 30 um by the sizing rule, 1.5 pF) was walked through all 56 ordered changes at tt, with 60 ps input slews, by ``totalizer-gen report lab`` on 2026-12-20. Table 4 gives the picks. Vectors are written as A B C.
 
-.. list-table:: Table 3. AOI21 picks by the lab's method
+.. list-table:: Table 4. AOI21 picks by the lab's method
    :header-rows: 1
 
    * - pick
@@ -109,9 +151,9 @@ The lab's AOI21 (Y = !(A + B C), ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr_
      - to 000 from 011, 100, 101, 110, 111: 1766.2, 1673.6, 1695.8, 1749.5, 1776.8 ps
      - 100 to 000 (b = c = 0, a falling)
 
-Each of the lab's four patterns is among the changes returned for its pick, which ``tests/test_cases.py`` requires. The simulated extremes are other changes in three of the four cases. Table 4 sets them beside the lab's patterns.
+Each of the lab's four patterns is among the changes returned for its pick, which ``tests/test_cases.py`` requires. The simulated extremes are other changes in three of the four cases. Table 5 sets them beside the lab's patterns.
 
-.. list-table:: Table 4. Simulated extremes beside the lab's patterns
+.. list-table:: Table 5. Simulated extremes beside the lab's patterns
    :header-rows: 1
 
    * - edge
@@ -132,9 +174,9 @@ The resistance model leaves out the charge that the starting vector leaves on th
 7. Lab comparison
 -----------------
 
-``totalizer-gen report lab`` (``make lab``, in every CI run) simulates the lab's unit inverter (Wn = 1, Wp = 3, L = 0.5 um) at 0.3 pF and the AOI21 at 1.5 pF, and prints the 10 to 90 % output transitions beside the lab's figures (ECE334 Lab 3, sections L1 and L2). They are compared only and set no pass mark. Table 5 gives the run of 2026-12-20.
+``totalizer-gen report lab`` (``make lab``, in every CI run) simulates the lab's unit inverter (Wn = 1, Wp = 3, L = 0.5 um) at 0.3 pF and the AOI21 at 1.5 pF, and prints the 10 to 90 % output transitions beside the lab's figures (ECE334 Lab 3, sections L1 and L2). They are compared only and set no pass mark. Table 6 gives the run of 2026-12-20.
 
-.. list-table:: Table 5. Lab comparison, tt, 1.8 V, 25 C, 60 ps input slews
+.. list-table:: Table 6. Lab comparison, tt, 1.8 V, 25 C, 60 ps input slews
    :header-rows: 1
 
    * - circuit

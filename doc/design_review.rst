@@ -161,7 +161,7 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
 4. Third round
 --------------
 
-The first drawn adders changed the plan's template, sizing, layout, studies and order of work. A review of those sections raised rows R9 to R13, all of which held on checking. Table 4 keeps each row with the test or run that covers it. R9 waits for steps 8 and 9 of the order of work (the characteriser's budget and the block with every cell so far, then CMPR42_1 and the full block) and stands in ``signoff/pending`` until then. R11 is covered since FA_4 was built.
+The first drawn adders changed the plan's template, sizing, layout, studies and order of work. A review of those sections raised rows R9 to R13, all of which held on checking. Table 4 keeps each row with the test or run that covers it. R9's step 8 part, the characteriser's budget on a projection that counts CMPR42_1's own changes, is measured, and its projection is over the line, so R9 stands in ``signoff/pending`` with that figure and with step 9 (CMPR42_1 and the full block). R11 is covered since FA_4 was built.
 
 .. list-table:: Table 4. Third-round findings
    :header-rows: 1
@@ -176,7 +176,7 @@ The first drawn adders changed the plan's template, sizing, layout, studies and 
      - high
      - The order of work put the characterisation budget and the full block before CMPR42_1, which takes 80 % of the projected characterisation time and is needed for a block that uses every core cell.
      - Step 8 brings the characteriser within its budget on a projection that counts CMPR42_1's own changes and routes a block with every cell drawn so far; step 9 measures CMPR42_1 and routes the full block.
-     - not yet: waits for steps 8 and 9 (``signoff/pending``)
+     - in part: the characterisation stage of CIRUN, PROJECTIONTEXT (budgets document, section 2). The projection is over its line and CMPR42_1 and the full block wait for step 9, so the row stands in ``signoff/pending``
    * - R10
      - high
      - Three rules gave a repaired cell's route, so FA_1 could take a different route under each.
@@ -197,3 +197,43 @@ The first drawn adders changed the plan's template, sizing, layout, studies and 
      - The mirror adder's pull-down has four nodes of odd degree, so each row needs a break, and at a 0.46 um pitch throughout the cell needs more than 16 sites.
      - Columns that share an uncontacted node sit at 0.36 um, contacted ones at 0.46 um. 16 sites stays the aim, and a miss is listed with its figure.
      - ``tests/test_generator.py`` (every candidate's rows break exactly where their odd nodes require, the half adder with the least breaks and each input on adjacent columns); the study's site counts (energy document, section 6). FA_1's sizing takes 18 sites, a miss listed in ``signoff/pending``
+
+5. Fourth round
+---------------
+
+The plan changed again for step 8 (FA_2 and FA_4, the characteriser's cost, the small cells and the block with every cell so far). A review of the whole plan, by reading and small calculations from the measured figures, raised rows R14 to R18. Three held and changed the plan, one was refuted by a CI run, and one asks for what the project's own rule forbids. Table 5 keeps each row with the test or run that covers it.
+
+.. list-table:: Table 5. Fourth-round findings
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix in the plan
+     - covered by
+   * - R14
+     - high (refuted)
+     - The halved internal-power fault's build runs only the Liberty writer. If the fault's copy held no characterisation records, the writer could not run and the energy check would read an unpatched or missing Liberty, a false catch or a miss.
+     - None needed. The fault's copy carries the built records, and a test keeps the energy check failing on a missing Liberty with its path named.
+     - ``faults`` in the ``signoff run`` of CIRUN, which lists ``internal_power_halved`` as caught with the Liberty's power tables now on the power template (the patch was written again for the writer's new lines); ``tests/test_energy_check.py`` (a missing Liberty fails naming its path)
+   * - R15
+     - high
+     - The 4 min line for the energy check, case pass, reports and datasheets cannot hold CMPR42_1, whose case pass and energy walks come to about 5,450 changes.
+     - The case pass runs at the energy report's point, which is also the datasheet point, so its walk at tt gives the energy per operation too. The projection of step 8 counts the case pass, the energy walks and the energy check beside the grid, and table 11 is split again from a measurement at step 9.
+     - in part: the projection of CIRUN counts every core cell's case pass (CMPR42_1's 992 changes a corner) with the grid, and ENERGYWALKS (budgets document, section 2). The case pass still runs at the grid's middle point and the energy report walks its own changes, so the row stands in ``signoff/pending``
+   * - R16
+     - medium
+     - One largest step over the whole grid, set at the fastest ramp, gives the slow-slew rows many times today's points and saves at most about 27 %.
+     - The largest step is max(S, ramp/10) with S set at the fastest ramp, each slew row's saving is recorded, and the main cut comes from running the timing grid for each arc's slowest side state alone, with internal power by side state on a coarser table whose points are all simulated.
+     - the step bench of 2026-12-21 from 05:07 UTC (characterisation document, section 2, and ``benches/budget/step_bench.txt``), which holds FA_1's every delay and slew within 1 ps or 1 % and every change's energy within 1 % at both corners with S = 20 ps, a longest step of 200 ps and ngspice's charge and truncation tolerances tightened, and gives each row's saving; the characterisation stage of CIRUN and its sessions by cell (budgets document, sections 1 and 2). The side-state walk runs for FA_2 and FA_4 (23 changes a point against 24) and saves nothing for FA_1, HA_1 and INV_1, whose chosen changes with their predecessors make no shorter walk
+   * - R17
+     - medium
+     - The plan named the transmission-gate adder the third attempt at FA_1's row, yet TGFA_1 has no carry-bar node and cannot take FA_1's place, and of FA_1's 13.7 fJ parasitic share 6.3 fJ is input wiring.
+     - Only FA_1 candidates with the carry-bar node, measured by the ``energy`` bench, count as attempts. A third round of the study goes after the input wiring and prints each pin's schematic and extracted capacitance. TGFA_1 stays a comparison row.
+     - not yet: the study's third round is a later issue of step 8 (``signoff/pending``)
+   * - R18
+     - medium (not taken)
+     - FA_1's specification row is out of reach, so ``signoff/pending`` can never be empty and no release can be cut; the review proposed a second list of measured misses that does not block a release.
+     - None. The project keeps one list of what is unmet, and no release is cut while it holds a row. The row's records can go into the lock as ``out_of_reach`` after three attempts.
+     - ``signoff/pending``, printed at the end of every CI run

@@ -4,6 +4,7 @@
 
 import shutil
 
+import numpy as np
 import pytest
 
 from totalizer_gen import template
@@ -17,11 +18,12 @@ MODELS = [REPOSITORY / "verilog" / f"{name}.v" for name in synth.MASTERS]
 
 
 def signed(value, width):
-    return value - (1 << width) if value >> (width - 1) else value
+    return value - ((value >> (width - 1) & 1) << width)
 
 
 def evaluate(tree, a, b):
-    """The tree's product bits for operands a and b, gate by gate."""
+    """The tree's product bits for operands a and b, gate by gate. The operands may be arrays,
+    one operand pair an element."""
     width, values = tree.width, {}
     for i in range(width):
         for j in range(width):
@@ -42,9 +44,9 @@ def evaluate(tree, a, b):
 @pytest.mark.parametrize("width", [2, 3, 4, 5, 8])
 def test_reduction_gives_every_signed_product(width):
     tree = reduction.build(width)
-    for a in range(1 << width):
-        for b in range(1 << width):
-            assert evaluate(tree, a, b) == (signed(a, width) * signed(b, width)) % (1 << 2 * width), (a, b)
+    a, b = np.divmod(np.arange(1 << 2 * width, dtype=np.int64), 1 << width)
+    wrong = evaluate(tree, a, b) != (signed(a, width) * signed(b, width)) % (1 << 2 * width)
+    assert not wrong.any(), list(zip(a[wrong][:5].tolist(), b[wrong][:5].tolist()))
 
 
 def test_eight_bit_reduction_cells():

@@ -5,7 +5,7 @@
 import pytest
 
 from totalizer_gen import lab, sizing
-from totalizer_gen.characterise import bench, cases, corners, sessions
+from totalizer_gen.characterise import bench, cases
 from totalizer_gen.characterise.cases import Network
 from totalizer_gen.characterise.measure import MeasureError
 
@@ -77,10 +77,6 @@ def test_aoi21_network_at_end_vector(vector, edge, name, resistance, depth):
 #  Lab comparison and the AOI21's case pass, simulated once
 # ------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def lab_report(tmp_path_factory):
-    return lab.report(tmp_path_factory.mktemp("lab"))
-
 
 @pytest.mark.parametrize("key", list(LAB), ids=lambda key: "_".join(key))
 def test_aoi21_picks_are_the_labs_networks_and_hold_its_pattern(lab_report, key):
@@ -106,7 +102,15 @@ def test_lab_report_prints_every_lab_figure_and_the_simulated_extremes(lab_repor
 #  A wrong cell fails its session
 # ------------------------------------------------------------------
 
-def test_output_that_does_not_settle_as_the_function_says_fails(built, tmp_path):
-    cell = bench.Cell.from_netlist("INV_1", built / "spice" / "INV_1.spice", ("A",), ("Y",), {"Y": "A"})
+def test_output_that_does_not_settle_as_the_function_says_fails(inverter_session):
+    # INV_1's case pass measured again as if the cell were a buffer
+    from totalizer_gen.characterise import ngspice
+    from totalizer_gen.characterise.changes import measure_walk
+    _, folder, parts = inverter_session
+    part = parts["cases"]
+    wrong = bench.Cell(part.cell.name, part.cell.netlist, part.cell.ports, ("A",), ("Y",), {"Y": "A"})
+    (run,) = part.runs()
+    table = ngspice.read_table(folder / f"{run.label}.txt")
+    measure_walk(table, part.cell, part.path(), run, 1.8)
     with pytest.raises(MeasureError, match="not settled"):
-        sessions.case_session(cell, corners.find("tt_025C_1v80"), 0.1, 0.005, tmp_path, leakage=False)
+        measure_walk(table, wrong, part.path(), run, 1.8)

@@ -205,3 +205,37 @@ def test_missing_waveform_file_fails(tmp_path):
 def test_printed_value_missing_or_garbled_fails(printed):
     with pytest.raises(ngspice.SimulationError, match="leak1"):
         ngspice.read_values(printed, ["leak0", "leak1"])
+
+
+# ------------------------------------------------------------------
+#  Settle guard
+# ------------------------------------------------------------------
+
+def inverter_walk(low):
+    """Waveforms of an inverter walked 0, 1, 0 one ns a change, whose output falls to `low`
+    of the supply and rises back to the rail."""
+    from totalizer_gen.characterise.bench import LEAD, Run
+    run = Run("settle", 30e-12, 1e-15, 1e-9)
+    time = np.arange(0, LEAD + 2e-9 + 1e-12, 1e-12)
+    rise, fall = LEAD, LEAD + run.step
+    a = np.clip((time - rise) / run.ramp, 0, 1) - np.clip((time - fall) / run.ramp, 0, 1)
+    y = np.where(time < rise + run.ramp / 2, VDD,
+                 low * VDD + (1 - low) * VDD * np.exp(-np.clip(time - rise - run.ramp / 2, 0, None) / 50e-12))
+    back = time >= fall + run.ramp / 2
+    y[back] = VDD - (VDD - low * VDD) * np.exp(-(time[back] - fall - run.ramp / 2) / 50e-12)
+    table = {"time": list(time), "v(n_a)": list(a * VDD), "v(n_y)": list(y), "i(vvpwr)": [0.0] * len(time),
+             "i(v_a)": [0.0] * len(time)}
+    cell = bench.Cell("INV_1", "INV_1.spice", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), {"Y": "!A"})
+    return table, cell, [0, 1, 0], run
+
+
+def test_an_output_just_inside_the_settle_limit_passes():
+    from totalizer_gen.characterise.changes import measure_walk
+    found = measure_walk(*inverter_walk(0.049), VDD)
+    assert [change.outputs["Y"]["edge"] for change in found] == ["fall", "rise"]
+
+
+def test_an_output_just_past_the_settle_limit_fails():
+    from totalizer_gen.characterise.changes import measure_walk
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure_walk(*inverter_walk(0.051), VDD)

@@ -4,7 +4,7 @@
 
 import pytest
 
-from totalizer_gen import energy, energy_report, study
+from totalizer_gen import energy, energy_report, study, topology
 from totalizer_gen.characterise.changes import Change
 from totalizer_gen.errors import CellError
 
@@ -263,13 +263,13 @@ def test_drive_loads_are_the_report_load_and_the_drive_times_it():
 
 @pytest.mark.parametrize("name, drive", [("FA_4", 4), ("fa_2", 2), ("CMPR42_1", 1)])
 def test_the_drive_is_read_from_the_end_of_the_name(name, drive):
-    assert energy_report.drive_of(name) == drive
+    assert topology.drive_of(name) == drive
 
 
 @pytest.mark.parametrize("name", ["FA", "FA_", "FA_x", "FA_0", "_4"])
 def test_a_name_that_does_not_end_in_a_drive_fails(name):
     with pytest.raises(CellError, match="does not end in its drive"):
-        energy_report.drive_of(name)
+        topology.drive_of(name)
 
 
 @pytest.mark.parametrize("ratio_2, ratio_4", [(0.9, 1.1), (1.1, 0.9)])
@@ -446,3 +446,18 @@ def test_a_route_that_places_nothing_takes_no_placement(cells_file, tmp_path):
     from totalizer_gen import build, catalogue
     with pytest.raises(CellError, match="places nothing"):
         build.place(catalogue.find(catalogue.read(cells_file), "INV_1"), tmp_path, 0)
+
+
+# ------------------------------------------------------------------
+#  The bench's input ramp, read back from its deck
+# ------------------------------------------------------------------
+
+def test_the_benchs_deck_ramps_every_input_over_50_ps():
+    import re
+    from pathlib import Path
+    cell = energy.cell_of("INV_1", Path(__file__).parents[1] / "cells" / "INV_1.spice", "INV")
+    text, path, run = energy.deck(cell, {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25})
+    (ramp,) = re.findall(r"^\.param ramp=(\S+)", text, re.MULTILINE)
+    assert float(ramp) == pytest.approx(50e-12, rel=1e-6)
+    assert run.step == pytest.approx(2e-9) and run.load == pytest.approx(5e-15)
+

@@ -11,7 +11,7 @@ from totalizer_gen.errors import CellError
 
 def check(output="Y", when="", edge="rise", functions=None, inputs=("A",), pin="A"):
     functions = functions or {"Y": "(!A)"}
-    return Check(0, "CELL", pin, output, when, edge, 0.12247, 0.0044721, 0.001, inputs, tuple(functions),
+    return Check(0, "INV_2", pin, output, when, edge, 0.12247, 0.0044721, 0.001, inputs, tuple(functions),
                  (*inputs, "VGND", "VNB", "VPB", "VPWR", *functions), functions, {})
 
 
@@ -64,7 +64,44 @@ def test_the_walk_circuit_steps_each_input_one_window_apart():
     wave = (f"pwl(0.000000e+00 0 {first:.6e} 0 {first + ramp:.6e} 1.8 "
             f"{second:.6e} 1.8 {second + ramp:.6e} 0)")
     assert f"Va {bench.node('A')} 0 {wave}" in text
-    assert text.startswith("* walk 3: CELL") and ".subckt walk3" in text
+    assert text.startswith("* walk 3: INV_2") and ".subckt walk3" in text
+
+
+def test_the_walk_holds_each_change_as_long_as_the_characteriser_does():
+    from dataclasses import replace
+    from totalizer_gen.characterise import bench, grid, sessions
+    found = check()
+    cell = bench.Cell("INV_2", "INV_2.spice", found.ports, found.inputs, found.outputs, found.functions)
+    cells_grid = grid.grid(2)
+    row, column = cells_grid.middle
+    slew, load = cells_grid.datasheet
+    runs = sessions.Part(cell, 2, cells_grid, row).runs()
+    assert energy_check.window(replace(found, slew=slew, load=load)) == pytest.approx(runs[column].step)
+
+
+# ------------------------------------------------------------------
+#  Internal energy by the characteriser's rule
+# ------------------------------------------------------------------
+
+def test_the_checks_internal_energy_follows_the_characterisers_rule():
+    # Unequal leakages in the two states, so a sum in place of their mean moves the result by a third.
+    import numpy as np
+    from totalizer_gen.characterise import bench, power
+    from totalizer_gen.characterise.changes import Change
+    from dataclasses import replace
+    found = replace(check(edge="fall"), leakage={"!A": 1e-6, "A": 3e-6})
+    span, vdd, supplied = energy_check.window(found), 1.8, 20e-15
+    begin = bench.LEAD + energy_check.place(found) * span
+    time = np.array([0.0, begin, begin + span, begin + 2 * span])
+    drawn = supplied / span
+    table = {"time": list(time), "i(v.xwalk0.vvpwr)": [0.0, -drawn / vdd, -drawn / vdd, 0.0],
+             "v(xwalk0.n_y)": [vdd, vdd, 0.0, 0.0]}
+    measured = energy_check.simulated(found, table, vdd, 0)
+    change = Change(0, 1, {"A": 1}, {"A": "rise"}, {"Y": {"edge": "fall", "delay": 0.0, "slew": 0.0}},
+                    supplied, {}, span)
+    expected = power.internal(change, found.load * 1e-12, vdd, {0: 1e-6, 1: 3e-6}) * 1e12
+    assert measured == pytest.approx(expected, rel=1e-9)
+    assert measured == pytest.approx((supplied - 2e-6 * span) * 1e12, rel=1e-9)
 
 
 def test_a_check_with_an_input_its_state_leaves_unset_fails_before_its_walk():
@@ -131,3 +168,14 @@ def test_liberty_without_power_tables_fails(cases, tmp_path):
 def test_garbled_liberty_fails(cases, tmp_path):
     with pytest.raises(CellError, match="liberty_garbled_number"):
         energy_check.checks_of(cases / "liberty_garbled_number.lib", tmp_path)
+
+
+# ------------------------------------------------------------------
+#  Points checked
+# ------------------------------------------------------------------
+
+def test_each_table_is_checked_at_its_datasheet_point_and_at_the_slowest_slew_and_lightest_load():
+    two = {"index_1": [0.01, 0.12, 1.5], "index_2": [0.0005, 0.0045, 0.04]}
+    one = {"index_1": [0.01, 0.12, 1.5], "index_2": None}
+    assert energy_check.points_of(two) == [(1, 1), (2, 0)]
+    assert energy_check.points_of(one) == [(1, None), (2, None)]

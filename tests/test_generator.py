@@ -36,16 +36,77 @@ def is_trail(edges):
     return False
 
 
+def route_spy(flags):
+    """generator._route, noting the pads argument of every routing try in `flags`."""
+    original = generator._route
+
+    def spy(*arguments):
+        flags.append(arguments[-1])
+        return original(*arguments)
+
+    return spy
+
+
+def orders_spy(tried):
+    """generator.orders, noting every list of orders it returns in `tried`."""
+    original = generator.orders
+
+    def spy(*arguments):
+        tried.append(original(*arguments))
+        return tried[-1]
+
+    return spy
+
+
+# Drawings shared by the tests below, each made once
 @pytest.fixture(scope="module")
-def half():
+def half_drawn():
+    """HA drawn without a check, with the pads argument of each routing try."""
     found, devices = sized("HA")
-    return found, devices, generator.draw("HA", found, devices)
+    flags = []
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(generator, "_route", route_spy(flags))
+        drawing = generator.draw("HA", found, devices)
+    return found, devices, drawing, flags
 
 
 @pytest.fixture(scope="module")
-def full():
+def half(half_drawn):
+    return half_drawn[:3]
+
+
+@pytest.fixture(scope="module")
+def full_drawn():
+    """FA drawn without a check, with the orders its route tried."""
     found, devices = sized("FA")
-    return found, devices, generator.draw("FA", found, devices)
+    tried = []
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(generator, "orders", orders_spy(tried))
+        drawing = generator.draw("FA", found, devices)
+    return found, devices, drawing, tried
+
+
+@pytest.fixture(scope="module")
+def full(full_drawn):
+    return full_drawn[:3]
+
+
+@pytest.fixture(scope="module")
+def refused():
+    """Every drawing of HA given to a check that refuses them all, and the error that ends the
+    draw (None if it ends without one)."""
+    found, devices = sized("HA")
+    seen = []
+
+    def check(drawing):
+        seen.append(drawing)
+        raise CellError("li.3 left")
+
+    try:
+        generator.draw("HA", found, devices, check)
+    except CellError as error:
+        return seen, error
+    return seen, None
 
 
 # ------------------------------------------------------------------
@@ -136,11 +197,13 @@ def test_wiring_counts_half_columns_of_inputs_and_signals():
     assert generator.wiring(placed, ("C",)) == (0, 4)
 
 
-def test_full_adder_order_spans_less_input_than_the_first_found(full):
-    found, devices, drawing = full
+def test_full_adder_order_spans_less_input_than_the_first_found(full_drawn):
+    found, devices, drawing, tried = full_drawn
     cells = generator.columns("FA", devices)
     plain, _ = generator._search(cells, 1, ())
-    placed, spans, _ = generator.searched("FA", cells, found.inputs)
+    # the drawing's own search, which is searched("FA", cells, found.inputs)
+    assert len(tried) == 1
+    placed, spans, _ = tried[0][0]
     assert spans[0] < generator.wiring(plain, found.inputs)[0]
     assert drawing.spans["inputs"] == spans[0]
 
@@ -173,16 +236,12 @@ def test_a_drawing_its_check_refuses_is_drawn_again_wider():
     assert drawing.spans["order"] == "least wiring"
 
 
-def test_a_drawing_every_check_refuses_fails_naming_each_try():
+def test_a_drawing_every_check_refuses_fails_naming_each_try(refused):
     found, devices = sized("HA")
-
-    def check(drawing):
-        raise CellError("li.3 left")
-
-    with pytest.raises(CellError, match="no wiring fits") as failure:
-        generator.draw("HA", found, devices, check)
+    seen, failure = refused
+    assert isinstance(failure, CellError) and "no wiring fits" in str(failure)
     tries = len(generator.orders("HA", generator.columns("HA", devices), found.inputs)) * len(generator.SPREADS)
-    assert str(failure.value).count("li.3 left") == tries
+    assert str(failure).count("li.3 left") == tries == len(seen)
 
 
 # ------------------------------------------------------------------
@@ -218,9 +277,10 @@ def test_unequal_finger_counts_of_a_pair_are_refused_by_both_devices():
 #  Drawings
 # ------------------------------------------------------------------
 
-def test_half_adder_draws_alike_twice(half):
-    found, devices, drawing = half
-    again = generator.draw("HA", found, devices)
+def test_half_adder_draws_alike_twice(half, refused):
+    _, _, drawing = half
+    again = refused[0][0]
+    assert (again.spread, again.order) == (drawing.spread, drawing.order)
     assert again.boxes == drawing.boxes
     assert again.pins == drawing.pins
 
@@ -298,13 +358,7 @@ def test_a_pin_pad_on_a_fixed_shape_is_refused():
 def pad_flags(monkeypatch):
     """The pads argument of every routing try, in order."""
     flags = []
-    original = generator._route
-
-    def spy(*arguments):
-        flags.append(arguments[-1])
-        return original(*arguments)
-
-    monkeypatch.setattr(generator, "_route", spy)
+    monkeypatch.setattr(generator, "_route", route_spy(flags))
     return flags
 
 
@@ -320,7 +374,5 @@ def test_a_closed_cell_keeps_every_pin_pad_clear_of_met1(pad_flags):
         assert min(gaps) >= generator.rules.MET1_SPACE, port
 
 
-def test_an_open_cell_routes_without_pin_pads(pad_flags):
-    found, devices = sized("HA")
-    generator.draw("HA", found, devices)
-    assert pad_flags == [False]
+def test_an_open_cell_routes_without_pin_pads(half_drawn):
+    assert half_drawn[3] == [False]

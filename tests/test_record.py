@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from totalizer_gen.characterise import bench, cases, corners, grid, measure, record, sessions, walks
+from totalizer_gen.characterise import bench, cases, corners, grid, measure, record, walks
 from totalizer_gen.characterise.changes import Change
 from totalizer_gen.errors import CellError
 
@@ -77,13 +77,15 @@ def test_ten_to_ninety_of_a_straight_ramp():
     assert measure.edge(time, value, VDD, True, 0, 1e-9, points=(0.1, 0.9))[1] == pytest.approx(0.4e-9, rel=1e-6)
 
 
-def test_case_pass_delay_matches_the_grid_session(built, tmp_path):
-    # Two sessions of INV_1 at the datasheet point; a swapped edge or a factor of 2 shows at once.
-    cell = bench.Cell.from_netlist("INV_1", built / "spice" / "INV_1.spice", ("A",), ("Y",), {"Y": "!A"})
-    corner, found = corners.find("tt_025C_1v80"), grid.grid(1, 5)
-    changes, _ = sessions.case_session(cell, corner, *found.datasheet, tmp_path / "cases", leakage=False)
-    points = sessions.grid_session(cell, corner, found, [found.middle[0]], tmp_path / "grid")
-    row = points[found.middle]
+def test_case_pass_delay_matches_the_grid_session(inverter_session):
+    # The case pass and the middle slew row of INV_1 in one session, each walk in its own branch
+    # of the switch; a swapped edge or a factor of 2 shows at once.
+    results, folder, parts = inverter_session
+    found = parts["grid"].grid
+    assert "alterparam cell=1" in (folder / "session.cir").read_text()
+    changes, leakage = results["cases"]
+    assert sorted(leakage) == [0, 1] and all(watts > 0 for watts in leakage.values())
+    row = results["grid"][found.middle]
     for edge in ("rise", "fall"):
         case = next(change.outputs["Y"] for change in changes if change.outputs["Y"]["edge"] == edge)
         grid_change = next(change.outputs["Y"] for change in row if change.outputs["Y"]["edge"] == edge)

@@ -13,6 +13,7 @@ from totalizer_gen.characterise import corners, ngspice
 from totalizer_gen.errors import CellError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
+CASES = REPOSITORY / "tests" / "cases"
 TT = corners.find("tt_025C_1v80", REPOSITORY / corners.LIMITS)
 VDD = TT["vdd"]
 RUN = energy.transient("swing")
@@ -118,10 +119,16 @@ def test_a_missing_result_fails(adder, tmp_path):
         rivals.read_swing(tmp_path, adder, RUN, VDD)
 
 
-def test_an_ngspice_run_that_fails_fails(cases, tmp_path):
+def test_an_ngspice_run_that_fails_fails(cases, tmp_path, monkeypatch):
+    # The kit is stood in by an empty tt section, which fails on the unknown model just as
+    # the kit does, without the 9 s the kit's models take to load.
+    kit = tmp_path / "pdk" / ngspice.KIT / ngspice.MODELS
+    kit.parent.mkdir(parents=True)
+    kit.write_text("* stand-in kit, no models\n.lib tt\n.endl tt\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     cell = energy.cell_of("rivals_unknown_model", cases / "rivals_unknown_model.spice", "FA")
-    with pytest.raises(ngspice.SimulationError):
-        rivals.swing(cell, TT, tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="unknown subckt.*nfet_01v8_nowhere"):
+        rivals.swing(cell, TT, tmp_path / "swing")
 
 
 # ------------------------------------------------------------------
@@ -171,19 +178,16 @@ def test_a_faulty_device_line_fails(cases, name, cause):
 # ------------------------------------------------------------------
 
 @pytest.mark.parametrize("key", ["tg", "hybrid"])
-def test_the_rival_forms_swing_rail_to_rail(key, tmp_path):
-    found = rivals.swing(rivals.cell(rivals.form(key)), TT, tmp_path)
+def test_the_rival_forms_swing_rail_to_rail(key, rival_swings):
+    found = rival_swings[0][key]
     assert found.passed and not found.wrong
 
 
-def test_an_unrestored_pass_sum_fails_at_the_level_its_threshold_gives(cases, tmp_path):
+def test_an_unrestored_pass_sum_fails_at_the_level_its_threshold_gives(rival_swings):
     # SUM is passed high by a lone nfet, so it stops near VDD - Vt with Vt raised by body
     # effect. By 2 ns it lies between the source level at the constant-current threshold and
     # the level where 1 nA still flows, both found by a sweep of the same device.
-    cell = energy.cell_of("rivals_pass_sum", cases / "rivals_pass_sum.spice", "FA")
-    found = rivals.swing(cell, TT, tmp_path / "swing")
-    deck = "\n".join(ngspice.header(TT, "pass nfet source level")) + "\n" + (cases / "rivals_pass_level.inc").read_text()
-    log = ngspice.run(deck, tmp_path / "level", "level", "SESSION DONE")
+    found, log = rival_swings[0]["pass_sum"], rival_swings[1]
     bounds = ngspice.read_values(log, ["threshold_level", "leakage_level"])
 
     highs = [level for level in found.levels if level.output == "SUM" and level.expected]
@@ -192,6 +196,14 @@ def test_an_unrestored_pass_sum_fails_at_the_level_its_threshold_gives(cases, tm
     assert 0.9 < bounds["threshold_level"] < bounds["leakage_level"] < VDD - MARGIN
     for level in highs:
         assert bounds["threshold_level"] <= level.volts <= bounds["leakage_level"]
+
+
+def test_cells_walked_in_one_session_must_share_inputs_and_differ_in_name(adder, tmp_path):
+    with pytest.raises(CellError, match="must differ in name"):
+        rivals.swing_deck([adder, adder], TT, tmp_path)
+    half = energy.cell_of("HA_1", REPOSITORY / "cells" / "HA_1.spice", "HA")
+    with pytest.raises(CellError, match="must share their inputs"):
+        rivals.swing_deck([adder, half], TT, tmp_path)
 
 
 # ------------------------------------------------------------------

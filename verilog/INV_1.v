@@ -31,7 +31,7 @@ module INV_1 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.1599, 0.0735);
+        (A -=> Y) = (0.1599, 0.0736);
     endspecify
 
 endmodule

@@ -30,6 +30,8 @@ def parser():
     timing.add_argument("names", nargs="*", metavar="CELL")
     timing.add_argument("--corner", action="append", help="one corner only (repeatable)")
     timing.add_argument("--workers", type=int, help="parallel ngspice sessions (default: the cores)")
+    timing.add_argument("--scheduler", metavar="ADDRESS",
+                        help="a running dask.distributed scheduler to send the jobs to (default: the local executor)")
 
     views = commands.add_parser("views", help="write Liberty and Verilog from the characterisation records")
 
@@ -87,9 +89,11 @@ def run(arguments):
         from .characterise import library
         build.check_kit(arguments.kit)
         found = library.characterise(arguments.cells, arguments.out, arguments.names or None,
-                                     arguments.corner, arguments.workers)
+                                     arguments.corner, arguments.workers, scheduler=arguments.scheduler)
         for path in found["cases"]:
             print(path.read_text())
+        for (corner, name), changes in found["walks"].items():
+            print(f"{name} at {corner}: {changes} changes a point off the power template")
         print(f"characterisation: {found['sessions']} ngspice sessions on {found['workers']} workers, "
               f"{found['characterisation']:.1f} s")
     elif arguments.command == "views":

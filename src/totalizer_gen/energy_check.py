@@ -2,8 +2,8 @@
 #  energy_check.py : internal-power tables against separate transients
 # ------------------------------------------------------------------
 """Every internal-power table of the written Liberty is read back and
-compared, at the datasheet point, with its change simulated again by a deck
-of its own. The deck walks every single change in the characteriser's order,
+compared, at the datasheet point and at a second point, with its change
+simulated again by a deck of its own. The deck walks every single change in the characteriser's order,
 so that charge held on floating inner nodes before the change is the same
 as when the table was measured."""
 
@@ -15,6 +15,7 @@ import numpy as np
 from . import liberty
 from .characterise import bench, corners, logic, measure, ngspice, sessions, walks
 from .errors import CellError
+from .topology import drive_of
 
 TOLERANCE = 0.05
 DONE = "CHECKS DONE"
@@ -102,8 +103,18 @@ def grid_middle_load(path, name, tables):
     return loads[0][len(loads[0]) // 2]
 
 
+def points_of(table):
+    """(row, column) of the datasheet point, the middle of both indices, and of a second point,
+    the slowest slew at the lightest load; a table of the input alone has one column."""
+    rows = len(table["index_1"])
+    if table["index_2"] is None:
+        return [(rows // 2, None), (rows - 1, None)]
+    columns = len(table["index_2"])
+    return [(rows // 2, columns // 2), (rows - 1, 0)]
+
+
 def checks_of(path, netlists):
-    """Every internal-power table of one Liberty file, at its middle index."""
+    """Every internal-power table of one Liberty file, at its datasheet point and a second point."""
     tree = liberty.read(path)
     found = []
     for name, group in liberty.cells(tree).items():
@@ -117,21 +128,20 @@ def checks_of(path, netlists):
         if set(functions) != set(outputs):
             raise CellError(f"{path}: an output of {name} has no function")
         middle_load = grid_middle_load(path, name, tables)
+        ports = bench.subckt_ports(netlists / f"{name}.spice", name)
         for table in tables:
-            row = len(table["index_1"]) // 2
-            if table["index_2"] is None:
-                value, load = table["values"][0][row], middle_load
-                pin, output = table["pin"], ""
-            else:
-                column = len(table["index_2"]) // 2
-                value, load = table["values"][row][column], table["index_2"][column]
-                pin, output = table["related_pin"], table["pin"]
-                if not pin:
-                    raise CellError(f"{path}: a power table of {name}/{output} has no related_pin")
-            found.append(Check(len(found), name, pin, output, table["when"], table["edge"],
-                               table["index_1"][row], load, value, inputs, outputs,
-                               bench.subckt_ports(netlists / f"{name}.spice", name), functions,
-                               leakage_of(name, group)))
+            for row, column in points_of(table):
+                if column is None:
+                    value, load = table["values"][0][row], middle_load
+                    pin, output = table["pin"], ""
+                else:
+                    value, load = table["values"][row][column], table["index_2"][column]
+                    pin, output = table["related_pin"], table["pin"]
+                    if not pin:
+                        raise CellError(f"{path}: a power table of {name}/{output} has no related_pin")
+                found.append(Check(len(found), name, pin, output, table["when"], table["edge"],
+                                   table["index_1"][row], load, value, inputs, outputs, ports, functions,
+                                   leakage_of(name, group)))
     if not found:
         raise CellError(f"{path}: no internal-power table to check")
     return found
@@ -177,7 +187,7 @@ def circuit(number, check, vdd, netlists):
 
 
 def window(check):
-    return sessions.step_of(check.slew, check.load)
+    return sessions.step_of(check.slew, check.load, drive=drive_of(check.cell))
 
 
 def session(checks, corner, folder, netlists):
@@ -264,5 +274,5 @@ def run(lib_folder, netlists, out, corner_names=None):
             total += 1
             lines.append(f"  {'PASS' if good else 'FAIL'}  {check.label:<40} slew {check.slew:<8g} load {check.load:<10g}"
                          f" table {check.table * 1e3:9.4f} fJ  simulated {value * 1e3:9.4f} fJ  {error * 100:+7.2f} %")
-    lines.append(f"energy check: {total - failed} of {total} tables within {TOLERANCE * 100:g} %")
+    lines.append(f"energy check: {total - failed} of {total} table entries within {TOLERANCE * 100:g} %")
     return lines, failed

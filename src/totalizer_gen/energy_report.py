@@ -11,6 +11,7 @@ from pathlib import Path
 from . import catalogue, energy
 from .characterise import corners, sessions
 from .errors import CellError
+from .topology import drive_of
 
 KIT = "sky130_fd_sc_hd__"
 KIT_ROWS = (("fa_1", "tt_025C_1v80"), ("fa_1", "ss_100C_1v60"), ("fa_2", "tt_025C_1v80"),
@@ -58,14 +59,6 @@ def project_cells(cells_file, out):
                 raise CellError(f"{entry.name}: no extracted netlist at {netlist}; run signoff extract first")
             found[entry.name] = (entry.function, netlist)
     return found
-
-
-def drive_of(name):
-    """The drive that ends a library or kit cell's name (FA_4, fa_2)."""
-    base, _, drive = name.rpartition("_")
-    if not base or not drive.isdigit() or int(drive) < 1:
-        raise CellError(f"{name} does not end in its drive")
-    return int(drive)
 
 
 def loads(name):

@@ -10,7 +10,9 @@ import numpy as np
 
 from . import sizing, spice
 from .characterise import bench, cases, corners, measure, ngspice, walks
-from .characterise.sessions import case_session
+from .characterise.bench import Run
+from .characterise.changes import measure_walk
+from .characterise.sessions import step_of
 from .topology import Function, Stage, function, parallel, series
 
 MODELS = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}
@@ -46,12 +48,23 @@ def netlist(found, drive, folder):
     return bench.Cell.from_netlist(name, path, found.inputs, found.outputs, found.logic), devices
 
 
-def simulate(found, drive, load_pf, folder):
-    """(cell, devices, changes, waveforms) of every ordered change at the lab's load."""
-    cell, devices = netlist(found, drive, folder)
+def simulate(circuits, folder):
+    """[(cell, devices, changes, waveforms)] of every ordered change of each (function, drive,
+    load) at the lab's load, in one session."""
+    folder = Path(folder)
     corner = corners.find(CORNER)
-    changes, _ = case_session(cell, corner, SLEW_NS, load_pf, folder, fixed=WINDOW, per_pf=0, leakage=False)
-    return cell, devices, changes, ngspice.read_table(Path(folder) / "cases.txt")
+    built, benches = [], []
+    for found, drive, load_pf in circuits:
+        cell, devices = netlist(found, drive, folder)
+        run = Run(f"{cell.name}_cases", SLEW_NS * 1e-9, load_pf * 1e-12, step_of(SLEW_NS, load_pf, WINDOW, 0))
+        built.append((cell, devices, run))
+        benches.append(bench.Bench(cell, tuple(walks.all_pairs(len(cell.inputs))), (run,)))
+    ngspice.run(bench.session_deck(corner, benches, "lab circuits at tt"), folder, "lab", bench.DONE)
+    found = []
+    for (cell, devices, run), tested in zip(built, benches):
+        table = ngspice.read_table(folder / f"{run.label}.txt")
+        found.append((cell, devices, measure_walk(table, cell, tested.path, run, corner["vdd"]), table))
+    return found
 
 
 def transition(cell, changes, table, start, end, vdd):
@@ -75,7 +88,8 @@ def report(folder):
     vdd = corners.find(CORNER)["vdd"]
     inverter = function("INV")
     inverter = Function("INV", inverter.inputs, inverter.outputs, (1,), inverter.stages, inverter.logic)
-    cell, _, changes, table = simulate(inverter, INVERTER["drive"], INVERTER["load_pf"], folder / "inverter")
+    (cell, _, changes, table), aoi21 = simulate([(inverter, INVERTER["drive"], INVERTER["load_pf"]),
+                                                 (AOI21, AOI21_DRIVE, AOI21_LOAD_PF)], folder)
     tr = transition(cell, changes, table, "1", "0", vdd) * 1e12
     tf = transition(cell, changes, table, "0", "1", vdd) * 1e12
     lines = ["Reference lab (ECE334 Lab 3), simulated again at tt, 1.8 V, 25 C with nfet_01v8 and pfet_01v8 "
@@ -87,7 +101,7 @@ def report(folder):
 
     row(f"unit inverter, {INVERTER['load_pf']} pF", "tr", "1 -> 0", tr, INVERTER["tr"])
     row(f"unit inverter, {INVERTER['load_pf']} pF", "tf", "0 -> 1", tf, INVERTER["tf"])
-    cell, devices, changes, table = simulate(AOI21, AOI21_DRIVE, AOI21_LOAD_PF, folder / "aoi21")
+    cell, devices, changes, table = aoi21
     for (edge, kind), (start, end, lab) in CASES.items():
         simulated = transition(cell, changes, table, start, end, vdd) * 1e12
         row(f"AOI21, {AOI21_LOAD_PF} pF", f"{kind} {edge}", f"{start} -> {end}", simulated, lab)

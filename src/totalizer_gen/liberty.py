@@ -177,6 +177,19 @@ def _check(record, corner, path):
             check.refuse(f"grid {key} {axis} is not positive and rising")
     if list(grid["datasheet"]) != [size // 2, size // 2]:
         check.refuse(f"datasheet point {grid['datasheet']} is not the middle of the {size} by {size} grid")
+    check.need(grid, ("power",), "grid")
+    power = grid["power"]
+    check.need(power, ("points", "slews_ns", "loads_pf"), "grid power")
+    points = power["points"]
+    if (not isinstance(points, list) or not points or size // 2 not in points
+            or any(not isinstance(index, int) or isinstance(index, bool) or not 0 <= index < size for index in points)
+            or points != sorted(set(points))):
+        check.refuse(f"power template points {points!r} are not rising grid indices through the middle")
+    for key in ("slews_ns", "loads_pf"):
+        check.vector(power[key], len(points), f"grid power {key}")
+        if list(power[key]) != [grid[key][index] for index in points]:
+            check.refuse(f"grid power {key} {power[key]} are not the grid's {key} at {points}")
+    coarse = len(points)
 
     # Pins and functions
     check.value(record["area_um2"], "area_um2")
@@ -235,7 +248,7 @@ def _check(record, corner, path):
             check.refuse(f"{where} has neither a rise nor a fall table")
         for edge in EDGES:
             if entry[f"{edge}_pj"] is not None:
-                check.matrix(entry[f"{edge}_pj"], size, f"{where}.{edge}_pj")
+                check.matrix(entry[f"{edge}_pj"], coarse, f"{where}.{edge}_pj")
     seen = set()
     for k, entry in enumerate(record["input_power"]):
         where = f"input_power[{k}]"
@@ -250,7 +263,7 @@ def _check(record, corner, path):
             check.refuse(f"{where} has neither a rise nor a fall table")
         for edge in EDGES:
             if entry[f"{edge}_pj"] is not None:
-                check.vector(entry[f"{edge}_pj"], size, f"{where}.{edge}_pj")
+                check.vector(entry[f"{edge}_pj"], coarse, f"{where}.{edge}_pj")
 
     # Leakage and capacitance
     leakage = record["leakage"]
@@ -269,7 +282,6 @@ def _check(record, corner, path):
         check.need(capacitance[pin], ("rise_pf", "fall_pf", "pf"), f"capacitance of {pin}")
         for key in ("rise_pf", "fall_pf", "pf"):
             check.value(capacitance[pin][key], f"capacitance of {pin} {key}")
-    return size
 
 
 # ------------------------------------------------------------------
@@ -306,7 +318,8 @@ def _input_pin(record, pin, templates):
             power.append(_quoted("when", entry["when"]))
         for edge in EDGES:
             if entry[f"{edge}_pj"] is not None:
-                power += _table(f"{edge}_power", templates["inputs"], grid["slews_ns"], None, [entry[f"{edge}_pj"]])
+                power += _table(f"{edge}_power", templates["inputs"], grid["power"]["slews_ns"], None,
+                                [entry[f"{edge}_pj"]])
         body += _group("internal_power", None, power)
     body += [
         _simple("max_transition", max(grid["slews_ns"])),
@@ -332,7 +345,8 @@ def _output_pin(record, output, templates):
             power.append(_quoted("when", entry["when"]))
         for edge in EDGES:
             if entry[f"{edge}_pj"] is not None:
-                power += _table(f"{edge}_power", templates["power"], slews, loads, entry[f"{edge}_pj"])
+                power += _table(f"{edge}_power", templates["power"], grid["power"]["slews_ns"],
+                                grid["power"]["loads_pf"], entry[f"{edge}_pj"])
         body += _group("internal_power", None, power)
     body += [
         _simple("max_capacitance", max(loads)),
@@ -411,13 +425,17 @@ def render(records, corner, path="library", physical=()):
         if record["grid"]["size"] != size or record["grid"]["slews_ns"] != slews:
             raise CellError(f"{path}: cell {record['cell']}: grid {record['grid']['size']} by {record['grid']['size']} "
                             f"with slews {record['grid']['slews_ns']} differs from {first['cell']}'s")
+        if record["grid"]["power"]["points"] != first["grid"]["power"]["points"]:
+            raise CellError(f"{path}: cell {record['cell']}: power template at {record['grid']['power']['points']} "
+                            f"differs from {first['cell']}'s")
+    points = len(first["grid"]["power"]["points"])
     names = [record["cell"] for record in records] + [entry[0] for entry in physical]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise CellError(f"{path}: cell {', '.join(repeated)} is given twice")
 
     library = f"totalizer__{corner['name']}"
-    templates = {"delay": f"delay_{size}x{size}", "power": f"power_{size}x{size}", "inputs": f"power_inputs_{size}"}
+    templates = {"delay": f"delay_{size}x{size}", "power": f"power_{points}x{points}", "inputs": f"power_inputs_{points}"}
     vdd = corner["vdd"]
     body = [
         'technology("cmos");',
@@ -440,8 +458,8 @@ def render(records, corner, path="library", physical=()):
         *_axis_template("lu_table_template", templates["delay"],
                         ("input_net_transition", "total_output_net_capacitance"), size),
         *_axis_template("power_lut_template", templates["power"],
-                        ("input_transition_time", "total_output_net_capacitance"), size),
-        *_axis_template("power_lut_template", templates["inputs"], ("input_transition_time",), size),
+                        ("input_transition_time", "total_output_net_capacitance"), points),
+        *_axis_template("power_lut_template", templates["inputs"], ("input_transition_time",), points),
     ]
     for record in records:
         body += ["", *_cell(record, templates)]
@@ -450,7 +468,8 @@ def render(records, corner, path="library", physical=()):
 
     lines = [
         f"/* {library}.lib : generated by {GENERATOR} from build/char/{corner['name']}/*.json; rebuilt by make library */",
-        f"/* NLDM grid {size} by {size}, slews {number(slews[0])} to {number(slews[-1])} ns, {_loads_note(records)} */",
+        f"/* NLDM grid {size} by {size}, slews {number(slews[0])} to {number(slews[-1])} ns, {_loads_note(records)}; "
+        f"internal power on {points} by {points} of its points */",
         *_group("library", library, body),
         "",
     ]

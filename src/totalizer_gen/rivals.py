@@ -201,18 +201,76 @@ def judge(table, cell, path, run, vdd, limit=SWING_LIMIT):
     return Swing(tuple(levels), vdd, limit)
 
 
+def ganged(output, index, count):
+    """Port name of a cell's output in a gang of `count`; a lone cell keeps its own."""
+    return output if count == 1 else f"{output}_{index}"
+
+
+def gang(cells, folder):
+    """One subcircuit holding every cell, inputs and rails shared and each output on its own
+    port, written to folder/gang.spice."""
+    inputs = cells[0].inputs
+    if any(cell.inputs != inputs for cell in cells):
+        raise CellError("cells walked in one session must share their inputs")
+    names = [cell.name for cell in cells]
+    if len(set(names)) != len(names):
+        raise CellError(f"cells walked in one session must differ in name, not {' '.join(names)}")
+
+    outputs, functions, lines = [], {}, []
+    for index, cell in enumerate(cells):
+        for output in cell.outputs:
+            outputs.append(ganged(output, index, len(cells)))
+            functions[outputs[-1]] = cell.functions[output]
+        mapped = [ganged(port, index, len(cells)) if port in cell.outputs else port for port in cell.ports]
+        lines.append(f"X{index} {' '.join(mapped)} {cell.name}")
+    ports = [*inputs, *bench.RAILS, *outputs]
+    netlists = dict.fromkeys(Path(cell.netlist).resolve() for cell in cells)
+
+    text = ["* Rival forms walked in one session", *(f".include {netlist}" for netlist in netlists),
+            f".subckt rivals_gang {' '.join(ports)}", *lines, ".ends"]
+    path = Path(folder) / "gang.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(text) + "\n")
+    return bench.Cell.from_netlist("rivals_gang", path, inputs, tuple(outputs), functions)
+
+
+def swing_deck(cells, corner, folder, path=SWING_PATH):
+    """(deck, run) of one transient of the energy bench's ramps, load and window that walks
+    every cell at once, so the kit's models load once for all of them."""
+    run = energy.transient("swing")
+    walked = cells[0] if len(cells) == 1 else gang(cells, folder)
+    title = f"full swing: {', '.join(cell.name for cell in cells)} at {corner['name']}"
+    (Path(folder) / f"{run.label}.txt").unlink(missing_ok=True)
+    return bench.walk_deck(walked, corner, list(path), [run], title), run
+
+
+def read_swings(folder, cells, run, vdd, path=SWING_PATH):
+    """The judgement of each cell of a session, from its own output columns."""
+    table = ngspice.read_table(Path(folder) / f"{run.label}.txt")
+    found = []
+    for index, cell in enumerate(cells):
+        own = {"time": table["time"]}
+        for output in cell.outputs:
+            column = f"v({bench.node(ganged(output, index, len(cells)))})"
+            if column in table:
+                own[f"v({bench.node(output)})"] = table[column]
+        found.append(judge(own, cell, path, run, vdd))
+    return found
+
+
 def read_swing(folder, cell, run, vdd, path=SWING_PATH):
-    return judge(ngspice.read_table(Path(folder) / f"{run.label}.txt"), cell, path, run, vdd)
+    return read_swings(folder, [cell], run, vdd, path)[0]
+
+
+def swings(cells, corner, folder, path=SWING_PATH):
+    """The full-swing judgement of every cell, from one ngspice session."""
+    deck, run = swing_deck(cells, corner, folder, path)
+    ngspice.run(deck, folder, run.label, bench.DONE)
+    return read_swings(folder, cells, run, corner["vdd"], path)
 
 
 def swing(cell, corner, folder, path=SWING_PATH):
-    """The full-swing judgement of a cell, from one transient of the energy bench's ramps,
-    load and window."""
-    run = energy.transient("swing")
-    title = f"full swing: {cell.name} at {corner['name']}"
-    (Path(folder) / f"{run.label}.txt").unlink(missing_ok=True)
-    ngspice.run(bench.walk_deck(cell, corner, list(path), [run], title), folder, run.label, bench.DONE)
-    return read_swing(folder, cell, run, corner["vdd"], path)
+    return swings([cell], corner, folder, path)[0]
 
 
 # ------------------------------------------------------------------

@@ -138,6 +138,14 @@ def function(name):
     return FUNCTIONS[name]
 
 
+def drive_of(name):
+    """The drive that ends a library or kit cell's name (FA_4, fa_2)."""
+    base, _, drive = name.rpartition("_")
+    if not base or not drive.isdigit() or int(drive) < 1:
+        raise CellError(f"{name} does not end in its drive")
+    return int(drive)
+
+
 def cell_name(name, drive):
     found = function(name)
     if not isinstance(drive, int) or isinstance(drive, bool) or drive not in found.drives:

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import CellError
-from . import logic, ngspice, walks
+from . import logic, ngspice, switch, walks
 from .measure import SLEW_POINTS
 
 RAILS = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -72,15 +72,30 @@ def source(port):
 
 @dataclass(frozen=True)
 class Run:
-    """One transient of a walk: its label, 20 to 80 % slew and load (s and F), and window."""
+    """One transient of a walk: its label, 20 to 80 % slew and load (s and F), window, and
+    largest step (None for the rule of `largest_step`)."""
     label: str
     slew: float
     load: float
     step: float
+    most: float = None
 
     @property
     def ramp(self):
         return ramp_of(self.slew)
+
+    @property
+    def largest(self):
+        return largest_step(self.ramp) if self.most is None else self.most
+
+
+@dataclass(frozen=True)
+class Bench:
+    """One cell on one walk: its transients and, where asked, the leakage of every input state."""
+    cell: Cell
+    path: tuple
+    runs: tuple
+    leakage: bool = False
 
 
 LEAD = 0.5e-9
@@ -92,6 +107,10 @@ LONGEST_STEP = 10e-12
 STEP_SHORTFALL = 0.99
 
 
+def largest_step(ramp):
+    return STEP_SHORTFALL * min(ramp / 10, LONGEST_STEP)
+
+
 def start_of(change, step):
     return LEAD + change * step
 
@@ -99,10 +118,12 @@ def start_of(change, step):
 def walk_deck(cell, corner, path, runs, title, leakage=False, models=None):
     """A session that runs every transient of `runs` over the walk `path`, each written with
     wrdata to LABEL.txt, and, where asked, the leakage of every input state first."""
-    vdd = corner["vdd"]
-    lines = [*ngspice.header(corner, title, models),
-             f".include {Path(cell.netlist).resolve()}",
-             f".param ramp={runs[0].ramp:.6e} step={runs[0].step:.6e} load={runs[0].load:.6e}"]
+    return session_deck(corner, [Bench(cell, tuple(path), tuple(runs), leakage)], title, models)
+
+
+def _circuit(bench, vdd):
+    cell, path = bench.cell, bench.path
+    lines = []
     for pin in cell.inputs:
         points = [f"0 {cell.values(path[0])[pin] * vdd:g}"]
         for change, (first, second) in enumerate(zip(path, path[1:])):
@@ -115,40 +136,85 @@ def walk_deck(cell, corner, path, runs, title, leakage=False, models=None):
     mapped = [node(port) if port in (*cell.inputs, *cell.outputs) else RAILS[port] for port in cell.ports]
     lines.append(f"Xdut {' '.join(mapped)} {cell.name}")
     lines += [f"Cload_{output.lower()} {node(output)} 0 {{load}}" for output in cell.outputs]
-
-    states = range(1 << len(cell.inputs)) if leakage else []
-    if leakage:
+    if bench.leakage:
         lines.append(f"Vlpwr lpwr 0 {vdd:g}")
-        lines += [f".param lk_{pin.lower()}=0" for pin in cell.inputs]
         lines += [f"Vl_{pin.lower()} l_{pin.lower()} 0 {{lk_{pin.lower()}}}" for pin in cell.inputs]
         leak_nodes = [f"l_{port.lower()}" if port in cell.inputs else
                       f"lo_{port.lower()}" if port in cell.outputs else LEAK_RAILS[port] for port in cell.ports]
         lines.append(f"Xleak {' '.join(leak_nodes)} {cell.name}")
+    return lines
 
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    for state in states:
-        for pin, bit in cell.values(state).items():
-            control.append(f"alterparam lk_{pin.lower()}={bit * vdd:g}")
-        control += ["reset", "op", f"let leak{state} = -i(vlpwr)*{vdd:g}", f"print leak{state}"]
+
+def _control(bench, vdd, tag):
+    cell = bench.cell
+    lines = []
+    if bench.leakage:
+        lines.append(f"echo {ngspice.MARK} {cell.name} leakage")
+        for state in range(1 << len(cell.inputs)):
+            for pin, bit in cell.values(state).items():
+                lines.append(f"alterparam lk_{pin.lower()}={bit * vdd:g}")
+            lines += ["reset", "op", f"let leak{tag}{state} = -i(vlpwr)*{vdd:g}", f"print leak{tag}{state}"]
+        lines.append("rusage totalcputime")
     vectors = [f"v({node(port)})" for port in (*cell.inputs, *cell.outputs)]
     vectors += ["i(vvpwr)"] + [f"i({source(pin)})" for pin in cell.inputs]
-    changes = len(path) - 1
-    for run in runs:
+    changes = len(bench.path) - 1
+    for run in bench.runs:
         stop = LEAD + changes * run.step
-        most = STEP_SHORTFALL * min(run.ramp / 10, LONGEST_STEP)
-        control += [f"alterparam ramp={run.ramp:.6e}", f"alterparam step={run.step:.9e}",
-                    f"alterparam load={run.load:.6e}", "reset",
-                    f"tran {most:.3e} {stop:.9e} 0 {most:.3e}",
-                    f"wrdata {run.label}.txt {' '.join(vectors)}"]
+        most = run.largest
+        lines += [f"alterparam ramp={run.ramp:.6e}", f"alterparam step={run.step:.9e}",
+                  f"alterparam load={run.load:.6e}", "reset", f"echo {ngspice.MARK} {cell.name} {run.label}",
+                  f"tran {most:.3e} {stop:.9e} 0 {most:.3e}",
+                  f"wrdata {run.label}.txt {' '.join(vectors)}", "rusage totalcputime"]
+    return lines
+
+
+def session_deck(corner, benches, title, models=None, options=()):
+    """One ngspice session over several benches of one corner. With more than one, each
+    bench's circuit sits in its own branch of an `.if` on the parameter `cell`, and the
+    control script switches the branch with alterparam and reset, so the models are loaded
+    once and each transient simulates one cell alone."""
+    if not benches:
+        raise CellError(f"{title}: a session needs at least one bench")
+    labels = [run.label for bench in benches for run in bench.runs]
+    if len(set(labels)) != len(labels):
+        raise CellError(f"{title}: two transients share a label")
+    vdd = corner["vdd"]
+    several = len(benches) > 1
+    first = benches[0].runs[0]
+    lines = [*ngspice.header(corner, title, models), *options]
+    if several:
+        lines.append(switch.unset_line())
+    netlists = dict.fromkeys(Path(bench.cell.netlist).resolve() for bench in benches)
+    lines += [f".include {netlist}" for netlist in netlists]
+    lines.append(f".param ramp={first.ramp:.6e} step={first.step:.6e} load={first.load:.6e}")
+    pins = dict.fromkeys(pin.lower() for bench in benches if bench.leakage for pin in bench.cell.inputs)
+    lines += [f".param lk_{pin}=0" for pin in pins]
+    if several:
+        lines.append(".param cell=0")
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "rusage totalcputime"]
+    for number, (bench, tag) in enumerate(zip(benches, tags(len(benches)))):
+        if several:
+            lines.append(f"{'.if' if number == 0 else '.elseif'} (cell == {number})")
+            control.append(f"alterparam cell={number}")
+        lines += _circuit(bench, vdd)
+        control += _control(bench, vdd, tag)
+    if several:
+        lines.append(".endif")
     control += [f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
-def leakages(log, cell):
-    """{state: watts} printed by a session run with leakage."""
-    names = [f"leak{state}" for state in range(1 << len(cell.inputs))]
+def tags(count):
+    """Prefixes of each bench's printed values in a session of `count` benches."""
+    return [f"c{number}_" if count > 1 else "" for number in range(count)]
+
+
+def leakages(log, cell, tag=""):
+    """{state: watts} printed by a session run with leakage; `tag` is the bench's in a
+    session of several."""
+    names = [f"leak{tag}{state}" for state in range(1 << len(cell.inputs))]
     values = ngspice.read_values(log, names)
-    return {state: values[f"leak{state}"] for state in range(1 << len(cell.inputs))}
+    return {state: values[name] for state, name in enumerate(names)}
 
 
 def columns_of(cell):

@@ -45,7 +45,8 @@ def measure_walk(table, cell, path, run, vdd):
         if not change.edges:
             raise MeasureError(f"{where}: no input changes")
         reference = max(measure.last_crossing(time, table[f"v(n_{pin.lower()})"], vdd / 2, edge == "rise",
-                                              begin, begin + run.ramp + run.step / 2, f"{where}: input {pin}")
+                                              begin, begin + run.ramp + run.step / 2, f"{where}: input {pin}",
+                                              cubic=False)
                         for pin, edge in change.edges.items())
         before, after = cell.expected(first), cell.expected(second)
         for output in cell.outputs:

@@ -4,14 +4,19 @@
 
 import json
 import re
+import shutil
 import time
 from pathlib import Path
 
 from .. import catalogue, sizing
 from ..errors import CellError
 from ..topology import function
-from . import cases, corners, grid as grids, record, sessions
+from . import cases, corners, grid as grids, record, sessions, side_states
 from .bench import Cell
+
+
+# Session folders of a run, cleared before the next so that no stale timing is read
+ROUND_FOLDER = re.compile(r"(first|second)\d+")
 
 
 def area_of(lef_path, name):
@@ -53,27 +58,60 @@ def physical_cells(cells_file, out):
     return found
 
 
-def characterise(cells_file, out, names=None, corner_names=None, workers=None, size=grids.SIZE):
-    """Records and case passes of the listed cells at every corner. Returns {stage: seconds}."""
+def characterise(cells_file, out, names=None, corner_names=None, workers=None, size=grids.SIZE, scheduler=None):
+    """Records and case passes of the listed cells at every corner, in two rounds. The first
+    walks every side state at the points of the power template and runs the case passes, the
+    second walks the rest of the timing grid through the slowest side states that the first
+    found, where that walk is shorter than the walk of every single change. Each round shares a corner's work among as many sessions as there are workers,
+    each loading the models once. Returns {stage: seconds}."""
     out = Path(out)
     started = time.monotonic()
-    chosen = logic_cells(cells_file, out, names)
-    found_corners = [corner for corner in corners.read() if not corner_names or corner["name"] in corner_names]
-    workers = workers or sessions.cores()
-    jobs, keys, plan = [], [], []
-    for corner in found_corners:
-        for entry, spec, cell in chosen:
-            grid = grids.grid(entry.drive, size)
-            folder = out / "char" / corner["name"] / entry.name
-            plan.append((corner, entry, spec, cell, grid))
-            for number, rows in enumerate(sessions.groups(len(grid.slews), workers)):
-                jobs.append((sessions.grid_session, (cell, corner, grid, rows, folder / f"grid{number}")))
-                keys.append((corner["name"], entry.name, "grid"))
-            jobs.append((sessions.case_session, (cell, corner, *grid.datasheet, folder / "cases")))
-            keys.append((corner["name"], entry.name, "cases"))
-    grouped = {}
-    for key, result in zip(keys, sessions.run_all(jobs, workers)):
-        grouped.setdefault(key, []).append(result)
+    client = None
+    if scheduler:
+        from . import cluster
+        client = cluster.connect(scheduler)
+    try:
+        chosen = logic_cells(cells_file, out, names)
+        found_corners = [corner for corner in corners.read() if not corner_names or corner["name"] in corner_names]
+        workers = workers or sessions.cores()
+        plan = [(corner, entry, spec, cell, grids.grid(entry.drive, size))
+                for corner in found_corners for entry, spec, cell in chosen]
+        for corner in found_corners:
+            for folder in sorted((out / "char" / corner["name"]).glob("*")):
+                if folder.is_dir() and ROUND_FOLDER.fullmatch(folder.name):
+                    shutil.rmtree(folder)
+        template = side_states.template(size)
+
+        def first(corner, entry, cell, grid):
+            return [*(sessions.Part(cell, entry.drive, grid, row, columns=tuple(template)) for row in template),
+                    sessions.Part(cell, entry.drive, grid)]
+
+        grouped, count = _round(plan, first, out, "first", workers, client)
+
+        walked = {}
+
+        def second(corner, entry, cell, grid):
+            points = {}
+            for found in grouped[(corner["name"], entry.name, "grid")]:
+                points.update(found)
+            walk = tuple(side_states.reduced_walk(points, cell))
+            if len(walk) >= len(side_states.full_walk(cell)):
+                walk = None
+            walked[(corner["name"], entry.name)] = len(walk or side_states.full_walk(cell)) - 1
+            parts = []
+            for row in range(len(grid.slews)):
+                columns = tuple(column for column in range(len(grid.loads)) if not side_states.is_template((row, column), size))
+                if columns:
+                    parts.append(sessions.Part(cell, entry.drive, grid, row, columns=columns, walk=walk))
+            return parts
+
+        rest, more = _round(plan, second, out, "second", workers, client)
+        for key, found in rest.items():
+            grouped.setdefault(key, []).extend(found)
+        count += more
+    finally:
+        if client is not None:
+            client.close()
 
     written = []
     for corner, entry, spec, cell, grid in plan:
@@ -90,8 +128,26 @@ def characterise(cells_file, out, names=None, corner_names=None, workers=None, s
                  f"load {grid.datasheet[1]} pF", *cases.describe(spec, picked, cases.extremes(case_changes))]
         written.append(folder / f"{entry.name}.cases.txt")
         written[-1].write_text("\n".join(lines) + "\n")
-    return {"characterisation": time.monotonic() - started, "sessions": len(jobs), "workers": workers,
-            "cases": written}
+    return {"characterisation": time.monotonic() - started, "sessions": count, "workers": workers,
+            "cases": written, "walks": walked}
+
+
+def _round(plan, parts_of, out, name, workers, client):
+    """Runs the parts that `parts_of(corner, entry, cell, grid)` gives every planned cell,
+    each corner's shared among `workers` sessions. Returns ({(corner, cell, kind): [result]},
+    the number of sessions)."""
+    jobs = []
+    for corner in dict.fromkeys(corner["name"] for corner, *_ in plan):
+        parts = [part for own, entry, spec, cell, grid in plan if own["name"] == corner
+                 for part in parts_of(own, entry, cell, grid)]
+        corner_entry = next(own for own, *_ in plan if own["name"] == corner)
+        for number, dealt in enumerate(sessions.share(parts, workers)):
+            jobs.append((sessions.session, (corner_entry, dealt, out.resolve() / "char" / corner / f"{name}{number}")))
+    grouped = {}
+    for (corner, _, _), results in zip((arguments for _, arguments in jobs), sessions.run_all(jobs, workers, client)):
+        for kind, cell, result in results:
+            grouped.setdefault((corner["name"], cell, kind), []).append(result)
+    return grouped, len(jobs)
 
 
 def read_records(out, corner_name):

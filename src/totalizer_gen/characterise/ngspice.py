@@ -16,8 +16,10 @@ KIT = "sky130A"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 TROUBLE = re.compile(r"^\s*error\b|failed!|singular matrix|ignored!|could not find|fatal|"
-                     r"timestep too small|no such vector|unknown parameter|not found", re.IGNORECASE)
+                     r"timestep too small|no such vector|unknown parameter|undefined parameter|not found", re.IGNORECASE)
 STEPS = 100_000_000
+# Printed by a session's control script before each run, with the cell and the run's label
+MARK = "RUN"
 
 
 class SimulationError(CellError):
@@ -59,14 +61,21 @@ def run(deck_text, folder, name="session", done="SESSION DONE"):
     result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder, env=env,
                             capture_output=True, text=True)
     text = log.read_text(errors="replace") if log.exists() else ""
+    where = f"{deck}{last_run(text)}"
     if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exit {result.returncode}\n{result.stderr[-2000:]}\n{text[-2000:]}")
+        raise SimulationError(f"{where}: ngspice exit {result.returncode}\n{result.stderr[-2000:]}\n{text[-2000:]}")
     trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
     if trouble:
-        raise SimulationError(f"{deck}: ngspice reported: " + "; ".join(trouble[:5]))
+        raise SimulationError(f"{where}: ngspice reported: " + "; ".join(trouble[:5]))
     if done not in text:
-        raise SimulationError(f"{deck}: the control script stopped before its end ({done!r} not printed)")
+        raise SimulationError(f"{where}: the control script stopped before its end ({done!r} not printed)")
     return text
+
+
+def last_run(text, mark=MARK):
+    """', in CELL LABEL' for the last run that a session's control script announced, or ''."""
+    found = re.findall(rf"^{mark} (\S+) (\S+)\s*$", text, re.MULTILINE)
+    return f", in {found[-1][0]} {found[-1][1]}" if found else ""
 
 
 def read_table(path):
@@ -109,3 +118,32 @@ def read_values(text, names):
     if failed:
         raise SimulationError("values missing or garbled: " + ", ".join(failed))
     return values
+
+
+def run_times(text, mark=MARK):
+    """(seconds before the first run, [(cell, label, seconds)]) of a session's log, from the
+    elapsed time that its control script prints before its first run and after each one."""
+    load, runs, current, last = None, [], None, None
+    for line in text.splitlines():
+        announced = re.match(rf"^{mark} (\S+) (\S+)\s*$", line)
+        if announced:
+            current = announced.groups()
+            continue
+        elapsed = re.match(r"^\s*Total elapsed time \(seconds\) = (\S+)", line)
+        if not elapsed:
+            continue
+        try:
+            seconds = float(elapsed.group(1))
+        except ValueError:
+            raise SimulationError(f"elapsed time {elapsed.group(1)!r} is not a number") from None
+        if load is None:
+            load = seconds
+        elif current is None:
+            raise SimulationError("an elapsed time follows no announced run")
+        else:
+            runs.append((*current, seconds - last))
+            current = None
+        last = seconds
+    if load is None:
+        raise SimulationError("the session printed no elapsed time")
+    return load, runs

@@ -2,7 +2,7 @@
 #  record.py : tables of one cell at one corner from its changes
 # ------------------------------------------------------------------
 
-from . import logic
+from . import logic, side_states
 from .power import internal, split
 from ..errors import CellError
 
@@ -36,9 +36,12 @@ def single(changes):
 
 def assemble(cell, corner, grid, points, leakage, area):
     """The record of one cell: `points` maps (slew index, load index) to the changes of that
-    grid point's transient, `leakage` maps each input state to watts."""
+    grid point's transient, `leakage` maps each input state to watts. Internal power is taken
+    at the points of the power template only, where every side state was walked."""
     vdd = corner["vdd"]
     rows, columns = len(grid.slews), len(grid.loads)
+    template = side_states.template(rows)
+    places = {index: place for place, index in enumerate(template)}
     missing = [(i, j) for i in range(rows) for j in range(columns) if (i, j) not in points]
     if missing:
         raise CellError(f"{cell.name} at {corner['name']}: no transient for grid points {missing}")
@@ -46,7 +49,8 @@ def assemble(cell, corner, grid, points, leakage, area):
         raise CellError(f"{cell.name} at {corner['name']}: leakage of some input state is missing")
 
     empty = lambda: [[None] * columns for _ in range(rows)]
-    arcs, outputs, inputs, sides = {}, {}, {}, {}
+    coarse = lambda: [[None] * len(template) for _ in template]
+    arcs, outputs, inputs, slowest = {}, {}, {}, {}
     for (i, j), changes in points.items():
         load = grid.loads[j] * 1e-12
         for change in single(changes):
@@ -57,18 +61,20 @@ def assemble(cell, corner, grid, points, leakage, area):
                 delay, slew = found["delay"] * NANO, found["slew"] * NANO
                 if tables["delay"][i][j] is None or delay > tables["delay"][i][j]:
                     tables["delay"][i][j] = delay
-                    sides.setdefault((pin, output, found["edge"]), {})[(i, j)] = when
+                    slowest.setdefault((pin, output, found["edge"]), {})[(i, j)] = when
                 if tables["slew"][i][j] is None or slew > tables["slew"][i][j]:
                     tables["slew"][i][j] = slew
+            if i not in places or j not in places:
+                continue
             shares = split(change, load, vdd, leakage)
             for output, (edge, energy) in shares.items():
                 entry = outputs.setdefault((output, pin, when), {"rise": None, "fall": None})
-                entry[edge] = entry[edge] or empty()
-                entry[edge][i][j] = energy * PICO
+                entry[edge] = entry[edge] or coarse()
+                entry[edge][places[i]][places[j]] = energy * PICO
             if not shares and j == grid.middle[1]:
                 entry = inputs.setdefault((pin, when), {"rise": None, "fall": None})
-                entry[in_edge] = entry[in_edge] or [None] * rows
-                entry[in_edge][i] = internal(change, load, vdd, leakage) * PICO
+                entry[in_edge] = entry[in_edge] or [None] * len(template)
+                entry[in_edge][places[i]] = internal(change, load, vdd, leakage) * PICO
 
     senses = {pin: sense(cell, pin) for pin in cell.inputs}
     record_arcs = []
@@ -79,7 +85,7 @@ def assemble(cell, corner, grid, points, leakage, area):
                 raise CellError(f"{cell.name}: {pin} to {output} {edge} was not measured at {holes}")
         record_arcs.append({"pin": pin, "output": output, "sense": senses[pin][output],
                             "rise": _tables(edges.get("rise")), "fall": _tables(edges.get("fall")),
-                            "slowest_side": {edge: {f"{i},{j}": side for (i, j), side in sides[(pin, output, edge)].items()}
+                            "slowest_side": {edge: {f"{i},{j}": side for (i, j), side in slowest[(pin, output, edge)].items()}
                                              for edge in edges}})
     for pin in cell.inputs:
         for output in cell.outputs:
@@ -97,7 +103,9 @@ def assemble(cell, corner, grid, points, leakage, area):
         "functions": dict(cell.functions),
         "ports": list(cell.ports),
         "grid": {"size": rows, "slews_ns": list(grid.slews), "loads_pf": list(grid.loads),
-                 "datasheet": list(grid.middle)},
+                 "datasheet": list(grid.middle),
+                 "power": {"points": template, "slews_ns": [grid.slews[i] for i in template],
+                           "loads_pf": [grid.loads[j] for j in template]}},
         "arcs": record_arcs,
         "output_power": [{"output": output, "pin": pin, "when": when, "rise_pj": tables["rise"], "fall_pj": tables["fall"]}
                          for (output, pin, when), tables in sorted(outputs.items(), key=_order(cell))],

@@ -228,7 +228,7 @@ def orders(name, cells, inputs=()):
         if found is None:
             continue
         tried = [(found, wiring(found, inputs), whole)]
-        plain, _ = _search(cells, budget, ())
+        plain = found if not inputs else _search(cells, budget, ())[0]
         if [entry.column.index for entry in plain] != [entry.column.index for entry in found]:
             tried.append((plain, wiring(plain, inputs), True))
         return tried

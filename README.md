@@ -21,7 +21,7 @@ Table 1 lists the make targets.
 |--------------|--------------------------------------------------------------------------------|
 | `library`    | builds every listed cell (schematic, GDS, LEF), the site LEF, extraction, characterisation, Liberty, Verilog and the route report |
 | `cell`       | builds one listed cell, as in `make cell CELL=INV DRIVE=1`                     |
-| `characterise` | characterises the extracted cells at both corners into `build/char/`, with the case pass |
+| `characterise` | characterises the extracted cells at both corners into `build/char/`, with the case pass, and prints the stage's projection for every core cell at three corners |
 | `liberty`    | writes `build/lib/totalizer__CORNER.lib` and `build/verilog/CELL.v` from the records |
 | `energy-check` | compares every internal-power table of the written Liberty with its change in a separate transient that walks the changes as the characteriser does |
 | `lab`        | simulates the reference lab's inverter and AOI21 and prints them beside the lab's figures |
@@ -33,7 +33,7 @@ Table 1 lists the make targets.
 | `test`       | `library`, then the unit tests, the energy check, the lab comparison, the energy report, `block`, `signoff run` and `study-signoff` |
 | `clean`      | removes `build/`                                                               |
 
-The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes`, `totalizer-gen report lab`, `totalizer-gen report energy`, `totalizer-gen study run` and `totalizer-gen block`. `totalizer-gen study draw [NAME ...] [--route own|lclayout+repair]` draws the named drawings of the study, or every one of the route (own by default), one a worker into `build/study/own/` or `build/study/`, and fails naming each drawing that failed. `totalizer-gen study place FA_1_T63_K3 --seed 2` draws one candidate of the energy study from a fresh placement under `build/study/placements/`, or with `--adopt PLACEMENT` from another drawn candidate's placement of the same form, and keeps it only if the route and the repair pass. `totalizer-gen bench energy` is the command of the sign-off bench `energy`, and runs only under `signoff`. `totalizer-gen place CELL --seed 3` makes a fresh lclayout placement of a listed cell on an lclayout route under `build/placements/`, routes and mends it as the build would, and keeps it only if all of that passes (no listed cell is on an lclayout route at present). `totalizer-gen study rivals` measures the rival full-adder forms of `benches/probes/` beside FA_1 at schematic level, and `totalizer-gen study levers` draws FA_1_T63_K3 and HA_1 by lclayout and the repair step with each of the tech module's wiring levers. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
+The command `totalizer-gen` does the same work from the shell: `totalizer-gen cell INV --drive 1`, `totalizer-gen library`, `totalizer-gen characterise`, `totalizer-gen views`, `totalizer-gen check energy`, `totalizer-gen report routes`, `totalizer-gen report lab`, `totalizer-gen report energy`, `totalizer-gen study run` and `totalizer-gen block`. `totalizer-gen study draw [NAME ...] [--route own|lclayout+repair]` draws the named drawings of the study, or every one of the route (own by default), one a worker into `build/study/own/` or `build/study/`, and fails naming each drawing that failed. `totalizer-gen study place FA_1_T63_K3 --seed 2` draws one candidate of the energy study from a fresh placement under `build/study/placements/`, or with `--adopt PLACEMENT` from another drawn candidate's placement of the same form, and keeps it only if the route and the repair pass. `totalizer-gen characterise --scheduler ADDRESS` sends the characterisation's sessions to a running dask.distributed scheduler in place of the local executor. `totalizer-gen bench energy` is the command of the sign-off bench `energy`, and runs only under `signoff`. `totalizer-gen place CELL --seed 3` makes a fresh lclayout placement of a listed cell on an lclayout route under `build/placements/`, routes and mends it as the build would, and keeps it only if all of that passes (no listed cell is on an lclayout route at present). `totalizer-gen study rivals` measures the rival full-adder forms of `benches/probes/` beside FA_1 at schematic level, and `totalizer-gen study levers` draws FA_1_T63_K3 and HA_1 by lclayout and the repair step with each of the tech module's wiring levers. An unknown function, a drive the function does not offer, a cell past the template's 48 sites or a kit that is not installed stops it with an error naming the cause, and nothing is written.
 
 ## 3. Layout
 
@@ -59,7 +59,7 @@ Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout w
 | `src/totalizer_gen/` | template, topology, sizing, SPICE, LEF, Liberty and Verilog writers, layout routes, characteriser, energy check, energy report and study, lab comparison, and in `block/` the routed block |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed schematics, abstracts, Liberty and Verilog, copies of the built ones |
 | `layout/placements/` | lclayout placements, in `study/` those of the energy study's drawings, named NAME.seedN.json; no library cell is on an lclayout route at present |
-| `benches/`    | probes for the plan's review and the characterisation time bench |
+| `benches/`    | probes for the plan's review, and in `budget/` the characterisation time bench, the largest-step bench and the stage's projection |
 | `signoff/`    | sign-off configurations of the library and of the study's own-route drawings, the locked limits, the pending list |
 | `tests/`      | unit tests, `cases/` for inputs written here, `faults/` for planted faults |
 | `doc/`        | layout routes, characterisation, energy, routed block, design review, budgets |
