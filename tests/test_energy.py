@@ -312,11 +312,12 @@ def test_a_report_without_fa_2_and_fa_4_prints_no_drive_lines():
 
 
 def test_every_adder_is_hand_checked_at_each_of_its_loads():
-    keys, jobs = energy_report.hand_jobs({**MINE, "HA_1": ("HA", "y.spice")}, {"name": "tt_025C_1v80"}, "hand")
+    items = energy_report.hand_items({**MINE, "HA_1": ("HA", "y.spice")})
+    keys = [key for key, *_ in items]
     assert keys == [("FA_1", 5e-15), ("FA_2", 5e-15), ("FA_2", 10e-15), ("FA_4", 5e-15), ("FA_4", 20e-15)]
-    assert [arguments[-1] for _, arguments in jobs] == [load for _, load in keys]
-    assert len({str(arguments[4]) for _, arguments in jobs}) == len(jobs)
-    assert energy_report.hand_jobs({"HA_1": ("HA", "y.spice")}, {}, "hand") == ([], [])
+    assert [item[-1] for item in items] == [load for _, load in keys]
+    assert [item[1] for item in items] == [name for name, _ in keys]
+    assert energy_report.hand_items({"HA_1": ("HA", "y.spice")}) == []
 
 
 @pytest.mark.parametrize("doubled", [None, ("FA_4", 20e-15), ("FA_2", 5e-15)])
@@ -324,12 +325,15 @@ def test_the_report_fails_on_a_hand_check_and_never_on_a_miss(monkeypatch, cells
     ratios = {(name, load): (ratio, reverse) for name, load, ratio, reverse in RUN_RATIOS}
     ratios[("FA_1", energy.LOAD)] = (1.109, 1.221)
 
-    def hand_check(name, netlist, function_name, corner, folder, load):
-        ratio, reverse = ratios[(name, load)]
-        return ratio * (2 if (name, load) == doubled else 1) * 1e-15, reverse * 1e-15, 1e-15
+    def hand_checks(items, corner, folder):
+        found = {}
+        for key, name, netlist, function_name, load in items:
+            ratio, reverse = ratios[(name, load)]
+            found[key] = ratio * (2 if (name, load) == doubled else 1) * 1e-15, reverse * 1e-15, 1e-15
+        return found
 
     monkeypatch.setattr(energy_report, "measure_all", lambda *_: (driven(0.9, 1.1), MINE))
-    monkeypatch.setattr(energy, "hand_check", hand_check)
+    monkeypatch.setattr(energy, "hand_checks", hand_checks)
     lines, failed = energy_report.run(cells_file, tmp_path, workers=1)
     assert failed is (doubled is not None)
     section = lines[lines.index("## 3. Hand calculation"):lines.index("## 4. Targets")]

@@ -174,8 +174,8 @@ def test_garbled_liberty_fails(cases, tmp_path):
 #  Points checked
 # ------------------------------------------------------------------
 
-def test_each_table_is_checked_at_its_datasheet_point_and_at_the_slowest_slew_and_lightest_load():
+def test_each_table_is_checked_at_its_datasheet_point_and_at_the_lightest_load():
     two = {"index_1": [0.01, 0.12, 1.5], "index_2": [0.0005, 0.0045, 0.04]}
     one = {"index_1": [0.01, 0.12, 1.5], "index_2": None}
-    assert energy_check.points_of(two) == [(1, 1), (2, 0)]
+    assert energy_check.points_of(two) == [(1, 1), (1, 0)]
     assert energy_check.points_of(one) == [(1, None), (2, None)]

@@ -127,12 +127,33 @@ def measure(cell, corner, folder, source, header=None, load=LOAD):
     """Figures of one cell at one corner and load, from one ngspice run in `folder`."""
     text, path, run = deck(cell, corner, header, load)
     ngspice.run(text, folder, "energy", bench.DONE)
-    table = ngspice.read_table(Path(folder) / "energy.txt")
-    changes = measure_walk(table, cell, path, run, corner["vdd"])
+    return figures_of(cell, corner, source, Path(folder) / "energy.txt", path, run)
+
+
+def figures_of(cell, corner, source, waveforms, path, run):
     supply = corner["vdd"]
+    changes = measure_walk(ngspice.read_table(waveforms), cell, path, run, supply)
     c, a = per_operation(changes, supply)
     return Figures(cell.name, corner["name"], source, c, a, worst_delay(changes),
                    pin_capacitance(changes, supply), len(changes), run.load)
+
+
+def measure_together(items, corner, folder, header=None):
+    """{key: Figures} of (key, cell, source, load) items at one corner, in one ngspice session
+    that loads the models once. Cells of one name must come from one netlist."""
+    cells, runs, labels = {}, {}, {}
+    for number, (key, cell, source, load) in enumerate(items):
+        if cells.setdefault(cell.name, cell) != cell:
+            raise CellError(f"{cell.name} comes from two netlists, which one session can't hold")
+        labels[key] = transient(f"energy{number}", load)
+        runs.setdefault(cell.name, []).append(labels[key])
+    benches = [bench.Bench(cell, tuple(walks.all_pairs(len(cell.inputs))), tuple(runs[name]))
+               for name, cell in cells.items()]
+    title = f"energy per operation: {', '.join(cells)} at {corner['name']}"
+    ngspice.run(bench.session_deck(corner, benches, title, header), folder, "energy", bench.DONE)
+    return {key: figures_of(cell, corner, source, Path(folder) / f"{labels[key].label}.txt",
+                            walks.all_pairs(len(cell.inputs)), labels[key])
+            for key, cell, source, load in items}
 
 
 # ------------------------------------------------------------------
@@ -209,22 +230,31 @@ def hand_supply_energy(caps, output, moves, load, vdd):
     return total * vdd ** 2
 
 
-def hand_check(name, netlist, function_name, corner, folder, load=LOAD):
-    """(VPWR energy of the hand change, of the reverse change, hand figure) on the cell's
-    extracted netlist at `load`, both changes in one transient."""
-    if function_name not in HAND_CHANGE:
-        raise CellError(f"no hand change is written for function {function_name}")
-    start, end, output, moves = HAND_CHANGE[function_name]
-    cell = cell_of(name, netlist, function_name)
-    run = transient("hand", load)
-    title = f"hand change and its reverse: {name} at {corner['name']}, {load * 1e15:g} fF"
-    path = [start, end, start]
-    ngspice.run(bench.walk_deck(cell, corner, path, [run], title), folder, "hand", bench.DONE)
-    change, reverse = measure_walk(ngspice.read_table(Path(folder) / "hand.txt"), cell, path, run, corner["vdd"])
-    if change.outputs.get(output, {}).get("edge") != "rise":
-        raise CellError(f"{name}: {output} does not rise in the hand change")
-    hand = hand_supply_energy(capacitors(netlist), output, moves, run.load, corner["vdd"])
-    return change.energy, reverse.energy, hand
+def hand_checks(items, corner, folder):
+    """{key: (VPWR energy of the hand change, of the reverse change, hand figure)} of
+    (key, name, netlist, function, load) items, each change and its reverse in one transient,
+    every item in one ngspice session."""
+    benches, read = [], []
+    for number, (key, name, netlist, function_name, load) in enumerate(items):
+        if function_name not in HAND_CHANGE:
+            raise CellError(f"no hand change is written for function {function_name}")
+        start, end, output, moves = HAND_CHANGE[function_name]
+        cell = cell_of(name, netlist, function_name)
+        run = transient(f"hand{number}", load)
+        benches.append(bench.Bench(cell, (start, end, start), (run,)))
+        read.append((key, name, netlist, cell, run, output, moves))
+    names = ", ".join(dict.fromkeys(name for _, name, *_ in items))
+    title = f"hand changes and their reverses: {names} at {corner['name']}"
+    ngspice.run(bench.session_deck(corner, benches, title), folder, "hand", bench.DONE)
+    found = {}
+    for (key, name, netlist, cell, run, output, moves), tested in zip(read, benches):
+        table = ngspice.read_table(Path(folder) / f"{run.label}.txt")
+        change, reverse = measure_walk(table, cell, tested.path, run, corner["vdd"])
+        if change.outputs.get(output, {}).get("edge") != "rise":
+            raise CellError(f"{name}: {output} does not rise in the hand change")
+        found[key] = (change.energy, reverse.energy,
+                      hand_supply_energy(capacitors(netlist), output, moves, run.load, corner["vdd"]))
+    return found
 
 
 def hand_verdict(simulated, hand, band=HAND_BAND):

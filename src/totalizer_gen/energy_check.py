@@ -104,13 +104,15 @@ def grid_middle_load(path, name, tables):
 
 
 def points_of(table):
-    """(row, column) of the datasheet point, the middle of both indices, and of a second point,
-    the slowest slew at the lightest load; a table of the input alone has one column."""
+    """(row, column) of the datasheet point, the middle of both indices, and of a second point:
+    the middle slew at the lightest load, whose walk is no longer than the datasheet point's
+    and needs no finer step. A table of the input alone, at the middle load, takes its second
+    point at the slowest slew."""
     rows = len(table["index_1"])
     if table["index_2"] is None:
         return [(rows // 2, None), (rows - 1, None)]
     columns = len(table["index_2"])
-    return [(rows // 2, columns // 2), (rows - 1, 0)]
+    return [(rows // 2, columns // 2), (rows // 2, 0)]
 
 
 def checks_of(path, netlists):

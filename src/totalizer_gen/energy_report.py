@@ -67,37 +67,36 @@ def loads(name):
     return (energy.LOAD,) if drive == 1 else (energy.LOAD, drive * energy.LOAD)
 
 
-def _load_folder(folder, load):
-    # Rows at 5 fF keep the folders they had before the drive loads.
-    return folder if load == energy.LOAD else folder.with_name(f"{folder.name}.{_ff(load)}fF")
-
-
 def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
-    """{(cell, corner, source, load): Figures} for table 10 and the project's cells, one ngspice run a job."""
+    """{(cell, corner, source, load): Figures} for table 10 and the project's cells. Each corner
+    takes one session for the kit's cells from its SPICE, one for them extracted, whose
+    subcircuits share the kit's names, and one for the project's cells."""
     kit_netlists = extract_kit(out)
     mine = project_cells(cells_file, out)
     kit_corners = {}
     for name, corner in KIT_ROWS:
         kit_corners.setdefault(name, []).append(corner)
-    jobs, keys = [], []
-    folder = Path(out) / "energy"
+    groups = {}
     for name, corner_name in KIT_ROWS:
-        corner = corners.find(corner_name, limits)
         for source, netlist in (("kit SPICE", None), ("extracted", kit_netlists[name])):
             cell = energy.kit_cell(KIT + name, netlist)
             for load in loads(name):
-                keys.append((name, corner_name, source, load))
-                target = _load_folder(folder / f"{name}.{corner_name}.{source.split()[0]}", load)
-                jobs.append((energy.measure, (cell, corner, target, source, None, load)))
+                groups.setdefault((corner_name, f"kit {source.split()[0]}"), []).append(
+                    ((name, corner_name, source, load), cell, source, load))
     for name, (function_name, netlist) in mine.items():
+        cell = energy.cell_of(name, netlist, function_name)
         for corner_name in sorted({corner for kit in NEAREST[name] for corner in kit_corners.get(kit, [])}):
-            corner = corners.find(corner_name, limits)
             for load in loads(name):
-                keys.append((name, corner_name, "extracted", load))
-                jobs.append((energy.measure, (energy.cell_of(name, netlist, function_name), corner,
-                                              _load_folder(folder / f"{name}.{corner_name}", load),
-                                              "extracted", None, load)))
-    return dict(zip(keys, sessions.run_all(jobs, workers))), mine
+                groups.setdefault((corner_name, "own"), []).append(
+                    ((name, corner_name, "extracted", load), cell, "extracted", load))
+    folder = Path(out) / "energy"
+    jobs = [(energy.measure_together, (items, corners.find(corner_name, limits),
+                                       folder / f"{corner_name}.{group.replace(' ', '_')}"))
+            for (corner_name, group), items in groups.items()]
+    found = {}
+    for result in sessions.run_all(jobs, workers):
+        found.update(result)
+    return found, mine
 
 
 # ------------------------------------------------------------------
@@ -117,18 +116,12 @@ class Hand:
     reverse_ratio: float
 
 
-def hand_jobs(mine, corner, folder):
-    """([(cell, load)], [job]) of a hand check of every cell whose function has a hand change,
-    at each of its loads."""
-    keys, jobs = [], []
-    for name, (function_name, netlist) in sorted(mine.items()):
-        if function_name not in energy.HAND_CHANGE:
-            continue
-        for load in loads(name):
-            keys.append((name, load))
-            jobs.append((energy.hand_check, (name, netlist, function_name, corner,
-                                             _load_folder(Path(folder) / name, load), load)))
-    return keys, jobs
+def hand_items(mine):
+    """[(key, cell, netlist, function, load)] of a hand check of every cell whose function has
+    a hand change, at each of its loads, the key being (cell, load)."""
+    return [((name, load), name, netlist, function_name, load)
+            for name, (function_name, netlist) in sorted(mine.items()) if function_name in energy.HAND_CHANGE
+            for load in loads(name)]
 
 
 def judged(name, load, simulated, reverse, figure):
@@ -282,8 +275,8 @@ def run(cells_file, out, limits=corners.LIMITS, workers=None):
     """(report lines, failed). Failed only where a hand calculation disagrees; misses of the
     target and of the drive cells are printed and stand in the pending list."""
     figures, mine = measure_all(cells_file, out, limits, workers)
-    keys, jobs = hand_jobs(mine, corners.find(TARGET[2], limits), Path(out) / "energy" / "hand")
-    hand = [judged(name, load, *found) for (name, load), found in zip(keys, sessions.run_all(jobs, workers))]
+    checked = energy.hand_checks(hand_items(mine), corners.find(TARGET[2], limits), Path(out) / "energy" / "hand")
+    hand = [judged(name, load, *found) for (name, load), found in checked.items()]
     chosen = [(entry.name, entry.route, entry.sizing) for entry in catalogue.read(cells_file)]
     lines = report(figures, mine, hand, time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), chosen)
     target = Path(out) / "report" / "energy.md"

@@ -32,8 +32,10 @@ def measure_walk(table, cell, path, run, vdd):
     missing = [name for name in (*voltages, supply, *currents.values()) if name not in table]
     if missing:
         raise MeasureError(f"{cell.name}: waveforms lack {', '.join(missing)}")
-    time = np.asarray(table["time"])
-    power = -vdd * np.asarray(table[supply])
+    # Each column is made an array once, not once a change
+    table = {name: np.asarray(table[name]) for name in ("time", *voltages, supply, *currents.values())}
+    time = table["time"]
+    power = -vdd * table[supply]
     found = []
     for number, (first, second) in enumerate(zip(path, path[1:])):
         begin = start_of(number, run.step)
@@ -50,7 +52,7 @@ def measure_walk(table, cell, path, run, vdd):
                         for pin, edge in change.edges.items())
         before, after = cell.expected(first), cell.expected(second)
         for output in cell.outputs:
-            wave = np.asarray(table[f"v(n_{output.lower()})"])
+            wave = table[f"v(n_{output.lower()})"]
             final = np.interp(end, time, wave)
             if abs(final - after[output] * vdd) > SETTLED * vdd:
                 raise MeasureError(f"{where}: {output} ends at {final:.3f} V, not settled at {after[output]}; "
