@@ -4,7 +4,7 @@ Budgets
 1. Measured stage times
 -----------------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-21 from 02:09 to 02:48 UTC, on a clean clone of commit e8473cb, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1, FA_1, FA_2 and FA_4, every one drawn by the own generator and every one with an output characterised, the first routed block, and the energy study's fourteen drawings by the own generator.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-21 from 06:07 to 06:33 UTC, on a clean clone of commit 8abb12a, beside the plan's budget for each stage. The library then held INV_1, TAP, HA_1, FA_1, FA_2 and FA_4, every one drawn by the own generator and every one with an output characterised, the first routed block, and the energy study's fourteen drawings by the own generator. The machine ran slower in this run than in the morning: a session loaded the kit's models in 11.9 s on average, against 9.2 s for a session that ran only an operating point at about 04:10 UTC and 9.4 s in the grid measurement of table 2.
 
 .. list-table:: Table 1. Stage times, two cores
    :header-rows: 1
@@ -13,47 +13,50 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
    * - stage
      - measured
      - budget
-   * - installs (venv, lclayout, gdstk, klayout, numpy, pytest)
-     - 60 s
+   * - installs (venv, lclayout, gdstk, klayout, numpy, dask, distributed, pytest)
+     - 86 s
      - 3 min
    * - layout of the listed cells (every one by the own generator)
-     - 97 s
+     - 114 s
      - 4 min
    * - extraction (``signoff extract``)
-     - 4 s
+     - 5 s
      - 1 min
-   * - characterisation, INV_1, HA_1, FA_1, FA_2 and FA_4 at both corners with their case passes (30 ngspice sessions on 2 workers)
-     - 1076 s
+   * - characterisation, INV_1, HA_1, FA_1, FA_2 and FA_4 at both corners with their case passes (8 ngspice sessions on 2 workers)
+     - 363 s
      - 12 min
    * - Liberty and Verilog
      - 1 s
      - (in characterisation)
-   * - unit tests (683 tests)
-     - 167 s
+   * - unit tests (762 tests)
+     - 105 s
      - 2 min
-   * - energy check (244 tables, one session a corner), lab comparison and energy report (26 ngspice runs, five of them hand checks, and the kit's extraction)
-     - 27 s, 26 s and 175 s
+   * - energy check (244 tables at two points each, one session a corner), lab comparison (one session) and energy report (seven sessions, one of them the hand checks, and the kit's extraction)
+     - 57 s, 14 s and 132 s
      - 4 min with the case pass, reports and datasheets
    * - block, from the generator to the routed GDS, with both gate-level simulations (``make block``, the flow on 2 cores)
-     - 177 s
+     - 178 s
      - 4 min
-   * - ``signoff run`` with its three faults and ``routed`` (the faults 167 s of it)
-     - 249 s
+   * - ``signoff run`` with its three faults and ``routed`` (the faults 137 s of it)
+     - 200 s
      - 14 min plus 6 min for fault builds
    * - the study's 14 drawings by the own generator, 2 workers (``make study-signoff``)
-     - 209 s
+     - 179 s
      - none of its own (reserve of 10 min)
    * - ``signoff run signoff/study.toml`` on DRC, LVS, extraction, LEF, abutment and the own route's fault
-     - 93 s
+     - 95 s
      - none of its own (reserve of 10 min)
    * - whole ``.ci/run``
-     - 2362 s
+     - 1530 s
      - 60 min
 
-The whole run takes 39.4 minutes against 60, up from 19.5 minutes in the run of 2026-12-20 from 22:05 UTC on commit f79c139 (1168 s). Most of the rise is the characterisation of FA_2 and FA_4, which section 2 gives. The characterisation takes 1076 s against its line of 12 minutes, a miss that stands in ``signoff/pending``, and most of its time is spent in transients whose windows grow with the load, which reaches 80 fF for FA_2 and 160 fF for FA_4. The unit tests took 167 s against their line of 2 minutes, down from 190 s. The rival forms' tests load the models in four ngspice sessions, and the generator's tests draw the half and full adders with the column search of least input span and the pin rule. The miss stands in ``signoff/pending``. The energy report took 175 s, up from 83 s, because it now measures FA_2, FA_4, fa_2 and fa_4 at the drive times 5 fF too and runs five hand checks in place of one, so the 4 minute line holds 228 s of the energy check, lab comparison and energy report. The case pass runs inside the characterisation stage. The block took 177 s against its line of 4 minutes. The series-multiplier fault redraws FA_4 at the narrowed widths (9 s) and runs ``arcs`` on the library, which is most of the 167 s of the faults. Of the study's drawings, FA_1_I63_K1, drawn since the own route holds pin pads clear (energy document, section 11), takes the longest (125 s), then FA_1_I63_K2 (87 s) and FA_1_T63_K2 (42 s), because their wiring or their pins fit only at wider pitches, which the generator tries in turn, and every other drawing takes under 30 s. The two study stages take 302 s of the plan's 10 min reserve.
+The whole run takes 25.5 minutes against 60, down from 39.4 minutes in the CI run of 2026-12-21 from 02:09 UTC on commit e8473cb (2362 s), although this run's machine loaded the models 27 % slower than in the grid measurement of table 2. The characterisation stage, which section 2 gives, took 363 s against 1076 s then, within its line of 12 minutes. The unit tests took 105 s, within their line of 2 minutes. The tests that read a simulation (the lab's circuits, INV_1's case pass and middle slew row, the rival adders) start those runs on a thread of their own at the start of the session and are run last, so the tests that need no simulator go on beside ngspice on the other core. The energy check, the lab comparison and the energy report take 203 s of their 4 minutes. The energy check compares each internal-power table at a second point too, and the energy report runs in seven sessions where it ran 26 ngspice runs, each loading the models.
 
 2. Characterisation time and grid size
 --------------------------------------
+
+2.1 The grid
+~~~~~~~~~~~~
 
 The grid size was fixed from a measurement, as the plan's finding F4 asks. ``benches/budget/grid_time.py`` times one grid session of a cell on the core it is given, and a session that only loads the models, and reports the time a change takes beyond the load. It was run on 2026-12-20 between 01:27 and 01:38 UTC, with each run pinned to one core by ``taskset`` while other runs used other cores of the same machine, on the kit's ``sky130_fd_sc_hd__fa_1`` as extracted by ``signoff extract`` (a 28-transistor mirror adder, the size of FA_1) and on INV_1. Table 2 gives the results.
 
@@ -129,59 +132,146 @@ The projection counts the single-input changes of each core cell at every grid p
      - 80 %
      - 12 min
 
-The 7 by 7 grid does not fit, so the library uses 5 by 5 over the same range, which each Liberty names in its header. The 5 by 5 grid does not fit its line either. The miss stands in ``signoff/pending`` as ``project:budget:characterisation``. FA_2 and FA_4 have longer windows for their heavier loads, which this projection does not count. The CI run of table 1 measured them, as table 4 gives.
+The 7 by 7 grid does not fit, so the library uses 5 by 5 over the same range, which each Liberty names in its header. FA_2 and FA_4 had longer windows for their heavier loads, which this projection did not count. The CI run of 2026-12-21 from 02:09 UTC on commit e8473cb measured the five cells at 1076 s on two workers (INV_1 54 s, HA_1 88 s, FA_1 357 s, FA_2 498 s and FA_4 900 s, each summed over both corners with its model loads), and the core cells were projected at 46.8 minutes.
 
-The case pass of the same cells, every ordered pair of vectors at the datasheet point, is projected at 4.7 min on two cores at both corners (992 changes for CMPR42_1 at 191 ms, 56 for each adder at 96 ms, the per-change time of fa_1's middle slew row), over the 4 minutes that the plan gives it together with the energy check, reports and datasheets. It is part of the same pending row.
+2.2 The characteriser of step 8
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The CI run of table 1 characterised INV_1, HA_1, FA_1, FA_2 and FA_4 at both corners in 1076 s on two workers. Table 4 gives each cell's sessions (its grid sessions and its case pass, summed over both corners), timed from each session's deck to its last waveform file in that run's build folder, beside what the method of table 3 gives each adder: 600 changes a corner at 198 ms and two model loads of 9 s, 273.6 s at both corners, and a case pass of 56 changes at 96 ms with one model load, 28.8 s, so 302 s in all.
+Four levers brought the stage down (characterisation document, section 2). Each corner's work is shared among as many sessions as there are workers, each holding several cells and loading the models once, so the five cells now take 8 sessions at two corners where they took 30. Each change's window holds 100 ns per pF of load divided by the drive, since FA_2's and FA_4's loads are twice and four times FA_1's. The largest step is 0.99 times a tenth of the ramp held between 20 and 200 ps, with ngspice's charge and truncation tolerances tightened so that the step shrinks on each edge, which the step bench holds within 1 ps or 1 % on every delay and slew and within 1 % on every change's energy. And the timing grid off the power template is walked through the slowest side states alone, which shortens FA_2's and FA_4's walks from 24 changes to 23 and leaves the others' whole. Table 4 gives each slew row's session in the step bench of 2026-12-21 from 05:07 UTC (``benches/budget/step_bench.txt``), FA_1's five loads in one session each, seven sessions at once on eight cores, against the rule before. Each time holds one model load.
 
-.. list-table:: Table 4. Characterisation sessions by cell, both corners, CI run of table 1
+.. list-table:: Table 4. FA_1's slew rows under the largest step chosen and under the rule before (step bench)
+   :header-rows: 1
+
+   * - slew
+     - step before
+     - step now
+     - tt_025C_1v80, now and before
+     - saving
+     - ss_100C_1v60, now and before
+     - saving
+   * - 0.01 ns
+     - 1.65 ps
+     - 19.8 ps
+     - 21.2 s, 88.0 s
+     - 76 %
+     - 23.4 s, 84.3 s
+     - 72 %
+   * - 0.035 ns
+     - 5.77 ps
+     - 19.8 ps
+     - 20.9 s, 27.3 s
+     - 23 %
+     - 21.6 s, 35.6 s
+     - 39 %
+   * - 0.12 ns
+     - 9.9 ps
+     - 20.2 ps
+     - 18.5 s, 24.9 s
+     - 26 %
+     - 19.1 s, 23.0 s
+     - 17 %
+   * - 0.43 ns
+     - 9.9 ps
+     - 70.7 ps
+     - 14.5 s, 27.6 s
+     - 47 %
+     - 19.1 s, 31.8 s
+     - 40 %
+   * - 1.5 ns
+     - 9.9 ps
+     - 198 ps
+     - 17.3 s, 34.4 s
+     - 50 %
+     - 16.6 s, 38.6 s
+     - 57 %
+
+Every session of a run writes its model load and each run's time, as ngspice prints them, to ``timing.json`` in its folder. Table 5 gives each cell's runs in the CI run of table 1, summed over both corners, beside the same cells in the CI run of 2026-12-21 from 02:09 UTC (commit e8473cb), whose figures also held each cell's model loads.
+
+.. list-table:: Table 5. Characterisation by cell, both corners, two cores
    :header-rows: 1
 
    * - cell
-     - loads
-     - sessions
-     - measured
-     - by the method of table 3
+     - changes a corner (grid and case pass)
+     - runs, this run
+     - sessions before, with their model loads
    * - INV_1
-     - 0.5 to 40 fF
-     - 6
+     - 50 and 2
+     - 8.1 s
      - 54 s
-     -
    * - HA_1
-     - 0.5 to 40 fF
-     - 6
+     - 200 and 12
+     - 29.1 s
      - 88 s
-     -
    * - FA_1
-     - 0.5 to 40 fF
-     - 6
+     - 600 and 56
+     - 148.7 s
      - 357 s
-     - 302 s
    * - FA_2
-     - 1 to 80 fF
-     - 6
+     - 584 and 56
+     - 154.1 s
      - 498 s
-     - 302 s
    * - FA_4
-     - 2 to 160 fF
-     - 6
+     - 584 and 56
+     - 223.6 s
      - 900 s
-     - 302 s
-   * - all five, on two workers
+   * - model loads
+     - 
+     - 8 of 11.9 s on average, 95.0 s
+     - in the figures above, 30 sessions
+   * - stage on two workers
      -
-     - 30
+     - 363 s
      - 1076 s
-     -
 
-FA_2 takes 1.6 times the method's figure and FA_4 3.0 times, because each change's window holds 100 ns per pF of load and their loads scale with the drive. The sessions add up to 1896 s of the 2152 s that two workers had over the stage. The rest is the Python measurement after each session, which these spans leave out, and the last 74 s, in which FA_4's grid session of three slews at ss_100C_1v60 (307 s) ran alone. A cell's grid is split by slew into interleaved groups, so that session holds the 1.5 ns row and FA_4's other grid session, of two slews, took 108 s. Taking FA_2 and FA_4 at their measured 498 and 900 s in place of the 302 s each that table 3 gave them, the core cells' projection at both corners rises from 40.2 minutes (35.5 for the grid and 4.7 for the case pass) to 46.8 minutes on two cores, against the 12 minutes of the plan. The stage is measured here only, and bringing it within its line is the work of the characteriser's budget issue of step 8.
+The runs and loads add up to 659 s of the 726 s that two workers had over the stage. The rest is the Python measurement of the waveforms and the wait of the first round's last session before the second round starts.
+
+``make characterise`` prints the stage projected from the run's own timings (``benches/budget/projection.py``) for every core cell at three corners on two cores. A measured cell takes its measured time per change at each corner, and the ff corner the mean of tt and ss. A cell not built yet is likened to a measured one: INV_4 and BUF_2 at twice INV_1's time a change, and CMPR42_1 at twice FA_1's, walking all of its 160 single-input changes at every grid point, since the side states of its slowest arcs can't be known before it is drawn, and its 992 case changes. Every corner takes four sessions, two a round, at the run's mean model load. Table 6 gives the projection of the CI run of table 1.
+
+.. list-table:: Table 6. Projected characterisation of the core cells, three corners, two cores (CI run of table 1)
+   :header-rows: 1
+
+   * - cell
+     - changes a corner
+     - CPU time, three corners
+   * - INV_1, measured
+     - 50 and 2
+     - 12.2 s
+   * - HA_1, measured
+     - 200 and 12
+     - 43.7 s
+   * - FA_1, measured
+     - 600 and 56
+     - 223.0 s
+   * - FA_2, measured
+     - 584 and 56
+     - 231.2 s
+   * - FA_4, measured
+     - 584 and 56
+     - 335.5 s
+   * - INV_4, at twice INV_1's time a change
+     - 50 and 2
+     - 24.4 s
+   * - BUF_2, at twice INV_1's time a change
+     - 50 and 2
+     - 24.4 s
+   * - CMPR42_1, at twice FA_1's time a change
+     - 4000 and 992
+     - 3743.5 s
+   * - model loads, 12 at 11.9 s
+     -
+     - 143 s
+   * - stage on two cores
+     -
+     - 2390 s (39.8 min), against 12 min
+
+The projection misses its line by more than three times, and CMPR42_1 takes 78 % of it. The same method gave 25.4 minutes from a characterisation of the same five cells by this characteriser at 05:12 UTC, when the machine loaded the models in 7.1 s on average. The miss stands in ``signoff/pending`` with this run's figure. The energy report's walks that CMPR42_1 brings, its own 992 changes and as many on the kit's pair of fa_1 from its SPICE and extracted, come to 1260 s of CPU at FA_1's case-pass time a change at tt, 630 s on two cores, which alone is over the 4 minutes of the line that holds them. Finding R15 of the design review moves the case pass to the energy report's point so that CMPR42_1's 992 changes are walked once, which is not built yet.
 
 3. Layout
 ---------
 
-The cells are laid out one a worker. Every cell of the library is drawn by the own generator since the energy study's second round, which takes no seed and no placement file, so a cell's time is set by its column search and by the spreads it tries before its wiring and pins fit. Table 5 gives the layout stage of the CI run of table 1, from a clean build folder.
+The cells are laid out one a worker. Every cell of the library is drawn by the own generator since the energy study's second round, which takes no seed and no placement file, so a cell's time is set by its column search and by the spreads it tries before its wiring and pins fit. Table 7 gives the layout stage of the CI run of table 1, from a clean build folder.
 
-.. list-table:: Table 5. Layout of the listed cells, two cores
+.. list-table:: Table 7. Layout of the listed cells, two cores
    :header-rows: 1
 
    * - cell
@@ -189,23 +279,23 @@ The cells are laid out one a worker. Every cell of the library is drawn by the o
      - time
    * - FA_4
      - own generator
-     - 87.3 s
+     - 103.6 s
    * - FA_1
      - own generator
-     - 12.3 s
+     - 16.3 s
    * - FA_2
      - own generator
-     - 5.6 s
+     - 7.1 s
    * - HA_1
      - own generator
-     - 2.6 s
+     - 2.7 s
    * - INV_1, TAP
      - own generator
-     - under 0.1 s
+     - under 0.2 s
    * - stage, two workers
      -
-     - 97 s
+     - 114 s
 
-The stage takes 97 s against its line of 4 minutes, up from 16 s before FA_2 and FA_4. FA_4 sets it. Its rows leave no li1 track beside them, so its pins hold their via pads clear while it routes, and its wiring converges only at the widest of the four spreads, after three narrower ones each run 40 routing passes without converging. A guard of 660 s still fails a cell rather than switch its route.
+The stage takes 114 s against its line of 4 minutes, against 97 s in the CI run of commit e8473cb on the faster machine of that morning. FA_4 sets it. Its rows leave no li1 track beside them, so its pins hold their via pads clear while it routes, and its wiring converges only at the widest of the four spreads, after three narrower ones each run 40 routing passes without converging. A guard of 660 s still fails a cell rather than switch its route.
 
 Finding an lclayout placement is not part of the build, and no library cell needs one now. ``totalizer-gen place`` and ``totalizer-gen study place`` try one hash seed at a time. In the first round FA_1 was drawn by lclayout from the energy study's placement for its chosen candidate, made with seed 0. Routed with seed 0 from that placement, FA_1 took 45 iterations and 249 s alone on one core, and 254 s in the layout stage of a CI run on 2026-12-20 from 11:54 UTC, over its line. Of the route seeds 1 to 6, tried six at once on cores 2 to 7 at 12:00 UTC, seed 2 routed and was mended clean in 122 s, so FA_1 was routed with seed 2 until the second round.

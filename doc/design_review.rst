@@ -176,7 +176,7 @@ The first drawn adders changed the plan's template, sizing, layout, studies and 
      - high
      - The order of work put the characterisation budget and the full block before CMPR42_1, which takes 80 % of the projected characterisation time and is needed for a block that uses every core cell.
      - Step 8 brings the characteriser within its budget on a projection that counts CMPR42_1's own changes and routes a block with every cell drawn so far; step 9 measures CMPR42_1 and routes the full block.
-     - in part: the characterisation stage of CIRUN, PROJECTIONTEXT (budgets document, section 2). The projection is over its line and CMPR42_1 and the full block wait for step 9, so the row stands in ``signoff/pending``
+     - in part: the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a, whose characterisation stage took 363 s on two cores for the five cells built, and whose projection for every core cell at three corners, CMPR42_1 at its 160 single-input changes at every grid point and its 992 case changes, is 39.8 min against 12 min (budgets document, section 2). The projection is over its line and CMPR42_1 and the full block wait for step 9, so the row stands in ``signoff/pending``
    * - R10
      - high
      - Three rules gave a repaired cell's route, so FA_1 could take a different route under each.
@@ -216,17 +216,17 @@ The plan changed again for step 8 (FA_2 and FA_4, the characteriser's cost, the 
      - high (refuted)
      - The halved internal-power fault's build runs only the Liberty writer. If the fault's copy held no characterisation records, the writer could not run and the energy check would read an unpatched or missing Liberty, a false catch or a miss.
      - None needed. The fault's copy carries the built records, and a test keeps the energy check failing on a missing Liberty with its path named.
-     - ``faults`` in the ``signoff run`` of CIRUN, which lists ``internal_power_halved`` as caught with the Liberty's power tables now on the power template (the patch was written again for the writer's new lines); ``tests/test_energy_check.py`` (a missing Liberty fails naming its path)
+     - ``faults`` in the ``signoff run`` of the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a, which lists ``internal_power_halved`` as caught with the Liberty's power tables now on the power template (the patch was written again for the writer's new lines); ``tests/test_energy_check.py`` (a missing Liberty fails naming its path)
    * - R15
      - high
      - The 4 min line for the energy check, case pass, reports and datasheets cannot hold CMPR42_1, whose case pass and energy walks come to about 5,450 changes.
      - The case pass runs at the energy report's point, which is also the datasheet point, so its walk at tt gives the energy per operation too. The projection of step 8 counts the case pass, the energy walks and the energy check beside the grid, and table 11 is split again from a measurement at step 9.
-     - in part: the projection of CIRUN counts every core cell's case pass (CMPR42_1's 992 changes a corner) with the grid, and ENERGYWALKS (budgets document, section 2). The case pass still runs at the grid's middle point and the energy report walks its own changes, so the row stands in ``signoff/pending``
+     - in part: the projection of the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a counts every core cell's case pass (CMPR42_1's 992 changes a corner) with the grid, and prints beside it the energy report's walks that CMPR42_1 brings, 1260 s of CPU (budgets document, section 2). The case pass still runs at the grid's middle point and the energy report walks its own changes, so the row stands in ``signoff/pending``
    * - R16
      - medium
      - One largest step over the whole grid, set at the fastest ramp, gives the slow-slew rows many times today's points and saves at most about 27 %.
      - The largest step is max(S, ramp/10) with S set at the fastest ramp, each slew row's saving is recorded, and the main cut comes from running the timing grid for each arc's slowest side state alone, with internal power by side state on a coarser table whose points are all simulated.
-     - the step bench of 2026-12-21 from 05:07 UTC (characterisation document, section 2, and ``benches/budget/step_bench.txt``), which holds FA_1's every delay and slew within 1 ps or 1 % and every change's energy within 1 % at both corners with S = 20 ps, a longest step of 200 ps and ngspice's charge and truncation tolerances tightened, and gives each row's saving; the characterisation stage of CIRUN and its sessions by cell (budgets document, sections 1 and 2). The side-state walk runs for FA_2 and FA_4 (23 changes a point against 24) and saves nothing for FA_1, HA_1 and INV_1, whose chosen changes with their predecessors make no shorter walk
+     - the step bench of 2026-12-21 from 05:07 UTC (characterisation document, section 2, and ``benches/budget/step_bench.txt``), which holds FA_1's every delay and slew within 1 ps or 1 % and every change's VPWR energy within 1 % at both corners with S = 20 ps, a longest step of 200 ps and ngspice's charge and truncation tolerances tightened, and gives each row's saving; the characterisation stage of the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a and its runs by cell (budgets document, sections 1 and 2). The side-state walk runs for FA_2 and FA_4 (23 changes a point against 24) and saves nothing for FA_1, HA_1 and INV_1, whose chosen changes with their predecessors make no shorter walk
    * - R17
      - medium
      - The plan named the transmission-gate adder the third attempt at FA_1's row, yet TGFA_1 has no carry-bar node and cannot take FA_1's place, and of FA_1's 13.7 fJ parasitic share 6.3 fJ is input wiring.

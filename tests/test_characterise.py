@@ -239,3 +239,25 @@ def test_an_output_just_past_the_settle_limit_fails():
     from totalizer_gen.characterise.changes import measure_walk
     with pytest.raises(measure.MeasureError, match="not settled"):
         measure_walk(*inverter_walk(0.051), VDD)
+
+
+# ------------------------------------------------------------------
+#  Crossings between samples
+# ------------------------------------------------------------------
+
+def test_a_crossing_of_a_curved_edge_is_found_nearer_by_the_cubic_than_by_a_line():
+    # An RC fall from the rail sampled every 10 ps with a 40 ps time constant; the 20 % point
+    # lies at 40 ps times ln(5) after the start.
+    tau, step = 40e-12, 10e-12
+    time = np.arange(0, 400e-12, step)
+    wave = VDD * np.exp(-time / tau)
+    exact = tau * np.log(5)
+    cubic = measure.last_crossing(time, wave, 0.2 * VDD, False, 0, time[-1])
+    line = measure.last_crossing(time, wave, 0.2 * VDD, False, 0, time[-1], cubic=False)
+    assert abs(cubic - exact) < 0.01e-12 < abs(line - exact)
+
+
+def test_a_straight_ramp_read_as_a_line_is_exact_at_its_bends():
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
+    wave = np.array([0.0, 0.0, 0.9, 1.8, 1.8])
+    assert measure.last_crossing(time, wave, 0.45, True, 0, 40e-12, cubic=False) == pytest.approx(15e-12)
