@@ -62,8 +62,9 @@ def characterise(cells_file, out, names=None, corner_names=None, workers=None, s
     """Records and case passes of the listed cells at every corner, in two rounds. The first
     walks every side state at the points of the power template and runs the case passes, the
     second walks the rest of the timing grid through the slowest side states that the first
-    found, where that walk is shorter than the walk of every single change. Each round shares a corner's work among as many sessions as there are workers,
-    each loading the models once. Returns {stage: seconds}."""
+    found, where that walk is shorter than the walk of every single change. Each round shares
+    a corner's work among as many sessions as there are workers, each loading the models once.
+    Returns {stage: seconds}."""
     out = Path(out)
     started = time.monotonic()
     client = None
@@ -100,7 +101,8 @@ def characterise(cells_file, out, names=None, corner_names=None, workers=None, s
             walked[(corner["name"], entry.name)] = len(walk or side_states.full_walk(cell)) - 1
             parts = []
             for row in range(len(grid.slews)):
-                columns = tuple(column for column in range(len(grid.loads)) if not side_states.is_template((row, column), size))
+                columns = tuple(column for column in range(len(grid.loads))
+                                if not side_states.is_template((row, column), size))
                 if columns:
                     parts.append(sessions.Part(cell, entry.drive, grid, row, columns=columns, walk=walk))
             return parts

@@ -128,8 +128,10 @@ def session(corner, parts, folder, options=OPTIONS):
     pass (changes, leakage)."""
     benches, owners = [], []
     for kind in ("grid", "cases"):
-        for name, path in dict.fromkeys((part.cell.name, tuple(part.path())) for part in parts if part.kind == kind):
-            mine = [part for part in parts if part.kind == kind and (part.cell.name, tuple(part.path())) == (name, path)]
+        keyed = [((part.cell.name, tuple(part.path())), part) for part in parts if part.kind == kind]
+        for key in dict.fromkeys(key for key, _ in keyed):
+            mine = [part for own, part in keyed if own == key]
+            path = key[1]
             runs = tuple(run for part in mine for run in part.runs())
             benches.append(Bench(mine[0].cell, path, runs, leakage=(kind == "cases")))
             owners.append(mine)
