@@ -264,7 +264,7 @@ The runs and loads add up to 659 s of the 726 s that two workers had over the st
      -
      - 2390 s (39.8 min), against 12 min
 
-The projection misses its line by more than three times, and CMPR42_1 takes 78 % of it. The same method gave 25.4 minutes from a characterisation of the same five cells by this characteriser at 05:12 UTC, when the machine loaded the models in 7.1 s on average. The miss stands in ``signoff/pending`` with this run's figure. The energy report's walks that CMPR42_1 brings, its own 992 changes and as many on the kit's pair of fa_1 from its SPICE and extracted, come to 1260 s of CPU at FA_1's case-pass time a change at tt, 630 s on two cores, which alone is over the 4 minutes of the line that holds them. Finding R15 of the design review moves the case pass to the energy report's point so that CMPR42_1's 992 changes are walked once, which is not built yet.
+The projection misses its line by more than three times, and CMPR42_1 takes 78 % of it. In that run the leakage operating points of each case-pass session (under a second a cell and corner) were counted with the grid, which raised every grid time a change a little; ``timing.json`` now gives each run's kind, and they count with the case pass. The same method gave 25.4 minutes from a characterisation of the same five cells by this characteriser at 05:12 UTC, when the machine loaded the models in 7.1 s on average. The miss stands in ``signoff/pending`` with this run's figure. The energy report's walks that CMPR42_1 brings, its own 992 changes and as many on the kit's pair of fa_1 from its SPICE and extracted, come to 1260 s of CPU at FA_1's case-pass time a change at tt, 630 s on two cores, which alone is over the 4 minutes of the line that holds them. Finding R15 of the design review moves the case pass to the energy report's point so that CMPR42_1's 992 changes are walked once, which is not built yet.
 
 3. Layout
 ---------

@@ -12,15 +12,17 @@ from totalizer_gen.errors import CellError
 
 def session(folder, corner, load, runs):
     folder.mkdir(parents=True)
-    entries = [{"cell": cell, "label": label, "seconds": seconds, "changes": changes}
-               for cell, label, seconds, changes in runs]
+    entries = [{"cell": cell, "label": label, "kind": "grid" if "_s" in label else "cases", "seconds": seconds,
+                "changes": changes} for cell, label, seconds, changes in runs]
     (folder / "timing.json").write_text(json.dumps({"corner": corner, "load_s": load, "runs": entries}))
 
 
 @pytest.fixture
 def run(tmp_path):
-    session(tmp_path / "tt" / "first0", "tt", 10.0, [("FA_1", "FA_1_s0_l0", 2.4, 24), ("FA_1", "FA_1_cases", 5.6, 56)])
-    session(tmp_path / "ss" / "first0", "ss", 12.0, [("FA_1", "FA_1_s0_l0", 4.8, 24), ("FA_1", "FA_1_cases", 11.2, 56)])
+    session(tmp_path / "tt" / "first0", "tt", 10.0, [("FA_1", "leakage", 0.6, 0), ("FA_1", "FA_1_s0_l0", 2.4, 24),
+                                                     ("FA_1", "FA_1_cases", 5.0, 56)])
+    session(tmp_path / "ss" / "first0", "ss", 12.0, [("FA_1", "leakage", 1.2, 0), ("FA_1", "FA_1_s0_l0", 4.8, 24),
+                                                     ("FA_1", "FA_1_cases", 10.0, 56)])
     return tmp_path
 
 
@@ -56,6 +58,14 @@ def test_a_cell_never_measured_fails(run):
 def test_a_session_without_its_timing_fails(run):
     (run / "tt" / "second0").mkdir()
     with pytest.raises(CellError, match="missing"):
+        budget.read_times(run)
+
+
+def test_a_run_of_no_known_kind_fails(run):
+    (run / "tt" / "first0" / "timing.json").write_text(
+        '{"corner": "tt", "load_s": 1, "runs": [{"cell": "FA_1", "label": "x", "kind": "other", "seconds": 1, '
+        '"changes": 1}]}')
+    with pytest.raises(CellError, match="not a session timing"):
         budget.read_times(run)
 
 

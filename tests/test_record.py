@@ -83,6 +83,11 @@ def test_case_pass_delay_matches_the_grid_session(inverter_session):
     results, folder, parts = inverter_session
     found = parts["grid"].grid
     assert "alterparam cell=1" in (folder / "session.cir").read_text()
+    import json
+    timing = json.loads((folder / "timing.json").read_text())
+    kinds = {entry["label"]: (entry["kind"], entry["changes"]) for entry in timing["runs"]}
+    assert kinds["leakage"] == ("cases", 0) and kinds["INV_1_cases"] == ("cases", 2)
+    assert kinds[f"INV_1_s{found.middle[0]}_l0"] == ("grid", 2) and timing["load_s"] > 0
     changes, leakage = results["cases"]
     assert sorted(leakage) == [0, 1] and all(watts > 0 for watts in leakage.values())
     row = results["grid"][found.middle]

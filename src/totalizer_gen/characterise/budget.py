@@ -55,8 +55,9 @@ def read_times(folder):
             corner, runs = data["corner"], data["runs"]
             loads.append(float(data["load_s"]))
             for run in runs:
-                kind = "cases" if run["label"].endswith("_cases") else "grid"
-                key = (corner, run["cell"], kind)
+                if run["kind"] not in ("grid", "cases"):
+                    raise ValueError(f"run kind {run['kind']!r}")
+                key = (corner, run["cell"], run["kind"])
                 before = found.get(key, Measured(0.0, 0))
                 found[key] = Measured(before.seconds + float(run["seconds"]), before.changes + int(run["changes"]))
         except OSError:

@@ -2,6 +2,7 @@
 #  sessions.py : grid and case sessions, run in parallel
 # ------------------------------------------------------------------
 
+import functools
 import json
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -102,6 +103,7 @@ class Part:
         return sum(changes * run.step / run.largest for run in self.runs()) * devices
 
 
+@functools.lru_cache(maxsize=None)
 def device_count(netlist):
     text = Path(netlist).read_text().lower()
     return max(1, sum(1 for line in text.splitlines() if line[:1] in "xm" and "fet" in line))
@@ -164,11 +166,15 @@ def session(corner, parts, folder, options=OPTIONS):
 
 
 def write_times(folder, corner, log, benches):
-    """The session's model load and each run's time and changes, as timing.json."""
+    """The session's model load and each run's time, changes and kind, as timing.json. The
+    leakage operating points count with their cell's case pass."""
     load, runs = ngspice.run_times(log)
     changes = {run.label: len(tested.path) - 1 for tested in benches for run in tested.runs}
-    entries = [{"cell": cell, "label": label, "seconds": seconds, "changes": changes.get(label, 0)}
-               for cell, label, seconds in runs]
+    kinds = {(tested.cell.name, run.label): "cases" if tested.leakage else "grid"
+             for tested in benches for run in tested.runs}
+    kinds.update({(tested.cell.name, "leakage"): "cases" for tested in benches if tested.leakage})
+    entries = [{"cell": cell, "label": label, "kind": kinds[(cell, label)], "seconds": seconds,
+                "changes": changes.get(label, 0)} for cell, label, seconds in runs]
     text = json.dumps({"corner": corner["name"], "load_s": load, "runs": entries}, indent=1)
     (Path(folder) / "timing.json").write_text(text + "\n")
 
