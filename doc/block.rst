@@ -4,7 +4,7 @@ Routed block
 1. Design
 ---------
 
-The first block is the partial-product reduction of a signed 8 by 8 multiplier in the Baugh-Wooley form, drawn with INV_1, TAP, HA_1 and FA_1 only. ``totalizer_gen.block.reduction`` writes it as structural Verilog of three generic modules (full adder, half adder, inverter), Yosys maps them onto the library's cells, and the OpenROAD flow scripts place and route the result. ``make block`` (``totalizer-gen block``) runs every step into ``build/block/``. Table 1 gives the ports.
+The block is the partial-product reduction of a signed 8 by 8 multiplier in the Baugh-Wooley form, and it uses every row cell of the library. ``totalizer_gen.block.reduction`` writes it as structural Verilog of eight generic modules, Yosys maps each module onto one cell, and the OpenROAD flow scripts place and route the result. ``make block`` (``totalizer-gen block``) runs every step into ``build/block/``. Table 1 gives the ports.
 
 .. list-table:: Table 1. Ports of mul8_reduction
    :header-rows: 1
@@ -19,30 +19,99 @@ The first block is the partial-product reduction of a signed 8 by 8 multiplier i
      - output
      - a b, two's complement
 
-The products with exactly one sign bit are complemented by INV_1, and the form adds a one in columns 8 and 15. Each one is folded into its column, because x + 1 gives a sum of !x and a carry of x. In column 8 the folded bit is a complemented product, so its sum needs no inverter. Column 15 holds no product, so its one is folded into the final adder's sum there, and the carry out of column 15 is dropped. No TIE cell is needed. A Dadda tree reduces every column to two bits, and a ripple adder adds the last two rows. The least significant product bit would otherwise join an input port to an output port, so it passes through two INV_1. Table 2 gives the cells of the mapped netlist, which a unit test counts before placement.
+The products with exactly one sign bit are complemented by INV_1. The form adds a one in columns 8 and 15, and each one is the HI output of its own TIE cell, which joins its column as an ordinary bit. The LO outputs are left open. A Dadda tree reduces every column to two bits, and a ripple adder adds the last two rows: a half adder in column 1, full adders in columns 2 to 14, and in column 15 a half adder on the tie's one and the incoming carry, whose own carry is dropped.
 
-.. list-table:: Table 2. Cells of the mapped netlist
+Every product port is driven at drive 2 or more by a cell placed for it, as table 2 gives.
+
+.. list-table:: Table 2. Drivers of the product ports
    :header-rows: 1
 
-   * - cell
+   * - bits
+     - driver
+     - reason
+   * - ``product[0]``
+     - INV_1, then INV_4
+     - pp[0] would otherwise join an input port to an output port
+   * - ``product[1]``, ``product[15]``
+     - HA_1, then BUF_2
+     - the library has no half adder above drive 1
+   * - ``product[2]`` to ``product[13]``
+     - FA_2
+     - the ripple adder's carry chain, each carry driving the next full adder's CIN
+   * - ``product[14]``
+     - FA_4
+     - the last full adder of the chain, whose carry drives the half adder of column 15
+
+No load inside the block calls for drive 4. FA_2 would serve at ``product[14]``, and BUF_2 alone would serve at ``product[0]`` in 1.38 um less row. FA_4 and INV_4 stand there so that the block, and the sign-off check ``routed``, use every row cell.
+
+The generator names each module by its role, and ``block/cells_map.v`` maps each onto exactly one cell, so the mapped netlist holds every FA_2, FA_4, INV_4, BUF_2 and TIE under the instance name the generator gave it. The flow marks those 18 instances dont_touch before its first resizer step. Table 3 gives the cells of the mapped netlist, which a unit test counts before placement.
+
+.. list-table:: Table 3. Cells of the mapped netlist
+   :header-rows: 1
+
+   * - module
+     - cell
      - count
      - use
-   * - FA_1
-     - 48
-     - Dadda stages and ripple adder
-   * - HA_1
+   * - ``full_adder``
+     - FA_1
+     - 36
+     - Dadda stages
+   * - ``full_adder_chain``
+     - FA_2
+     - 12
+     - ripple adder, columns 2 to 13
+   * - ``full_adder_port``
+     - FA_4
+     - 1
+     - ripple adder, column 14
+   * - ``half_adder``
+     - HA_1
+     - 8
+     - 6 in the Dadda stages, 2 in the ripple adder (columns 1 and 15)
+   * - ``inverter``
+     - INV_1
      - 15
-     - Dadda stages and ripple adder
-   * - INV_1
-     - 17
-     - 14 complemented products, the folded one of column 15, two on the path of product bit 0
+     - 14 complemented products, one on the path of ``product[0]``
+   * - ``inverter_port``
+     - INV_4
+     - 1
+     - ``product[0]``
+   * - ``buffer``
+     - BUF_2
+     - 2
+     - ``product[1]`` and ``product[15]``
+   * - ``tie``
+     - TIE
+     - 2
+     - the ones of columns 8 and 15
+
+1.1 TIE against folding
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each constant one can instead be folded into its column, because x + 1 gives a sum of !x and a carry of x. The first block did so, and ``reduction.build(8, constants="fold")`` still writes that tree with the same port drivers. Table 4 gives both trees, with their areas from the cells' LEF sizes.
+
+.. list-table:: Table 4. The constant ones tied and folded
+   :header-rows: 1
+
+   * - form
+     - cells
+     - area
+   * - tied (the block)
+     - 77: 36 FA_1, 12 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2, 2 TIE
+     - 1987.53 um²
+   * - folded
+     - 81: 35 FA_1, 12 FA_2, 1 FA_4, 15 HA_1, 15 INV_1, 2 INV_4, 1 BUF_2
+     - 2083.25 um²
+
+The tied tree is 4 cells and 95.72 um² (4.6 %) smaller, although it holds two TIE cells (15.01 um²). Folding column 8's one sends a bit up into column 9, which then holds 7 bits where the tied tree's holds 6, and the Dadda stages take 15 half adders where the tied tree takes 8. The figures are counts of the two generated trees, and the folded tree was not placed or routed.
 
 2. Platform
 -----------
 
-``make block`` writes an OpenROAD flow platform into ``build/platform/`` from the committed LEF and tt Liberty of the listed cells, their built GDS, and the kit's ``sky130_fd_sc_hd__nom.tlef`` technology LEF. The layer map and layer resistances are copied at run time from the flow's own sky130hd platform. Table 3 gives the settings.
+``make block`` writes an OpenROAD flow platform into ``build/platform/`` from the committed LEF and tt Liberty of the listed cells, their built GDS, and the kit's ``sky130_fd_sc_hd__nom.tlef`` technology LEF. The layer map and layer resistances are copied at run time from the flow's own sky130hd platform. Table 5 gives the settings.
 
-.. list-table:: Table 3. Platform and flow settings
+.. list-table:: Table 5. Platform and flow settings
    :header-rows: 1
 
    * - item
@@ -56,9 +125,11 @@ The products with exactly one sign bit are complemented by INV_1, and the form a
    * - routing layers
      - met1 to met5; signal pins are reached on li1 through mcon
    * - taps
-     - TAP at every row end and along each row at most 28 um apart, staggered from row to row
+     - TAP at the same sites of every row, the fewest a row needs, with the free sites shared so that each row end gets half the share of a stretch between two taps (``block/taps.py``, placed by ``block/tap_rows.tcl`` as the flow's tap step)
    * - fill
-     - TAP in every gap left after routing, so no gap of one or two sites splits the nwell (rule nwell.2a)
+     - FILL1 and FILL2 in every gap left after routing (the flow's filler step), so no gap of one or two sites splits the nwell (rule nwell.2a)
+   * - kept instances
+     - dont_touch on every FA_2, FA_4, INV_4, BUF_2 and TIE instance, set before the floorplan's ``repair_timing`` (``block/keep.tcl``)
    * - core
      - whole rows and sites at a cell utilisation of 0.5, its lower left corner on the row and site grid, 10.12 um of margin at the sides and 12.24 um at top and bottom for the pins
    * - seed
@@ -66,26 +137,34 @@ The products with exactly one sign bit are complemented by INV_1, and the form a
    * - cores
      - ``NUM_CORES`` from the machine's cores
 
-Three steps of the flow are not run, and each prints a line saying so. The library has no buffer until BUF_2 is drawn, so the resizer (``repair_design``, ``repair_timing``) and port buffering would stop the flow with "no buffers found". The block has no clock, so clock tree synthesis is not run. The library has no antenna diode, so antenna repair is not run. The detailed router's own antenna check is still run, and reported no violation. The block's timing is not judged.
+The resizer runs at every step where the flow calls it: ``repair_timing`` in the floorplan, ``repair_design`` after global placement, ``repair_timing`` after the clock step, and ``repair_design`` and ``repair_timing`` after global routing. Port buffering runs on the outputs only (``buffer_ports -outputs``). The block's timing is not judged, and its constraints are a virtual clock of 10 ns with no input or output delay.
+
+Four steps are not run, and the build prints a line for each. Each partial-product input drives one cell input, so input buffering would relieve no load; ``buffer_ports -inputs``, tried in an OpenROAD session on the global placement of the run of section 4, put 62 BUF_2 (465.45 um², 23 % of the logic) in front of them. Each TIE drives one adder input, so ``repair_tie_fanout`` has nothing to split. The block has no clock, so clock tree synthesis is replaced by a line saying so (``block/no_clock.tcl``). The library has no antenna diode, so antenna repair is not run. The detailed router's own antenna check is still run, and reported no violation in the run of section 4.
+
+Global connection passes over dont_touch instances (OpenROAD's ODB-0383), which left the supply pins of the 18 kept instances open in a trial run, and LVS in ``routed`` failed on it. The platform's supply script therefore lifts the flag while the supplies are joined and sets it again after.
 
 3. Checks
 ---------
 
-Table 4 gives the checks of the block, in the order ``make block`` and ``make test`` run them. The build stops at the first that fails.
+Table 6 gives the checks of the block, in the order ``make block`` and ``make test`` run them. The build stops at the first that fails.
 
-.. list-table:: Table 4. Checks
+.. list-table:: Table 6. Checks
    :header-rows: 1
 
    * - check
      - judges
-   * - master count (``tests/test_block.py``, and again in ``make block``)
-     - the mapped netlist holds INV_1, HA_1 and FA_1 only, 48 FA_1, 15 HA_1 and 17 INV_1
-   * - gate-level simulation of the mapped netlist (Icarus Verilog, the library's Verilog models with their specify delays)
+   * - master count (``tests/test_block.py``)
+     - the mapped netlist holds the cells of table 3 and no other, and its FA_2, FA_4, INV_4, BUF_2 and TIE instances are exactly those the generator named; ``make block`` prints the count and fails on a cell outside the library
+   * - gate-level simulation of the mapped netlist (``tests/test_block.py`` and ``make block``, Icarus Verilog, the library's Verilog models with their specify delays)
      - all 65,536 operand pairs, the partial products formed in the testbench, against a b, read 20 ns after each change
-   * - master count of the routed netlist
-     - the same cells as the mapped netlist
+   * - routed netlist against the mapped one
+     - every mapped instance is still there, and no kept instance has changed its cell. Instances the resizer added or resized are listed by cell and name, and the routed netlist may hold only the library's cells
    * - tap spacing, after the tap step and after fill
      - every TAP placed, at most 28 um between two taps in a row and 14 um from a row end to its first tap
+   * - filled rows
+     - every site of every row covered by a cell after fill
+   * - supplies
+     - every supply pin of every placed cell, as its LEF gives them, joined to a special net of its use (power or ground)
    * - gate-level simulation of the routed netlist
      - as for the mapped netlist
    * - ``routed`` in ``signoff run``
@@ -94,28 +173,44 @@ Table 4 gives the checks of the block, in the order ``make block`` and ``make te
 4. Results
 ----------
 
-Table 5 gives the figures of the block stage of the CI run of 2026-12-20 from 22:05 UTC on two cores, on commit f79c139 (budgets document, section 1), as the flow's logs and ``totalizer-gen block`` printed them, and the ``routed`` check of that run's ``signoff run``. It is the block on the library of the energy study's second round, with FA_1 and HA_1 drawn by the own route at Wn = Wp = 0.42 um.
+Table 7 gives the figures of the block run of 2026-12-21 from 08:03:54 UTC on the working tree of 2026-12-21 08:03 UTC (on commit 9ebc669), run as ``taskset -c 0,1 totalizer-gen block`` on two cores, as the flow's logs and the command printed them, and the ``routed`` check of ``signoff run signoff/totalizer.toml --only routed`` at 08:06 UTC on its output. The library held every row cell then, with the Liberty and Verilog models of 08:01 UTC.
 
-.. list-table:: Table 5. The first block
+.. list-table:: Table 7. The block
    :header-rows: 1
 
    * - item
      - value
    * - core
-     - 62.1 by 65.28 um, 16 rows of 135 sites
+     - 61.18 by 65.28 um, 16 rows of 133 sites
    * - logic cells
-     - 80, 2027 um², 50 % of the core (the flow's floorplan reports an effective utilisation of 0.500)
+     - 77 (table 3), 1987.53 um², 50 % of the core (the flow's floorplan reports an effective utilisation of 0.498)
    * - TAP
-     - 32 at the row ends and 36 by the tap step (53 % of the core with the logic), then 1012 as fill
+     - 48, three a row at sites 22, 66 and 110 (52 % of the core with the logic)
    * - tap spacing
-     - 27.14 um at most between taps after the tap step, and 24.84 um after fill
+     - 19.78 um at most between taps and 10.12 um at a row end, after the tap step and after fill
+   * - fill
+     - 45 FILL1 and 488 FILL2, every site covered
+   * - instances
+     - 658 in the final odb
    * - detailed route
-     - 12 iterations, 79 violations after the first and none after the last, 2624 um of wire, 756 vias
+     - 6 iterations, 82 violations after the first and none after the last, 2754 um of wire, 739 vias
+   * - resizer
+     - nothing added, resized or removed (section 4.1)
    * - gate-level simulation
      - 65,536 pairs, none wrong, for both netlists
    * - ``routed``
-     - 1588 devices match in LVS, no violation in KLayout's or Magic's DRC, 1160 instances
+     - every row cell used, 1532 devices match in LVS, no violation in KLayout's or Magic's DRC
+   * - time
+     - 125 s from the generator to the routed GDS and the second simulation, on two cores
 
-The tap step's 27.14 um is its 28 um snapped down to 60 sites (27.6 um) less the tap's own site, as a hand calculation gives. The block's time on two cores is given in the budgets document, section 1.
+The tap plan's 19.78 um is 43 sites between two taps and its 10.12 um is 22 sites, as the hand calculation gives for 130 free sites shared over three taps. The ``routed`` check also failed the two ``signoff/pending`` rows for the uses of FA_2 and FA_4, because nothing fails under them now.
 
-The same 80 cells taken from the kit's hd library (fa_1, ha_1 and inv_1) would cover 1212 um² by the sizes in its LEF, so the first block's logic takes 1.67 times the kit's area. Most of the difference is the template's height of 4.08 um against the hd cells' 2.72 um, and FA_1's 18 sites against fa_1's 16. This is a calculation from the two LEF files, and the kit's cells were not placed or routed for it.
+4.1 The resizer
+~~~~~~~~~~~~~~~
+
+Every resizer step ran and changed nothing, as the flow's logs of the same run give. ``repair_timing`` found no setup violation in the floorplan, and no setup or hold violation after the clock step or after global routing. ``repair_design`` resized no cell and inserted no buffer after global placement or after global routing. ``buffer_ports -outputs`` inserted no buffer, because every output's driver is a kept instance (RSZ-0084 for each of the 16 outputs). The routed netlist therefore holds the same 77 instances as the mapped one, and each later stage's hook found all 18 kept instances still marked dont_touch.
+
+4.2 Against the kit's cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same 77 cells taken from the kit's hd library (fa_1, fa_2, fa_4, ha_1, inv_1, inv_4, buf_2 and conb_1 for TIE) would cover 1198.65 um² by the sizes in its LEF, so the block's logic takes 1.66 times the kit's area. Most of the difference is the template's height of 4.08 um against the hd cells' 2.72 um. This is a calculation from the two LEF files, and the kit's cells were not placed or routed for it.

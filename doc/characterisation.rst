@@ -223,3 +223,137 @@ The resistance model leaves out the charge that the starting vector leaves on th
      - 0.938
 
 The lab does not state its input edges, and its figures come from its own reference extraction, so agreement within about 15 % is what can be expected.
+
+8. Tie and fill cells
+---------------------
+
+TIE holds HI at VPWR through a pfet whose gate HIb is held low by a diode-connected nfet, and LO at VGND through an nfet whose gate LOb is held high by a diode-connected pfet, so no gate is tied to a rail. It has no input, and so no timing arc, internal power or pin capacitance. What a user needs of it is the load each output can drive and its leakage. ``totalizer-gen characterise`` gives it a session of its own at each corner (``characterise/tie.py``, in ``build/char/CORNER/tie/TIE``) on the extracted netlist, after the logic cells, and writes its record to ``build/char/CORNER/TIE.json`` with ``"kind": "tie"``. ``totalizer-gen characterise TIE`` runs it alone and leaves the logic cells' session folders as they are.
+
+Table 7 gives what the session measures. Each figure comes from its own copy of the cell in the same deck.
+
+.. list-table:: Table 7. Tie cell measurements
+   :header-rows: 1
+
+   * - figure
+     - method
+   * - level
+     - operating point with the outputs open. An output further than 1 % of the supply from its rail fails the session
+   * - resistance
+     - 1 uA drawn from HI and driven into LO by current sources, at DC. The resistance is the output's drop from its rail over that current. The drop stays under 20 mV, where the output device is in its linear region
+   * - transition
+     - each output drives a capacitor that ``.ic`` starts at the other rail, the other output open, and the 20 to 80 % time is measured as in section 1. The loads are 5 fF to 640 fF, doubling, each run for 0.5 ns plus 200 ns per pF with a largest step of a 2000th of that
+   * - max_capacitance
+     - the load at which the transition reaches the library's ``default_max_transition``, 1.5 ns, on a straight line between the two loads around it. The transitions must rise with load, and a limit outside the loads fails rather than being extrapolated
+   * - leakage
+     - VPWR power of a copy with the outputs open and VPB on the same supply, at DC, with ngspice's current tolerance at 1e-15 A
+
+The transition limit is the grid's slowest slew, 1.5 ns, because every input of the library is characterised up to that slew and no further, so a net driven by TIE stays inside the tables of the cells it feeds. The kit's ``conb_1`` states 1 ns. The transition grows in proportion to the load, so at 1 ns each limit would be two thirds of the figure below.
+
+Every device of TIE rests with no voltage across it, drain to source and at each junction, so its leakage in the kit's models is zero apart from the wells, which the extracted netlist does not hold. The operating point reads a few 1e-17 A from VPWR, of either sign, which is rounding in the solution. A reading within 1e-15 A times the supply of zero is written to the record and the Liberty as that bound (``leakage_resolved`` false), and a reading more negative than it fails.
+
+The Liberty cell carries the area from the LEF, the four supply pins as every logic cell does, one ``leakage_power`` without ``when``, and each output with ``function`` "1" or "0", its ``max_capacitance`` and ``max_transition``. The Verilog model assigns ``1'b1`` and ``1'b0`` and has no ``specify`` block. Table 8 gives the figures of the run of 2026-12-21 from 07:53:05 UTC (``totalizer-gen characterise TIE --workers 2``, 11.1 s for both corners on two cores).
+
+.. list-table:: Table 8. TIE figures
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+   * - HI resistance at 1 uA
+     - 10.49 kOhm
+     - 15.77 kOhm
+   * - LO resistance at 1 uA
+     - 2.300 kOhm
+     - 3.900 kOhm
+   * - HI ``max_capacitance``
+     - 57.56 fF
+     - 36.20 fF
+   * - LO ``max_capacitance``
+     - 203.04 fF
+     - 118.73 fF
+   * - leakage (bound)
+     - 1.8e-6 nW
+     - 1.6e-6 nW
+
+Both outputs sat on their rails to within 3 pV in that run. HI is the weaker output because its pfet is the library's high-threshold device at the unit width of 0.42 um. Table 9 gives the 20 to 80 % times of the same run at each load.
+
+.. list-table:: Table 9. TIE transitions (ns)
+   :header-rows: 1
+
+   * - load
+     - HI, tt
+     - LO, tt
+     - HI, ss
+     - LO, ss
+   * - 5 fF
+     - 0.1382
+     - 0.0397
+     - 0.2196
+     - 0.0682
+   * - 10 fF
+     - 0.2678
+     - 0.0766
+     - 0.4248
+     - 0.1311
+   * - 20 fF
+     - 0.5268
+     - 0.1503
+     - 0.8352
+     - 0.2570
+   * - 40 fF
+     - 1.0450
+     - 0.2978
+     - 1.6560
+     - 0.5088
+   * - 80 fF
+     - 2.0813
+     - 0.5927
+     - 3.2976
+     - 1.0124
+   * - 160 fF
+     - 4.1538
+     - 1.1826
+     - 6.5808
+     - 2.0197
+   * - 320 fF
+     - 8.2990
+     - 2.3625
+     - 13.1472
+     - 4.0341
+   * - 640 fF
+     - 16.5894
+     - 4.7221
+     - 26.2799
+     - 8.0629
+
+Each transient is compared with a second simulation at one point, each output's tt limit. A DC sweep of the output over the rails, on the same netlist, gives the current I(V) that the output sources or sinks with its gate at rest, and the quasi-static 20 to 80 % time is C times the integral of dV / I(V) over that range. Table 10 gives a probe of 2026-12-21 from 07:52:26 UTC on the extracted netlist, which ran the ladder again and then one transient at each limit with the sweeps.
+
+.. list-table:: Table 10. Transition at the tt limit against the quasi-static charging time
+   :header-rows: 1
+
+   * - output
+     - load
+     - transient
+     - quasi-static
+     - ratio
+     - R C ln 4
+   * - HI
+     - 57.56 fF
+     - 1.5000 ns
+     - 1.4332 ns
+     - 1.047
+     - 0.837 ns
+   * - LO
+     - 203.04 fF
+     - 1.5000 ns
+     - 1.3719 ns
+     - 1.093
+     - 0.648 ns
+
+The transient at the interpolated limit gives the limit itself to four figures, so the straight line between two loads a factor of two apart is exact enough. The transient is slower than the quasi-static time because the output's edge pushes the held gate through the output device's gate-drain capacitance, and the diode-connected device restores it only by subthreshold current. In the probe HIb rose from 0 to 0.120 V and LOb fell from 1.800 to 1.597 V, and neither had recovered at the end of its window (12 ns and 41 ns). The resistance at the rail gives no estimate of the edge (R C ln 4 in table 10), because the output device is saturated over most of the swing. ``tests/test_tie.py`` runs the same comparison on the schematic (``cells/TIE.spice``) at every test run, where the gates carry less capacitance and the ratios were 1.054 for HI and 1.138 for LO (test run of 2026-12-21 07:44:42 UTC), and requires a ratio from 1.0 to 1.2. HI and LO differ by 3.5 times at equal load, so a swapped edge or a factor of 2 falls outside. The same tests require the resistance to match the swept current at 1 uA within 1 %, and the leakage reading to lie within its bound.
+
+In a sign-off run of 2026-12-21 07:53:21 UTC (logic, liberty and arcs, on a copy of the configuration listing TIE, FILL1 and FILL2 with the Liberty of the run above), the logic check simulated TIE's one state at both corners and found HI and LO at the levels that the Verilog and the Liberty function give. The liberty check passed its pins, area and function and found no arc missing. The arcs check had no arc of TIE to simulate and noted it, so its ``max_capacitance`` and leakage are not simulated by sign-off. ``totalizer-gen bench tie`` simulates them again under signoff, with the characteriser's deck on signoff's netlist and models at the corner that signoff sets, and reads the limits from ``lib/totalizer__CORNER.lib`` (``--lib`` names another folder). It checks that the written figures hold, while the method itself is checked by the tests above. It prints each output's level with 1 uA drawn, as a share of the supply (``hi_level_share``, ``lo_level_share``), its 20 to 80 % time at the Liberty's ``max_capacitance`` over the Liberty's ``max_transition`` (``hi_transition_over_limit``, ``lo_transition_over_limit``), its resistance in kOhm, and the size of the leakage reading over ``cell_leakage_power`` (``leakage_over_liberty``).
+
+FILL1 and FILL2 hold no device, and like TAP carry only their area from the LEF and the VGND and VPWR supply pins in the Liberty, and no Verilog model. ``totalizer-gen bench fill`` counts the devices in signoff's netlist of a fill (``devices``) and prints the current that VPWR gives it at DC (``supply_na``, in nA).
+
+The energy check of section 4 finds no internal-power table in TIE, TAP, FILL1 or FILL2 and names them in a note line, since none has an input. A cell with an input but no internal-power table fails the check. The check of 2026-12-21 from 07:45:43 UTC passed 504 of 504 table entries with TIE in the library.

@@ -2,6 +2,8 @@
 #  test_energy.py : energy per operation, hand check, study choice
 # ------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from totalizer_gen import energy, energy_report, study, topology
@@ -307,7 +309,8 @@ def test_a_report_without_fa_2_and_fa_4_prints_no_drive_lines():
     mine = {"FA_1": MINE["FA_1"]}
     lines = energy_report.report(every_kit_row(figures(27e-15, 30e-15, 40e-15)), mine, [], "now")
     assert not any(line.startswith(("| FA_2", "| FA_4", "margin", "miss")) for line in lines)
-    assert "Not built yet, so not reported: FA_2, FA_4, HA_1, CMPR42_1." in lines
+    assert "Not built yet, so not reported: FA_2, FA_4, HA_1, INV_4, BUF_2, CMPR42_1." in lines
+    assert "FAILED: the second simulation did not run, since INV_4 is not built." in lines
     assert "## 3. Hand calculation" not in lines
 
 
@@ -320,22 +323,43 @@ def test_every_adder_is_hand_checked_at_each_of_its_loads():
     assert energy_report.hand_items({"HA_1": ("HA", "y.spice")}) == []
 
 
-@pytest.mark.parametrize("doubled", [None, ("FA_4", 20e-15), ("FA_2", 5e-15)])
-def test_the_report_fails_on_a_hand_check_and_never_on_a_miss(monkeypatch, cells_file, tmp_path, doubled):
+TT_NAME = "tt_025C_1v80"
+
+
+def second_of(c, a, rise, fall):
+    return energy.Second("INV_4", TT_NAME, energy.LOAD, c, a, {"rise": rise, "fall": fall})
+
+
+def with_inv_4(found):
+    """`found` with INV_4 at 5 fF at 23 fJ (c), 15 fJ (a) and 57.5 ps, and at 20 fF."""
+    found[("INV_4", TT_NAME, "extracted", energy.LOAD)] = energy.Figures(
+        "INV_4", TT_NAME, "extracted", 23e-15, 15e-15, 57.5e-12, {}, 2)
+    found[("INV_4", TT_NAME, "extracted", 20e-15)] = made(50e-15, 20e-15)
+    return found
+
+
+AGREED = second_of(23.1e-15, 14.9e-15, 24.4e-12, 57.6e-12)
+
+
+@pytest.mark.parametrize("doubled, second", [(None, AGREED), (("FA_4", 20e-15), AGREED), (("FA_2", 5e-15), AGREED),
+                                             (None, None), (None, second_of(46e-15, 14.9e-15, 24.4e-12, 57.6e-12))])
+def test_the_report_fails_on_a_hand_or_second_check_and_never_on_a_miss(monkeypatch, cells_file, tmp_path,
+                                                                       doubled, second):
     ratios = {(name, load): (ratio, reverse) for name, load, ratio, reverse in RUN_RATIOS}
     ratios[("FA_1", energy.LOAD)] = (1.109, 1.221)
+    mine = {**MINE, "INV_4": ("INV", "z.spice")}
 
-    def hand_checks(items, corner, folder):
+    def hand_checks(items):
         found = {}
         for key, name, netlist, function_name, load in items:
             ratio, reverse = ratios[(name, load)]
             found[key] = ratio * (2 if (name, load) == doubled else 1) * 1e-15, reverse * 1e-15, 1e-15
         return found
 
-    monkeypatch.setattr(energy_report, "measure_all", lambda *_: (driven(0.9, 1.1), MINE))
-    monkeypatch.setattr(energy, "hand_checks", hand_checks)
+    monkeypatch.setattr(energy_report, "measure_all", lambda *_: (
+        with_inv_4(driven(0.9, 1.1)), mine, hand_checks(energy_report.hand_items(mine)), second))
     lines, failed = energy_report.run(cells_file, tmp_path, workers=1)
-    assert failed is (doubled is not None)
+    assert failed is (doubled is not None or second is not AGREED)
     section = lines[lines.index("## 3. Hand calculation"):lines.index("## 4. Targets")]
     rows = [line for line in section if line.startswith("| FA_")]
     assert [row.split(" | ")[:2] for row in rows] == [["| FA_1", "5"], ["| FA_2", "5"], ["| FA_2", "10"],
@@ -343,6 +367,12 @@ def test_the_report_fails_on_a_hand_check_and_never_on_a_miss(monkeypatch, cells
     assert [row for row in rows if row.endswith("FAILED |")] == \
         [row for row in rows if doubled and row.startswith(f"| {doubled[0]} | {doubled[1] * 1e15:g} |")]
     assert any(line.startswith("miss: FA_4 at 20 fF") for line in lines)
+    checked = lines[lines.index("## 5. Second simulation"):]
+    if second is None:
+        assert "FAILED: the second simulation did not run." in checked
+    else:
+        verdicts = [line.rsplit(" | ", 2)[-1] for line in checked if line.startswith("| (")]
+        assert verdicts == (["passed |", "passed |"] if second is AGREED else ["FAILED |", "passed |"])
     assert (tmp_path / "report" / "energy.md").read_text().splitlines() == lines
 
 
@@ -423,6 +453,142 @@ def test_a_load_that_is_no_positive_capacitance_fails(cases, load):
 def test_an_unknown_kit_cell_fails():
     with pytest.raises(CellError, match="no kit cell that the energy bench knows"):
         energy.kit_cell("sky130_fd_sc_hd__mux2_1")
+
+
+# ------------------------------------------------------------------
+#  Cells of one input
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("kit, output", [("inv_4", "Y"), ("buf_2", "X")])
+def test_the_kits_inverter_and_buffer_are_known_by_their_pins(tmp_path, kit, output):
+    netlist = tmp_path / f"{kit}.spice"
+    netlist.write_text(f".subckt {energy_report.KIT}{kit} A VGND VNB VPB VPWR {output}\n.ends\n")
+    cell = energy.kit_cell(energy_report.KIT + kit, netlist)
+    assert (cell.inputs, cell.outputs) == (("A",), (output,))
+    assert cell.expected(1)[output] == (0 if kit == "inv_4" else 1)
+
+
+@pytest.mark.parametrize("ratio_inv, ratio_buf", [(0.6, 1.2), (1.2, 0.6)])
+def test_the_inverter_and_buffer_are_judged_at_both_loads_over_both_kit_forms(ratio_inv, ratio_buf):
+    found = every_kit_row(figures(27e-15, 30e-15, 40e-15))
+    for name, ratio in (("INV_4", ratio_inv), ("BUF_2", ratio_buf)):
+        for load in energy_report.loads(name):
+            for source, kit in (("kit SPICE", 20e-15), ("extracted", 25e-15)):
+                found[(name.lower(), TT_NAME, source, load)] = made(kit * load / energy.LOAD, load)
+            found[(name, TT_NAME, "extracted", load)] = made(ratio * 20e-15 * load / energy.LOAD, load)
+    mine = {"FA_1": MINE["FA_1"], "INV_4": ("INV", "z.spice"), "BUF_2": ("BUF", "w.spice")}
+    lines = energy_report.report(found, mine, [], "now")
+    for name, ratio, load in (("INV_4", ratio_inv, 20), ("BUF_2", ratio_buf, 10)):
+        for size in (5, load):
+            assert any(line.startswith(f"| {name} | {TT_NAME} | {size} | ") for line in lines)
+            assert any(line.startswith(f"| {name.lower()} | {TT_NAME} | {size} | ") for line in lines)
+            spice, extracted = [line for line in lines if line.startswith(("miss", "margin"))
+                                and f" {name} at {size} fF " in line]
+            assert spice.startswith("miss" if ratio > 1 else "margin") and f"draws {ratio:.3f} times" in spice
+            assert extracted.startswith("miss" if ratio * 0.8 > 1 else "margin")
+            assert f"draws {ratio * 0.8:.3f} times the kit's extracted" in extracted
+
+
+# ------------------------------------------------------------------
+#  Second simulation
+# ------------------------------------------------------------------
+
+# Printed by the deck of INV_4 at tt_025C_1v80 and 5 fF in the report run of 2026-12-21 07:40 UTC
+PRINTED = {"supply_rise": 4.16956e-16, "supply_fall": -1.70461e-14, "input_rise": -8.95016e-15,
+           "input_fall": 8.95159e-15, "delay_rise": 2.440648e-11, "delay_fall": 5.759920e-11,
+           "end_rise": 3.283627e-09, "end_fall": 1.8}
+
+
+def committed(name, function_name):
+    return energy.cell_of(name, Path(__file__).parents[1] / "cells" / f"{name}.spice", function_name)
+
+
+def test_the_second_figures_by_hand():
+    # (c) = (-0.7505 + 30.683 + 1.8 x 8.950) / 2 = 23.02 fJ and (a) = 14.97 fJ, as the report printed
+    found = energy.second_figures(PRINTED, committed("INV_4", "INV"), {"name": TT_NAME, "vdd": TT}, energy.LOAD)
+    assert found.per_operation == pytest.approx(23.02e-15, abs=0.005e-15)
+    assert found.supply_only == pytest.approx(14.97e-15, abs=0.005e-15)
+    assert found.worst_delay == PRINTED["delay_fall"]
+
+
+@pytest.mark.parametrize("rise, fall", [(24e-12, 57e-12), (57e-12, 24e-12)])
+def test_the_second_worst_delay_is_the_slower_edge(rise, fall):
+    assert second_of(1, 1, rise, fall).worst_delay == 57e-12
+
+
+@pytest.mark.parametrize("change", [{"delay_fall": float("nan")}, {"end_rise": 0.1}, {"input_rise": 1e-15},
+                                    {"delay_rise": -1e-12}, {"supply_fall": None}])
+def test_a_garbled_or_missing_second_value_fails(change):
+    values = {**PRINTED, **change}
+    values = {name: value for name, value in values.items() if value is not None}
+    with pytest.raises(CellError, match="INV_4"):
+        energy.second_figures(values, committed("INV_4", "INV"), {"name": TT_NAME, "vdd": TT}, energy.LOAD)
+
+
+def test_the_second_deck_maps_ports_by_name_and_takes_its_load():
+    corner = {"name": TT_NAME, "process": "tt", "vdd": TT, "temp": 25}
+    text = energy.second_deck(committed("BUF_2", "BUF"), corner, 10e-15)
+    assert "Xcell in 0 0 supply supply out BUF_2" in text and "Cload out 0 1e-14" in text
+    assert "Vin in 0 pwl(0 0 1e-09 0 1.05e-09 1.8 4e-09 1.8 4.05e-09 0)" in text
+    with pytest.raises(CellError, match="one input"):
+        energy.second_deck(committed("FA_1", "FA"), corner)
+    with pytest.raises(CellError, match="positive capacitance"):
+        energy.second_deck(committed("INV_4", "INV"), corner, 0.0)
+
+
+REPORTED = {("INV_4", TT_NAME, "extracted", energy.LOAD):
+            energy.Figures("INV_4", TT_NAME, "extracted", 23e-15, 15e-15, 57.5e-12, {}, 2)}
+
+
+@pytest.mark.parametrize("ratio, passed", [(0.9799, False), (0.9801, True), (1.0199, True), (1.0201, False),
+                                           (2.0, False), (0.5, False)])
+def test_each_second_figure_passes_inside_its_band_only(ratio, passed):
+    own = second_of(23e-15 / ratio, 15e-15 / ratio, 24e-12, 57.5e-12 / ratio)
+    assert [found.passed for found in energy_report.second_compared(REPORTED, own)] == [passed] * 3
+
+
+def test_a_swapped_edge_fails_the_second_check():
+    # The report's worst delay taken from the faster edge, and its (c) charging a falling input
+    swapped = {key: energy.Figures("INV_4", TT_NAME, "extracted", 6.9e-15, 15e-15, 24.4e-12, {}, 2)
+               for key in REPORTED}
+    found = energy_report.second_compared(swapped, second_of(23e-15, 15e-15, 24.4e-12, 57.5e-12))
+    assert [row.passed for row in found] == [False, True, False]
+
+
+@pytest.mark.parametrize("with_inverter", [True, False])
+def test_every_session_runs_in_one_pool_largest_first(monkeypatch, tmp_path, with_inverter):
+    from types import SimpleNamespace
+    from totalizer_gen.characterise import sessions
+    counts = {"fa": 3, "ha": 2, "inv": 1, "buf": 1, "FA": 3, "INV": 1}
+    stub = lambda name, count: SimpleNamespace(name=name, inputs=tuple("ABC"[:count]))
+    mine = {"FA_1": ("FA", "x.spice"), **({"INV_4": ("INV", "y.spice")} if with_inverter else {})}
+    monkeypatch.setattr(energy_report, "extract_kit", lambda out: {name: None for name, _ in energy_report.KIT_ROWS})
+    monkeypatch.setattr(energy_report, "project_cells", lambda cells_file, out: mine)
+    monkeypatch.setattr(energy, "kit_cell", lambda name, netlist: stub(name, counts[name[17:].split("_")[0]]))
+    monkeypatch.setattr(energy, "cell_of", lambda name, netlist, function_name: stub(name, counts[function_name]))
+    ran = []
+
+    def run_all(jobs, workers):
+        ran.extend(jobs)
+        results = {"measure_together": lambda items, *_: {key: key[0] for key, *_ in items},
+                   "hand_checks": lambda *_: {"hand": 1}, "second_simulation": lambda *_: "second"}
+        return [results[function.__name__](*arguments) for function, arguments in jobs]
+
+    monkeypatch.setattr(sessions, "run_all", run_all)
+    found, _, checked, second = energy_report.measure_all("cells.toml", tmp_path)
+    folders = [next(value.name for value in arguments if isinstance(value, Path)) for _, arguments in ran]
+    # FA_1 alone at tt weighs as much as at ss, and keeps its place after the sessions at ss
+    small = ["ss_100C_1v60.kit_kit", "ss_100C_1v60.kit_extracted", "ss_100C_1v60.own"]
+    small = ["tt_025C_1v80.own", *small] if with_inverter else [*small, "tt_025C_1v80.own"]
+    assert folders == ["tt_025C_1v80.kit_kit", "tt_025C_1v80.kit_extracted", *small,
+                       "hand", *(["second"] if with_inverter else [])]
+    assert checked == {"hand": 1} and second == ("second" if with_inverter else None)
+    assert {key[0] for key in found} == {name for name, _ in energy_report.KIT_ROWS} | set(mine)
+
+
+def test_a_second_check_with_no_report_figure_fails():
+    with pytest.raises(CellError, match="INV_4 at tt_025C_1v80 and 5 fF"):
+        energy_report.second_compared({}, AGREED)
 
 
 # ------------------------------------------------------------------

@@ -13,9 +13,9 @@ from totalizer_gen.layout import generator, layers
 from totalizer_gen.topology import function
 
 
-def sized(name):
+def sized(name, drive=1):
     found = function(name)
-    return found, sizing.size(found, 1)
+    return found, sizing.size(found, drive)
 
 
 def row_edges(name, devices, kind):
@@ -376,3 +376,32 @@ def test_a_closed_cell_keeps_every_pin_pad_clear_of_met1(pad_flags):
 
 def test_an_open_cell_routes_without_pin_pads(half_drawn):
     assert half_drawn[3] == [False]
+
+
+def test_a_rail_met_once_between_two_fingers_is_contacted():
+    # INV_4's two finger pairs share their rail node between them, met at one place only.
+    found, devices = sized("INV", drive=4)
+    drawing = generator.draw("INV_4", found, devices)
+    licons = {(x0 + x1) // 2 for x0, y0, x1, y1 in drawing.boxes[layers.LICON] if y1 < template.N_BAND[1] + 1}
+    poly = sorted({(x0 + x1) // 2 for x0, _, x1, _ in drawing.boxes[layers.POLY]})
+    assert len(poly) == 2
+    assert any(poly[0] < x < poly[1] for x in licons)
+
+
+def test_tie_draws_two_columns_each_with_its_diode_held_gate():
+    found, devices = sized("TIE")
+    drawing = generator.draw("TIE", found, devices)
+    assert sorted(drawing.order) == ["HIb", "LOb"]
+    assert set(drawing.pins) == {"HI", "LO"}
+
+
+@pytest.mark.parametrize("name, sites", [("FILL1", 1), ("FILL2", 2)])
+def test_a_fill_draws_nothing_of_its_own(name, sites):
+    found, devices = sized(name)
+    drawing = generator.draw(name, found, devices)
+    assert (drawing.role, drawing.sites, drawing.boxes) == ("fill", sites, {})
+
+
+def test_a_fill_of_no_site_is_refused():
+    with pytest.raises(CellError, match="FILL0: a fill needs one site"):
+        generator.fill("FILL0", 0)

@@ -419,6 +419,113 @@ def test_physical_cell_with_signal_pin_is_refused(tmp_path):
 
 
 # ------------------------------------------------------------------
+#  Tie cell
+# ------------------------------------------------------------------
+
+def tie_record(corner=CORNER, limit=1.5):
+    return {
+        "generator": "totalizer_gen.characterise.tie",
+        "kind": "tie",
+        "cell": "TIE",
+        "corner": dict(corner),
+        "netlist": "build/extracted/TIE.spice",
+        "area_um2": 7.5072,
+        "inputs": [],
+        "outputs": ["HI", "LO"],
+        "functions": {"HI": "1", "LO": "0"},
+        "ports": ["VGND", "VNB", "VPB", "VPWR", "HI", "LO"],
+        "max_transition_ns": limit,
+        "drive": {"HI": {"resistance_ohm": 10491.0, "max_capacitance_pf": 0.0575642},
+                  "LO": {"resistance_ohm": 2300.4, "max_capacitance_pf": 0.203039}},
+        "leakage": [{"when": "", "nw": 1.8e-06}],
+        "leakage_resolved": False,
+    }
+
+
+def test_tie_cell_has_constant_outputs_with_their_limits_and_no_timing(tmp_path):
+    tree = liberty.read(write(tmp_path, [inverter(5), tie_record()]))
+    cell = liberty.cells(tree)["TIE"]
+    assert cell.attributes == {"area": "7.5072", "cell_leakage_power": "1.8e-06"}
+    leakage, = cell.children("leakage_power")
+    assert leakage.attributes == {"related_pg_pin": "VPWR", "value": "1.8e-06"}
+    assert [group.argument for group in cell.children("pg_pin")] == ["VGND", "VNB", "VPB", "VPWR"]
+    pins = {pin.argument: pin for pin in cell.children("pin")}
+    assert pins["HI"].attributes == {"direction": "output", "function": "1", "max_capacitance": "0.0575642",
+                                     "max_transition": "1.5", "related_ground_pin": "VGND",
+                                     "related_power_pin": "VPWR"}
+    assert pins["LO"].attributes["function"] == "0" and pins["LO"].attributes["max_capacitance"] == "0.203039"
+    assert all(not pin.groups for pin in pins.values())
+    assert tree.attributes["default_max_transition"] == "1.5"
+
+
+def spoil_tie_input(entry):
+    entry["inputs"] = ["A"]
+
+
+def spoil_tie_function(entry):
+    entry["functions"]["HI"] = "A"
+
+
+def spoil_tie_limit(entry):
+    entry["max_transition_ns"] = 1.0
+
+
+def spoil_tie_leakage(entry):
+    entry["leakage"][0]["nw"] = -1e-9
+
+
+def spoil_tie_leakage_state(entry):
+    entry["leakage"].append({"when": "", "nw": 1e-6})
+
+
+def spoil_tie_capacitance(entry):
+    entry["drive"]["LO"]["max_capacitance_pf"] = float("nan")
+
+
+def spoil_tie_missing_drive(entry):
+    del entry["drive"]["HI"]
+
+
+def spoil_tie_corner(entry):
+    entry["corner"] = dict(SLOW)
+
+
+TIE_SPOILED = {
+    spoil_tie_input: "a tie cell has no input",
+    spoil_tie_function: "names A, which are not inputs",
+    spoil_tie_limit: "limited at 1.0 ns, the library's default_max_transition is 1.5 ns",
+    spoil_tie_leakage: "is negative",
+    spoil_tie_leakage_state: "leakage has 2 states, a tie cell has one",
+    spoil_tie_capacitance: "max_capacitance_pf is nan",
+    spoil_tie_missing_drive: "drive lacks HI",
+    spoil_tie_corner: "characterised at corner ss_100C_1v60",
+}
+
+
+@pytest.mark.parametrize("spoil", TIE_SPOILED, ids=lambda spoil: spoil.__name__)
+def test_spoiled_tie_record_is_refused(tmp_path, spoil):
+    entry = tie_record()
+    spoil(entry)
+    path = tmp_path / "lib.lib"
+    with pytest.raises(CellError, match=TIE_SPOILED[spoil]) as refusal:
+        liberty.write([inverter(5), entry], CORNER, path)
+    assert "cell TIE" in str(refusal.value)
+    assert not path.exists()
+
+
+def test_unknown_record_kind_is_refused(tmp_path):
+    entry = tie_record()
+    entry["kind"] = "bias"
+    with pytest.raises(CellError, match="kind 'bias'"):
+        write(tmp_path, [inverter(5), entry])
+
+
+def test_library_of_tie_cells_alone_is_refused(tmp_path):
+    with pytest.raises(CellError, match="no logic cell"):
+        write(tmp_path, [tie_record()])
+
+
+# ------------------------------------------------------------------
 #  Reader
 # ------------------------------------------------------------------
 

@@ -267,3 +267,43 @@ def test_fa_4_schematic_holds_the_widths_and_fingers_worked_from_the_rule():
     found = function("FA")
     text = spice.subcircuit("FA_4", found.ports, sizing.size(found, 4, name="FA_4"), header=sizing.header(found))
     assert schematic_devices(text) == FA_4_FROM_THE_RULE
+
+
+# ------------------------------------------------------------------
+#  Buffer, inverter at drive 4, tie and fills
+# ------------------------------------------------------------------
+
+def test_buffer_sizes_its_inner_inverter_at_k_d_and_its_output_at_d():
+    # Inner stage: 0.42 um x 1 x (1/3 x 2) = 0.28 um, raised to 0.42 um.
+    # Output stage: 0.42 um x 1 x 2 = 0.84 um, one finger of each kind.
+    devices = sizing.size(function("BUF"), 2)
+    table = {(device.stage, device.kind): (device.width, device.fingers) for device in devices}
+    assert table == {(0, "n"): (420, 1), (0, "p"): (420, 1), (1, "n"): (840, 1), (1, "p"): (840, 1)}
+    assert function("BUF").ports == ("A", "VGND", "VNB", "VPB", "VPWR", "X")
+
+
+def test_inverter_at_drive_4_folds_into_two_finger_pairs():
+    # 0.42 um x 4 = 1.68 um: over the pfet's widest finger of 1.42 um, so two fingers of
+    # 0.84 um, and the nfet folded alike.
+    devices = sizing.size(function("INV"), 4)
+    assert [(device.kind, device.width, device.fingers, device.finger_width) for device in devices] == \
+        [("n", 1680, 2, 840), ("p", 1680, 2, 840)]
+
+
+def test_tie_drives_each_output_by_one_device_whose_gate_a_diode_holds():
+    devices = sizing.size(function("TIE"), 1)
+    assert all(device.width == 420 and device.fingers == 1 for device in devices)
+    rails = {"VGND", "VPWR"}
+    assert not any(device.gate in rails for device in devices)
+    for output, kind in (("HI", "p"), ("LO", "n")):
+        drivers = [device for device in devices if output in (device.drain, device.source)]
+        assert [device.kind for device in drivers] == [kind]
+        holder = [device for device in devices if device.drain == device.gate == drivers[0].gate]
+        assert len(holder) == 1 and holder[0].kind != kind and holder[0].source in rails
+
+
+def test_fills_and_tap_have_no_device_and_no_body_port():
+    for name in ("FILL1", "FILL2", "TAP"):
+        found = function(name)
+        assert sizing.size(found, 1) == [] and found.ports == ("VGND", "VPWR")
+    assert (function("FILL1").sites, function("FILL2").sites) == (1, 2)

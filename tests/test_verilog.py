@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from test_liberty import CORNER, SLOW, half_adder, inverter, record
+from test_liberty import CORNER, SLOW, half_adder, inverter, record, tie_record
 from totalizer_gen import liberty, verilog
 from totalizer_gen.errors import CellError
 
@@ -181,6 +181,40 @@ def test_iverilog_compiles_and_adds(tmp_path, library, defines):
     assert not compiled.stderr.strip(), compiled.stderr
     run = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
     assert "wrong 0" in run.stdout, run.stdout + run.stderr
+
+
+TIE_BENCH = """
+module bench;
+    wire HI, LO;
+    TIE tie (.HI(HI), .LO(LO));
+    initial begin
+        #1;
+        $display("HI %b LO %b", HI, LO);
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
+def test_tie_model_holds_its_constants_with_no_specify(tmp_path, defines):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not on PATH"
+    path = tmp_path / "totalizer__tt_025C_1v80.lib"
+    liberty.write([inverter(5), tie_record()], CORNER, path)
+    text = model(tmp_path, liberty.read(path), "TIE", [], ["HI", "LO"])
+    assert "    assign HI = 1'b1;" in text and "    assign LO = 1'b0;" in text
+    assert "specify" not in text and "input  HI" not in text
+    header = text[text.index("module TIE ("):text.index(");")]
+    assert [word.strip(",") for word in header.split()[3:]] == [
+        "`ifdef", "USE_POWER_PINS", "VGND", "VNB", "VPB", "VPWR", "`endif", "HI", "LO"]
+
+    # With the power pins the bench leaves them open, so only the outputs are judged
+    (tmp_path / "bench.v").write_text(TIE_BENCH)
+    binary = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-gspecify", *defines, "-o", binary,
+                               tmp_path / "verilog" / "TIE.v", tmp_path / "bench.v"], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", binary], capture_output=True, text=True)
+    assert "HI 1 LO 0" in run.stdout, run.stdout + run.stderr
 
 
 # ------------------------------------------------------------------

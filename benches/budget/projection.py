@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------
 """Projects the characterisation of the core cells at three corners on two
 cores from the session times of a run (build/char). Cells not built yet are
-costed by a measured cell's time per change: INV_4 and BUF_2 at twice
-INV_1's, CMPR42_1 at twice FA_1's (two adders in one cell), walking all of
-its 160 single-input changes at every grid point, since the side states
+costed by a measured cell's time per change: CMPR42_1 at twice FA_1's
+(two adders in one cell), walking all of its 160 single-input changes at
+every grid point, since the side states
 that its slowest arcs take can't be known before it is drawn. The energy
 report's walks that CMPR42_1 brings are printed beside the stage, for the
 line that holds the energy check, case pass and reports."""
@@ -17,11 +17,9 @@ from pathlib import Path
 from totalizer_gen.characterise import budget, grid
 from totalizer_gen.errors import CellError
 
-MEASURED = ("INV_1", "HA_1", "FA_1", "FA_2", "FA_4")
+MEASURED = ("INV_1", "INV_4", "BUF_2", "HA_1", "FA_1", "FA_2", "FA_4")
 POINTS = grid.SIZE * grid.SIZE
 LIKENED = (
-    budget.Planned("INV_4",    2 * POINTS,   2, like="INV_1", factor=2.0),
-    budget.Planned("BUF_2",    2 * POINTS,   2, like="INV_1", factor=2.0),
     budget.Planned("CMPR42_1", 160 * POINTS, 992, like="FA_1", factor=2.0),
 )
 ROUNDS = 2

@@ -23,7 +23,7 @@ LAYOUT_SECONDS = 660
 
 DIRECTIONS = {"VGND": ("INOUT", "GROUND"), "VNB": ("INOUT", "GROUND"),
               "VPB": ("INOUT", "POWER"), "VPWR": ("INOUT", "POWER")}
-CLASSES = {"tap": "CORE WELLTAP", "logic": "CORE"}
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "tie": "CORE", "logic": "CORE"}
 
 
 def check_kit(kit):
@@ -72,12 +72,12 @@ def draw(entry, found, devices, folder, fresh=False, tech=None):
         # mended is drawn again wider.
         def finished(drawing):
             drawing.write(raw)
-            if drawing.role != "tap":
+            if drawing.role == "logic":
                 record["tidied"] = repair.tidy(raw, entry.name, drawing.sites)
             post.finish(raw, final, entry.name, drawing.sites, drawing.pins, drawing.role)
 
         drawing = generator.draw(entry.name, found, devices, finished)
-        if drawing.role != "tap":
+        if drawing.role == "logic":
             record.update(order=drawing.order, breaks=drawing.breaks, spread=drawing.spread,
                           passes=drawing.passes, spans=drawing.spans)
         return final, drawing.sites, drawing.role, record

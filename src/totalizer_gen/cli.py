@@ -58,7 +58,8 @@ def parser():
     block.add_argument("--cores", type=int, help="cores for the flow (default: the machine's)")
 
     measured = commands.add_parser("bench", help="a sign-off bench, run by signoff")
-    measured.add_argument("kind", choices=["energy"])
+    measured.add_argument("kind", choices=["energy", "tie", "fill"])
+    measured.add_argument("--lib", default="lib", help="for tie: the folder of the Liberty files judged (default: lib)")
 
     for command in (one, every, place, timing, views, check, made, studied, block, measured):
         command.add_argument("--kit", default=build.KIT)
@@ -94,6 +95,8 @@ def run(arguments):
             print(path.read_text())
         for (corner, name), changes in found["walks"].items():
             print(f"{name} at {corner}: {changes} changes a point off the power template")
+        for line in found["ties"]:
+            print(line)
         print(f"characterisation: {found['sessions']} ngspice sessions on {found['workers']} workers, "
               f"{found['characterisation']:.1f} s")
     elif arguments.command == "views":
@@ -166,10 +169,15 @@ def run(arguments):
         from .block import flow
         build.check_kit(arguments.kit)
         flow.build(arguments.cells, arguments.out, cores=arguments.cores)
-    elif arguments.command == "bench":
+    elif arguments.command == "bench" and arguments.kind == "energy":
         from . import energy_report
         build.check_kit(arguments.kit)
         print("\n".join(energy_report.bench()))
+    elif arguments.command == "bench":
+        from .characterise import static_benches
+        build.check_kit(arguments.kit)
+        lines = static_benches.tie_bench(arguments.lib) if arguments.kind == "tie" else static_benches.fill_bench()
+        print("\n".join(lines))
     elif arguments.command == "report":
         path = report.routes(arguments.cells, arguments.out, arguments.signoff)
         print(f"wrote {path}")

@@ -7,6 +7,7 @@ over its window plus, for each input that rises, the corner's supply
 voltage times the charge its source delivers. Definition (a) is the VPWR
 part alone."""
 
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,7 +25,7 @@ RAMP = 50e-12
 STEP = 2e-9
 
 KIT_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-KIT_FUNCTIONS = {"fa": "FA", "ha": "HA"}
+KIT_FUNCTIONS = {"fa": "FA", "ha": "HA", "inv": "INV", "buf": "BUF"}
 
 
 @dataclass(frozen=True)
@@ -268,3 +269,97 @@ def hand_judged(simulated, reverse, hand, band=HAND_BAND):
     inside, ratio = hand_verdict(simulated, hand, band)
     reverse_inside, reverse_ratio = hand_verdict(reverse, hand, band)
     return inside and not reverse_inside, ratio, reverse_ratio
+
+
+# ------------------------------------------------------------------
+#  Second simulation of a cell of one input
+# ------------------------------------------------------------------
+
+# The deck is written here from nothing but the cell's ports and the corner's models, and
+# read through ngspice's own measurements, so that it shares no stimulus, window or
+# arithmetic with the bench. Its vectors start later and are held longer than the bench's,
+# so that a window error on either side shows as a difference.
+SECOND_LEAD = 1e-9
+SECOND_HOLD = 3e-9
+SECOND_STEP = 1e-12
+SECOND_DONE = "SECOND DONE"
+SECOND_VALUES = ("supply_rise", "supply_fall", "input_rise", "input_fall",
+                 "delay_rise", "delay_fall", "end_rise", "end_fall")
+
+
+@dataclass(frozen=True)
+class Second:
+    cell: str
+    corner: str
+    load: float
+    per_operation: float     # J, definition (c)
+    supply_only: float       # J, definition (a)
+    delays: dict             # s, by the input's edge
+
+    @property
+    def worst_delay(self):
+        return max(self.delays.values())
+
+
+def second_deck(cell, corner, load=LOAD):
+    """The input rises once and falls once, each held SECOND_HOLD, with `load` on the output."""
+    if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        raise CellError(f"{cell.name}: the second simulation takes a cell of one input and one output")
+    if not isinstance(load, (int, float)) or not load > 0:
+        raise CellError(f"the second simulation's load must be a positive capacitance in farads, not {load!r}")
+    vdd = corner["vdd"]
+    rise, fall = SECOND_LEAD, SECOND_LEAD + SECOND_HOLD
+    stop = fall + SECOND_HOLD
+    nodes = {cell.inputs[0]: "in", cell.outputs[0]: "out", "VPWR": "supply", "VPB": "supply", "VGND": "0", "VNB": "0"}
+    half = vdd / 2
+    return "\n".join([
+        f"* second simulation: {cell.name} at {corner['name']}, {load * 1e15:g} fF",
+        *ngspice.corner_lines(corner),
+        f".include {Path(cell.netlist).resolve()}",
+        f"Vsupply supply 0 {vdd:g}",
+        f"Vin in 0 pwl(0 0 {rise:g} 0 {rise + RAMP:g} {vdd:g} {fall:g} {vdd:g} {fall + RAMP:g} 0)",
+        f"Xcell {' '.join(nodes[port] for port in cell.ports)} {cell.name}",
+        f"Cload out 0 {load:g}",
+        ".control",
+        f"tran {SECOND_STEP:g} {stop:g} 0 {SECOND_STEP:g}",
+        f"meas tran supply_rise integ i(vsupply) from={rise:g} to={fall:g}",
+        f"meas tran supply_fall integ i(vsupply) from={fall:g} to={stop:g}",
+        f"meas tran input_rise integ i(vin) from={rise:g} to={fall:g}",
+        f"meas tran input_fall integ i(vin) from={fall:g} to={stop:g}",
+        f"meas tran delay_rise trig v(in) val={half:g} rise=1 targ v(out) val={half:g} cross=1",
+        f"meas tran delay_fall trig v(in) val={half:g} fall=1 targ v(out) val={half:g} cross=2",
+        f"meas tran end_rise find v(out) at={fall:g}",
+        f"meas tran end_fall find v(out) at={stop:g}",
+        f"echo {SECOND_DONE}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def second_figures(values, cell, corner, load):
+    """Second of the values that the deck printed. A source current is positive into its
+    plus node, so the energy a source gives is minus its voltage times its charge."""
+    vdd = corner["vdd"]
+    garbled = [name for name in SECOND_VALUES if not math.isfinite(values.get(name, math.nan))]
+    if garbled:
+        raise CellError(f"{cell.name}: the second simulation gave no number for {', '.join(garbled)}")
+    (pin,), (output,) = cell.inputs, cell.outputs
+    for edge, bit in (("rise", 1), ("fall", 0)):
+        settled = cell.expected(bit)[output] * vdd
+        if abs(values[f"end_{edge}"] - settled) > 0.05 * vdd:
+            raise CellError(f"{cell.name}: {output} ends at {values[f'end_{edge}']:.3f} V after {pin} "
+                            f"{edge}s in the second simulation, not at {settled:g} V")
+        if not values[f"delay_{edge}"] > 0:
+            raise CellError(f"{cell.name}: the second simulation's delay as {pin} {edge}s is not positive")
+    charge = -values["input_rise"]
+    if not charge > 0:
+        raise CellError(f"{cell.name}: the input drew no charge as it rose in the second simulation")
+    rise, fall = -vdd * values["supply_rise"], -vdd * values["supply_fall"]
+    return Second(cell.name, corner["name"], load, (rise + vdd * charge + fall) / 2, (rise + fall) / 2,
+                  {"rise": values["delay_rise"], "fall": values["delay_fall"]})
+
+
+def second_simulation(name, netlist, function_name, corner, folder, load=LOAD):
+    cell = cell_of(name, netlist, function_name)
+    log = ngspice.run(second_deck(cell, corner, load), folder, "second", SECOND_DONE)
+    return second_figures(ngspice.read_values(log, SECOND_VALUES), cell, corner, load)

@@ -121,10 +121,12 @@ def checks_of(path, netlists):
     found = []
     for name, group in liberty.cells(tree).items():
         tables = liberty.power_tables(group)
-        if not tables:
-            continue
         pins = {pin.argument: pin for pin in group.children("pin")}
         inputs = tuple(pin for pin, entry in pins.items() if entry.attributes.get("direction") == "input")
+        if not tables and inputs:
+            raise CellError(f"{path}: {name} has inputs but no internal-power table")
+        if not tables:
+            continue
         outputs = tuple(pin for pin, entry in pins.items() if entry.attributes.get("direction") == "output")
         functions = {pin: pins[pin].attributes["function"] for pin in outputs if "function" in pins[pin].attributes}
         if set(functions) != set(outputs):
@@ -147,6 +149,12 @@ def checks_of(path, netlists):
     if not found:
         raise CellError(f"{path}: no internal-power table to check")
     return found
+
+
+def inputless(path):
+    """Cells of a Liberty file with no input pin, which switch nothing and so carry no table."""
+    return [name for name, group in liberty.cells(liberty.read(path)).items()
+            if not any(pin.attributes.get("direction") == "input" for pin in group.children("pin"))]
 
 
 def place(check):
@@ -269,6 +277,9 @@ def run(lib_folder, netlists, out, corner_names=None):
     lines, failed, total = [], 0, 0
     for corner, path, checks, (table, numbers) in zip(chosen, paths, found, tables):
         lines.append(f"{path}: {len(checks)} internal-power tables at {corner['name']}")
+        quiet = inputless(path)
+        if quiet:
+            lines.append(f"  note  no input, so no table to check: {', '.join(quiet)}")
         for check in checks:
             value = simulated(check, table, corner["vdd"], numbers[key_of(check)])
             error, good = compare(check.table, value)

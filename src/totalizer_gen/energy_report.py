@@ -9,17 +9,25 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import catalogue, energy
-from .characterise import corners, sessions
+from .characterise import corners, sessions, walks
 from .errors import CellError
 from .topology import drive_of
 
 KIT = "sky130_fd_sc_hd__"
 KIT_ROWS = (("fa_1", "tt_025C_1v80"), ("fa_1", "ss_100C_1v60"), ("fa_2", "tt_025C_1v80"),
-            ("fa_4", "tt_025C_1v80"), ("ha_1", "tt_025C_1v80"))
-NEAREST = {"FA_1": ("fa_1",), "FA_2": ("fa_2",), "FA_4": ("fa_4",), "HA_1": ("ha_1",), "CMPR42_1": ("fa_1", "fa_1")}
+            ("fa_4", "tt_025C_1v80"), ("ha_1", "tt_025C_1v80"), ("inv_4", "tt_025C_1v80"),
+            ("buf_2", "tt_025C_1v80"))
+NEAREST = {"FA_1": ("fa_1",), "FA_2": ("fa_2",), "FA_4": ("fa_4",), "HA_1": ("ha_1",), "INV_4": ("inv_4",),
+           "BUF_2": ("buf_2",), "CMPR42_1": ("fa_1", "fa_1")}
 TARGET = ("FA_1", "fa_1", "tt_025C_1v80")
 TARGET_RATIO = 1.0
 MARGIN = 0.05
+# Each of the report's figures at this point must lie within the band times the second
+# simulation's. In the report run of 2026-12-21 07:40 UTC they agreed within 0.14 %. Counting
+# the falling input's charge in place of the rising one puts (c) at 0.30 times the deck's,
+# and the faster edge in place of the slower puts the worst delay at 0.42 times.
+SECOND = ("INV_4", "tt_025C_1v80", energy.LOAD)
+SECOND_BAND = (0.98, 1.02)
 CONFIG = "signoff/totalizer.toml"
 FEMTO, PICO = 1e15, 1e12
 
@@ -67,10 +75,18 @@ def loads(name):
     return (energy.LOAD,) if drive == 1 else (energy.LOAD, drive * energy.LOAD)
 
 
+def weight(items):
+    """Changes simulated by a session of (key, cell, source, load) items."""
+    return sum(len(walks.all_pairs(len(cell.inputs))) - 1 for _, cell, _, _ in items)
+
+
 def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
-    """{(cell, corner, source, load): Figures} for table 10 and the project's cells. Each corner
-    takes one session for the kit's cells from its SPICE, one for them extracted, whose
-    subcircuits share the kit's names, and one for the project's cells."""
+    """(figures, mine, hand, second): {(cell, corner, source, load): Figures} for table 10 and the
+    project's cells, the hand checks {(cell, load): (simulated, reverse, hand)}, and the second
+    simulation of SECOND, None where its cell is not built. Each corner takes one session for
+    the kit's cells from its SPICE, one for them extracted, whose subcircuits share the kit's
+    names, and one for the project's cells. Every session runs in one pool, the largest first,
+    so that the hand checks and the second simulation fill the end."""
     kit_netlists = extract_kit(out)
     mine = project_cells(cells_file, out)
     kit_corners = {}
@@ -90,13 +106,33 @@ def measure_all(cells_file, out, limits=corners.LIMITS, workers=None):
                 groups.setdefault((corner_name, "own"), []).append(
                     ((name, corner_name, "extracted", load), cell, "extracted", load))
     folder = Path(out) / "energy"
-    jobs = [(energy.measure_together, (items, corners.find(corner_name, limits),
-                                       folder / f"{corner_name}.{group.replace(' ', '_')}"))
+    jobs = [("figures", weight(items), (energy.measure_together,
+                                        (items, corners.find(corner_name, limits),
+                                         folder / f"{corner_name}.{group.replace(' ', '_')}")))
             for (corner_name, group), items in groups.items()]
-    found = {}
-    for result in sessions.run_all(jobs, workers):
-        found.update(result)
-    return found, mine
+
+    # checks beside the figures
+    hand = hand_items(mine)
+    if hand:
+        jobs.append(("hand", 2 * len(hand), (energy.hand_checks, (hand, corners.find(TARGET[2], limits),
+                                                                  folder / "hand"))))
+    name, corner_name, load = SECOND
+    if name in mine:
+        function_name, netlist = mine[name]
+        jobs.append(("second", 2, (energy.second_simulation, (name, netlist, function_name,
+                                                              corners.find(corner_name, limits),
+                                                              folder / "second", load))))
+
+    jobs.sort(key=lambda job: -job[1])
+    found, checked, second = {}, {}, None
+    for (kind, _, _), result in zip(jobs, sessions.run_all([job for _, _, job in jobs], workers)):
+        if kind == "figures":
+            found.update(result)
+        elif kind == "hand":
+            checked = result
+        else:
+            second = result
+    return found, mine, checked, second
 
 
 # ------------------------------------------------------------------
@@ -127,6 +163,39 @@ def hand_items(mine):
 def judged(name, load, simulated, reverse, figure):
     band = energy.hand_band(name)
     return Hand(name, load, simulated, reverse, figure, band, *energy.hand_judged(simulated, reverse, figure, band))
+
+
+# ------------------------------------------------------------------
+#  Second simulation
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Compared:
+    figure: str
+    report: float
+    second: float
+    ratio: float
+    passed: bool
+
+
+def second_compared(figures, second, band=SECOND_BAND):
+    """[Compared] of the report's (c), (a) and worst delay of the second simulation's cell,
+    corner and load, each over the second simulation's own."""
+    key = (second.cell, second.corner, "extracted", second.load)
+    if key not in figures:
+        raise CellError(f"no figures of {second.cell} at {second.corner} and {_ff(second.load)} fF "
+                        f"to hold beside the second simulation")
+    found = figures[key]
+    compared = []
+    for name, report, own in (("(c)", found.per_operation, second.per_operation),
+                              ("(a)", found.supply_only, second.supply_only),
+                              ("worst delay", found.worst_delay, second.worst_delay)):
+        if not own > 0:
+            raise CellError(f"{second.cell}: the second simulation's {name} is {own!r}, "
+                            f"which no ratio can be taken over")
+        ratio = report / own
+        compared.append(Compared(name, report, own, ratio, band[0] <= ratio <= band[1]))
+    return compared
 
 
 # ------------------------------------------------------------------
@@ -204,9 +273,34 @@ def drive_lines(figures, mine):
     return lines
 
 
-def report(figures, mine, hand, stamp="", chosen=()):
+def second_lines(second, compared, mine):
+    name, corner, load = SECOND
+    lines = ["", "## 5. Second simulation", ""]
+    if second is None:
+        reason = "" if name in mine else f", since {name} is not built"
+        return lines + [f"FAILED: the second simulation did not run{reason}."]
+    lines += [f"{name} at {corner} and {_ff(load)} fF is simulated again by a deck written apart from the bench "
+              f"and read through ngspice's own measurements. Its input rises {energy.SECOND_LEAD * 1e9:g} ns in "
+              f"and falls {energy.SECOND_HOLD * 1e9:g} ns later, each edge a {energy.RAMP * PICO:g} ps ramp, "
+              f"with steps of {energy.SECOND_STEP * PICO:g} ps. The deck gives delays of "
+              f"{second.delays['rise'] * PICO:.1f} ps as A rises and {second.delays['fall'] * PICO:.1f} ps as A "
+              f"falls. Each of the report's figures must lie within {SECOND_BAND[0]:g} to {SECOND_BAND[1]:g} "
+              "times the deck's.", "",
+              "| figure | report | second simulation | report over second | verdict |",
+              "|--------|--------|-------------------|--------------------|---------|"]
+    for found in compared:
+        if found.figure == "worst delay":
+            label, report, own = "worst delay ps", f"{found.report * PICO:.1f}", f"{found.second * PICO:.1f}"
+        else:
+            label, report, own = f"{found.figure} fJ", _fj(found.report), _fj(found.second)
+        lines.append(f"| {label} | {report} | {own} | {found.ratio:.4f} | {'passed' if found.passed else 'FAILED'} |")
+    return lines
+
+
+def report(figures, mine, hand, stamp="", chosen=(), second=None, compared=()):
     """The report's lines. `hand` is a list of Hand, `chosen` gives (cell, route, sizing) from
-    cells.toml for each reported cell."""
+    cells.toml for each reported cell, `second` is the second simulation (None where it did
+    not run) and `compared` its Compared."""
     driven = ", ".join(f"{name} and {NEAREST[name][0]} at {_ff(loads(name)[-1])} fF"
                        for name in NEAREST if drive_of(name) > 1)
     lines = ["# Energy per operation", "",
@@ -268,21 +362,23 @@ def report(figures, mine, hand, stamp="", chosen=()):
     driven = drive_lines(figures, mine)
     if driven:
         lines += ["", "Cells of drive 2 and 4 over their kit cells at each load, by definition (c):", ""] + driven
-    return lines
+    return lines + second_lines(second, compared, mine)
 
 
 def run(cells_file, out, limits=corners.LIMITS, workers=None):
-    """(report lines, failed). Failed only where a hand calculation disagrees; misses of the
-    target and of the drive cells are printed and stand in the pending list."""
-    figures, mine = measure_all(cells_file, out, limits, workers)
-    checked = energy.hand_checks(hand_items(mine), corners.find(TARGET[2], limits), Path(out) / "energy" / "hand")
+    """(report lines, failed). Failed where a hand calculation or the second simulation
+    disagrees, or the second simulation could not run; misses of the target and of the drive
+    cells are printed and stand in the pending list."""
+    figures, mine, checked, second = measure_all(cells_file, out, limits, workers)
     hand = [judged(name, load, *found) for (name, load), found in checked.items()]
+    compared = second_compared(figures, second) if second is not None else []
     chosen = [(entry.name, entry.route, entry.sizing) for entry in catalogue.read(cells_file)]
-    lines = report(figures, mine, hand, time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), chosen)
+    lines = report(figures, mine, hand, time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), chosen, second, compared)
     target = Path(out) / "report" / "energy.md"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
-    return lines, any(not found.passed for found in hand)
+    failed = second is None or any(not found.passed for found in (*hand, *compared))
+    return lines, failed
 
 
 # ------------------------------------------------------------------

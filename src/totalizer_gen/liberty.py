@@ -13,7 +13,10 @@ from .files import write_text
 GENERATOR = "totalizer_gen.liberty"
 RECORD_KEYS = ("cell", "corner", "area_um2", "inputs", "outputs", "functions", "ports", "grid",
                "arcs", "output_power", "input_power", "leakage", "capacitance")
+TIE_KEYS = ("cell", "corner", "area_um2", "inputs", "outputs", "functions", "ports", "max_transition_ns",
+            "drive", "leakage")
 CORNER_KEYS = ("name", "process", "vdd", "temp")
+KINDS = ("logic", "tie")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 EDGES = ("rise", "fall")
 POWER_PIN = "VPWR"
@@ -158,11 +161,7 @@ def _check(record, corner, path):
     check.need(record, RECORD_KEYS, "the record")
 
     # Corner
-    own = record["corner"]
-    check.need(own, CORNER_KEYS, "corner")
-    if any(own[key] != corner[key] for key in CORNER_KEYS):
-        check.refuse(f"characterised at corner {own['name']} ({own['process']}, {own['vdd']} V, {own['temp']} C), "
-                     f"the library is {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)")
+    _check_corner(check, record["corner"], corner)
 
     # Grid
     grid = record["grid"]
@@ -284,6 +283,71 @@ def _check(record, corner, path):
             check.value(capacitance[pin][key], f"capacitance of {pin} {key}")
 
 
+def _kind(record, path):
+    kind = record.get("kind", "logic") if isinstance(record, dict) else None
+    if kind not in KINDS:
+        cell = record.get("cell") if isinstance(record, dict) else None
+        raise CellError(f"{path}: record of {cell!r} is of kind {kind!r}, none of {', '.join(KINDS)}")
+    return kind
+
+
+def _check_corner(check, own, corner):
+    check.need(own, CORNER_KEYS, "corner")
+    if any(own[key] != corner[key] for key in CORNER_KEYS):
+        check.refuse(f"characterised at corner {own['name']} ({own['process']}, {own['vdd']} V, {own['temp']} C), "
+                     f"the library is {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)")
+
+
+def _check_tie(record, corner, path, limit):
+    """A tie cell's record: constant outputs, each with its load limit, and one leakage state.
+    `limit` is the library's default_max_transition, which the tie's outputs must share."""
+    cell = record.get("cell")
+    if not isinstance(cell, str) or not NAME.fullmatch(cell):
+        raise CellError(f"{path}: a record has no usable cell name ({cell!r})")
+    check = _Checker(path, cell)
+    check.need(record, TIE_KEYS, "the tie record")
+    _check_corner(check, record["corner"], corner)
+
+    check.value(record["area_um2"], "area_um2")
+    if record["area_um2"] <= 0:
+        check.refuse(f"area {record['area_um2']} um2 is not positive")
+    if record["inputs"] != []:
+        check.refuse(f"a tie cell has no input, not {record['inputs']!r}")
+    outputs, ports = record["outputs"], record["ports"]
+    for names, where in ((outputs, "outputs"), (ports, "ports")):
+        check.names(names, where)
+    if not outputs:
+        check.refuse("has no output")
+    if sorted(set(ports) - set(SUPPLIES)) != sorted(outputs):
+        check.refuse(f"ports {ports} do not match outputs {outputs}")
+    check.need(record["functions"], outputs, "functions")
+    for output in outputs:
+        check.logic(record["functions"][output], [], f"function of {output}")
+
+    check.value(record["max_transition_ns"], "max_transition_ns")
+    if record["max_transition_ns"] != limit:
+        check.refuse(f"outputs are limited at {record['max_transition_ns']} ns, the library's "
+                     f"default_max_transition is {limit} ns")
+    check.need(record["drive"], outputs, "drive")
+    for output in outputs:
+        figures = record["drive"][output]
+        check.need(figures, ("max_capacitance_pf", "resistance_ohm"), f"drive of {output}")
+        for key in ("max_capacitance_pf", "resistance_ohm"):
+            check.value(figures[key], f"drive of {output} {key}")
+            if figures[key] <= 0:
+                check.refuse(f"drive of {output} {key} {figures[key]} is not positive")
+
+    leakage = record["leakage"]
+    if not isinstance(leakage, list) or len(leakage) != 1:
+        check.refuse(f"leakage has {len(leakage) if isinstance(leakage, list) else 'no'} states, a tie cell has one")
+    check.need(leakage[0], ("when", "nw"), "leakage[0]")
+    if leakage[0]["when"] != "":
+        check.refuse(f"leakage[0] when {leakage[0]['when']!r} names a state, a tie cell has none")
+    check.value(leakage[0]["nw"], "leakage[0].nw")
+    if leakage[0]["nw"] < 0:
+        check.refuse(f"leakage {leakage[0]['nw']} nW is negative")
+
+
 # ------------------------------------------------------------------
 #  Writer
 # ------------------------------------------------------------------
@@ -385,6 +449,26 @@ def _cell(record, templates):
     return _group("cell", record["cell"], body)
 
 
+def _tie_cell(record):
+    leakage = record["leakage"][0]["nw"]
+    body = [
+        _simple("area", record["area_um2"]),
+        _simple("cell_leakage_power", leakage),
+        *_group("leakage_power", None, [_quoted("related_pg_pin", POWER_PIN), _simple("value", leakage)]),
+        *_pg_pins(record["ports"]),
+    ]
+    for output in record["outputs"]:
+        body += _group("pin", output, [
+            _quoted("direction", "output"),
+            _quoted("function", record["functions"][output]),
+            _simple("max_capacitance", record["drive"][output]["max_capacitance_pf"]),
+            _simple("max_transition", record["max_transition_ns"]),
+            _quoted("related_ground_pin", GROUND_PIN),
+            _quoted("related_power_pin", POWER_PIN),
+        ])
+    return _group("cell", record["cell"], body)
+
+
 def _physical(entry, path):
     """(name, area, supply ports) of one physical cell, the ports defaulting to a tap's."""
     if not isinstance(entry, (tuple, list)) or len(entry) not in (2, 3):
@@ -414,20 +498,27 @@ def render(records, corner, path="library", physical=()):
         raise CellError(f"{path}: the corner {corner!r} lacks one of {', '.join(CORNER_KEYS)}")
     if not records:
         raise CellError(f"{path}: no characterised cell to write")
-    for record in records:
+    kinds = [_kind(record, path) for record in records]
+    logic = [record for record, kind in zip(records, kinds) if kind == "logic"]
+    if not logic:
+        raise CellError(f"{path}: no logic cell, whose grid the library's templates take")
+    for record in logic:
         _check(record, corner, path)
     physical = [_physical(entry, path) for entry in physical]
 
     # One grid for the library
-    first = records[0]
+    first = logic[0]
     size, slews = first["grid"]["size"], first["grid"]["slews_ns"]
-    for record in records[1:]:
+    for record in logic[1:]:
         if record["grid"]["size"] != size or record["grid"]["slews_ns"] != slews:
             raise CellError(f"{path}: cell {record['cell']}: grid {record['grid']['size']} by {record['grid']['size']} "
                             f"with slews {record['grid']['slews_ns']} differs from {first['cell']}'s")
         if record["grid"]["power"]["points"] != first["grid"]["power"]["points"]:
             raise CellError(f"{path}: cell {record['cell']}: power template at {record['grid']['power']['points']} "
                             f"differs from {first['cell']}'s")
+    for record, kind in zip(records, kinds):
+        if kind == "tie":
+            _check_tie(record, corner, path, max(slews))
     points = len(first["grid"]["power"]["points"])
     names = [record["cell"] for record in records] + [entry[0] for entry in physical]
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -461,14 +552,14 @@ def render(records, corner, path="library", physical=()):
                         ("input_transition_time", "total_output_net_capacitance"), points),
         *_axis_template("power_lut_template", templates["inputs"], ("input_transition_time",), points),
     ]
-    for record in records:
-        body += ["", *_cell(record, templates)]
+    for record, kind in zip(records, kinds):
+        body += ["", *(_tie_cell(record) if kind == "tie" else _cell(record, templates))]
     for name, area, ports in physical:
         body += ["", *_group("cell", name, [_simple("area", area), *_pg_pins(ports)])]
 
     lines = [
         f"/* {library}.lib : generated by {GENERATOR} from build/char/{corner['name']}/*.json; rebuilt by make library */",
-        f"/* NLDM grid {size} by {size}, slews {number(slews[0])} to {number(slews[-1])} ns, {_loads_note(records)}; "
+        f"/* NLDM grid {size} by {size}, slews {number(slews[0])} to {number(slews[-1])} ns, {_loads_note(logic)}; "
         f"internal power on {points} by {points} of its points */",
         *_group("library", library, body),
         "",

@@ -46,6 +46,9 @@ def fingers_of(kind, width):
 
 
 def stage_factor(found, number, drive, inner=INNER_FACTOR):
+    """A tie cell's devices, held or holding, all take the drive."""
+    if found.held:
+        return drive
     output = found.stages[number].output in found.outputs
     return drive if output else inner * drive
 
@@ -103,7 +106,7 @@ def fit(name, sites):
 def header(found, unit=template.UNIT_PAIR, inner=INNER_FACTOR, form=None):
     """Schematic comment lines that state the sizing a cell was built with; none for a cell
     with no devices."""
-    if not found.stages:
+    if not found.stages and not found.held:
         return []
     lines = [f"* sized by the series-stack rule at Wn = {template.um(unit[0])} um, Wp = {template.um(unit[1])} um "
              f"and inner factor k = {Fraction(inner)}"]

@@ -72,12 +72,20 @@ class Function:
     stages: tuple = ()
     logic: dict = field(default_factory=dict)
     role: str = "logic"
+    held: tuple = ()     # a tie cell's devices, each (kind, drain, gate, source), in place of stages
+    sites: int = 0       # a fill's width in sites
 
     @property
     def ports(self):
-        """Ports in the kit's order: inputs, supplies, outputs."""
-        supplies = ("VGND", "VPWR") if self.role == "tap" else ("VGND", "VNB", "VPB", "VPWR")
+        """Ports in the kit's order: inputs, supplies, outputs. A cell with no device has no
+        body port, because only a tap ties the wells."""
+        supplies = ("VGND", "VPWR") if self.role in DEVICELESS else ("VGND", "VNB", "VPB", "VPWR")
         return (*self.inputs, *supplies, *self.outputs)
+
+
+# Roles of cells with no device, and of cells named without their drive
+DEVICELESS = ("tap", "fill")
+UNDRIVEN = ("tap", "fill", "tie")
 
 
 # ------------------------------------------------------------------
@@ -117,9 +125,30 @@ ADDER_FORMS = ("textbook", "inputs_next")
 ADDER_FORM = "textbook"
 MIRROR_ADDER = mirror_adder(ADDER_FORM)
 
+# Buffer: an inner inverter at k d, then the output inverter at the drive.
+BUFFER = (
+    Stage("Xb", "A"),
+    Stage("X", "Xb"),
+)
+
+# Tie: each output is driven by one device whose gate is held by a diode-connected
+# device, so no gate is tied to a rail. HIb is held low by an nfet whose gate and drain
+# it is, and turns on HI's pfet; LOb is held high by a pfet alike, and turns on LO's nfet.
+# Each gate's nfet and pfet share one poly column.
+TIE_DEVICES = (
+    ("n", "HIb", "HIb", "VGND"),
+    ("p", "HI", "HIb", "VPWR"),
+    ("n", "LO", "LOb", "VGND"),
+    ("p", "LOb", "LOb", "VPWR"),
+)
+
 FUNCTIONS = {
     "INV": Function("INV", ("A",), ("Y",), (1, 4), (Stage("Y", "A"),), {"Y": "!A"}),
+    "BUF": Function("BUF", ("A",), ("X",), (2,), BUFFER, {"X": "A"}),
+    "TIE": Function("TIE", (), ("HI", "LO"), (1,), logic={"HI": "1", "LO": "0"}, role="tie", held=TIE_DEVICES),
     "TAP": Function("TAP", (), (), (1,), role="tap"),
+    "FILL1": Function("FILL1", (), (), (1,), role="fill", sites=1),
+    "FILL2": Function("FILL2", (), (), (1,), role="fill", sites=2),
     "HA": Function("HA", ("A", "B"), ("COUT", "SUM"), (1,), HALF_ADDER,
                    {"COUT": "A&B", "SUM": "A^B"}),
     "FA": Function("FA", ("A", "B", "CIN"), ("COUT", "SUM"), (1, 2, 4), MIRROR_ADDER,
@@ -151,7 +180,7 @@ def cell_name(name, drive):
     if not isinstance(drive, int) or isinstance(drive, bool) or drive not in found.drives:
         offered = ", ".join(map(str, found.drives))
         raise CellError(f"{name} has no drive {drive!r}; it offers {offered}")
-    return name if found.role == "tap" else f"{name}_{drive}"
+    return name if found.role in UNDRIVEN else f"{name}_{drive}"
 
 
 # ------------------------------------------------------------------
@@ -203,7 +232,16 @@ def _wire(network, top, bottom, make, kind, stage, names):
 
 
 def devices(found):
-    """Every transistor of the function, with its series count, stage by stage."""
+    """Every transistor of the function, with its series count, stage by stage. A tie cell's
+    held devices form one stage, each alone between its nodes."""
+    if found.held:
+        counter = {"n": 0, "p": 0}
+        result = []
+        for kind, drain, gate, source in found.held:
+            counter[kind] += 1
+            result.append(Device(f"M{kind.upper()}{counter[kind] - 1}", kind, drain, gate, source,
+                                 "VNB" if kind == "n" else "VPB", 1, 0))
+        return result
     result, counter = [], {"n": 0, "p": 0, "node": 0}
 
     def names(kind, stage):

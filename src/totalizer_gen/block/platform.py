@@ -16,9 +16,8 @@ KIT_TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tl
 FLOW_FILES = {"sky130hd.lyt": f"{NAME}.lyt", "sky130hd.lyp": "sky130hd.lyp", "setRC.tcl": "setRC.tcl"}
 
 RAIL_PITCH = 2 * template.HEIGHT
-# tapcell puts each row's taps twice this distance apart, staggered from row to
-# row (the top and bottom rows at this distance), with a TAP at each row end.
-TAP_DISTANCE = template.TAP_PITCH_MAX // 2
+TAP_SCRIPT = Path(__file__).with_name("tap_rows.tcl")
+FILLS = ("FILL1", "FILL2")
 STRAPS = {"met4": (1600, 27140, 13570), "met5": (1600, 27200, 13600)}
 TRACKS = (("met2", 230, 460), ("met3", 340, 680), ("met4", 460, 920), ("met5", 1700, 3400))
 
@@ -55,28 +54,32 @@ def tracks():
     return "\n".join(lines) + "\n"
 
 
+# Global connection passes over dont_touch instances (ODB-0383), which would leave their supply
+# pins open, so the flag is lifted while the supplies are joined.
+LIFT = ("set kept [lmap inst [[ord::get_db_block] getInsts] { expr { [$inst isDoNotTouch] ? $inst : [continue] } }]",
+        "foreach inst $kept { $inst setDoNotTouch 0 }")
+RESTORE = "foreach inst $kept { $inst setDoNotTouch 1 }"
+
+
 def pdn():
     stripes = [f"add_pdn_stripe -grid {{grid}} -layer {{met1}} -width {{{um(template.RAIL_WIDTH)}}} "
                f"-pitch {{{um(RAIL_PITCH)}}} -offset {{0}} -followpins"]
     stripes += [f"add_pdn_stripe -grid {{grid}} -layer {{{layer}}} -width {{{um(width)}}} -pitch {{{um(pitch)}}} "
                 f"-offset {{{um(offset)}}}" for layer, (width, pitch, offset) in STRAPS.items()]
     return "\n".join([
+        *LIFT,
         "add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPWR$} -power",
         "add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {^VPB$}",
         "add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VGND$} -ground",
         "add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {^VNB$}",
         "global_connect",
+        RESTORE,
         "set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}",
         "define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met5}",
         *stripes,
         "add_pdn_connect -grid {grid} -layers {met1 met4}",
         "add_pdn_connect -grid {grid} -layers {met4 met5}",
         ""])
-
-
-def tapcell():
-    return (f"tapcell -distance {um(TAP_DISTANCE)} -tapcell_master $::env(TAP_CELL_NAME) "
-            "-endcap_master $::env(TAP_CELL_NAME)\n")
 
 
 def fastroute():
@@ -94,8 +97,8 @@ def config(folder, lib, gds):
         f"export GDS_FILES = {' '.join(str(path) for path in gds)}",
         f"export PLACE_SITE = {template.SITE_NAME}",
         "export TAP_CELL_NAME = TAP",
-        f"export TAPCELL_TCL = {folder}/tapcell.tcl",
-        "export FILL_CELLS = TAP",
+        f"export TAPCELL_TCL = {TAP_SCRIPT.resolve()}",
+        f"export FILL_CELLS = {' '.join(FILLS)}",
         "export DONT_USE_CELLS =",
         f"export PDN_TCL = {folder}/pdn.tcl",
         f"export MAKE_TRACKS = {folder}/make_tracks.tcl",
@@ -113,7 +116,8 @@ def config(folder, lib, gds):
 
 
 def write(folder, cells, lef_folder, lib, gds_folder):
-    """The platform in `folder`: merged LEF, tracks, taps, supply grid, routing layers and config.mk."""
+    """The platform in `folder`: merged LEF, tracks, supply grid, routing layers and config.mk. The taps
+    go at the sites each design's TAP_SITES names."""
     folder = Path(folder).resolve()
     root = os.environ.get("PDK_ROOT")
     flow = os.environ.get("FLOW_HOME")
@@ -131,7 +135,6 @@ def write(folder, cells, lef_folder, lib, gds_folder):
     (folder / "lef" / f"{NAME}.lef").write_text(merged_lef(lef_folder, cells))
     (folder / "make_tracks.tcl").write_text(tracks())
     (folder / "pdn.tcl").write_text(pdn())
-    (folder / "tapcell.tcl").write_text(tapcell())
     (folder / "fastroute.tcl").write_text(fastroute())
     for source, target in FLOW_FILES.items():
         shutil.copyfile(Path(flow) / "platforms" / "sky130hd" / source, folder / target)

@@ -3,19 +3,26 @@
 # ------------------------------------------------------------------
 """The partial product pp[n i + j] is a[j] b[i]. Baugh-Wooley complements
 the products with exactly one sign bit and adds a one in columns n and
-2n - 1. Each one is folded into its column: x + 1 leaves a sum of !x and
-a carry of x. Inversions are kept on the bits and drawn as inverters only
-where a net is needed."""
+2n - 1, which a TIE cell supplies as a bit of its column. Inversions are
+kept on the bits and drawn as inverters only where a net is needed."""
 
 from dataclasses import dataclass, field
 
 from ..errors import CellError
 
-GENERIC = {"full_adder": (("a", "b", "cin"), ("sum", "cout")),
-           "half_adder": (("a", "b"), ("sum", "cout")),
-           "inverter": (("a",), ("y",))}
+ADDER = (("a", "b", "cin"), ("sum", "cout"))
+GENERIC = {"full_adder":       ADDER,
+           "full_adder_chain": ADDER,
+           "full_adder_port":  ADDER,
+           "half_adder":       (("a", "b"), ("sum", "cout")),
+           "inverter":         (("a",), ("y",)),
+           "inverter_port":    (("a",), ("y",)),
+           "buffer":           (("a",), ("y",)),
+           "tie":              ((), ("one",))}
 
-PREFIXES = {"full_adder": "fa", "half_adder": "ha"}
+PREFIXES = {"full_adder": "fa", "full_adder_chain": "chain", "full_adder_port": "port", "half_adder": "ha",
+            "inverter": "inv", "inverter_port": "drive", "buffer": "buf", "tie": "tie"}
+FULL_ADDERS = ("full_adder", "full_adder_chain", "full_adder_port")
 DADDA_FIRST = 2
 
 
@@ -35,24 +42,34 @@ class Tree:
     inverses: dict = field(default_factory=dict)
     outputs: list = field(default_factory=list)
 
+    def place(self, module, inputs):
+        """An instance of a generic module on the given nets; returns its output nets."""
+        name = f"{PREFIXES[module]}{sum(1 for item in self.instances if item[0] == module)}"
+        ports, results = GENERIC[module]
+        pins = dict(zip(ports, inputs))
+        pins.update((port, f"{name}_{port[0]}") for port in results)
+        self.instances.append((module, name, pins))
+        return [pins[port] for port in results]
+
     def net(self, bit):
         """The net carrying a bit, with an inverter where the bit is inverted (one for each net)."""
         if not bit.inverted:
             return bit.net
         if bit.net not in self.inverses:
-            name = f"inv{len(self.inverses)}"
-            self.inverses[bit.net] = f"{name}_y"
-            self.instances.append(("inverter", name, {"a": bit.net, "y": f"{name}_y"}))
+            self.inverses[bit.net] = self.place("inverter", [bit.net])[0]
         return self.inverses[bit.net]
 
-    def add(self, bits):
+    def add(self, bits, module=None):
         """A full adder on three bits, or a half adder on two: (sum, carry)."""
-        module = {3: "full_adder", 2: "half_adder"}[len(bits)]
-        name = f"{PREFIXES[module]}{sum(1 for item in self.instances if item[0] == module)}"
-        pins = dict(zip(GENERIC[module][0], (self.net(bit) for bit in bits)))
-        pins.update(sum=f"{name}_s", cout=f"{name}_c")
-        self.instances.append((module, name, pins))
-        return Bit(f"{name}_s"), Bit(f"{name}_c")
+        module = module or {3: "full_adder", 2: "half_adder"}[len(bits)]
+        total, carry = self.place(module, [self.net(bit) for bit in bits])
+        return Bit(total), Bit(carry)
+
+    def one(self):
+        return Bit(self.place("tie", [])[0])
+
+    def drivers(self):
+        return {pins[port]: module for module, _, pins in self.instances for port in GENERIC[module][1]}
 
 
 def partial_products(width):
@@ -107,14 +124,23 @@ def reduce(tree, columns):
 
 def ripple(tree, columns, constants):
     """The final two rows, carries rippling up. A constant one left in a column is folded into the
-    column's sum x, which then sends x up beside the adder's own carry."""
+    column's sum x, which then sends x up beside the adder's own carry. The full adders form the
+    carry chain, and the most significant of them is the port adder."""
+    sizes, carries = [], 0
+    for column, bits in enumerate(columns):
+        size = len(bits) + carries
+        if not size or size > 3:
+            raise CellError(f"column {column} holds {size} bits and carries, which no single adder takes")
+        sizes.append(size)
+        carries = (size > 1) + (column in constants)
+    last = max((column for column, size in enumerate(sizes) if size == 3), default=None)
+
     incoming, product = [], []
     for column, bits in enumerate(columns):
         bits, incoming = bits + incoming, []
-        if not bits or len(bits) > 3:
-            raise CellError(f"column {column} holds {len(bits)} bits and carries, which no single adder takes")
         if len(bits) > 1:
-            total, carry = tree.add(bits)
+            module = None if len(bits) == 2 else "full_adder_port" if column == last else "full_adder_chain"
+            total, carry = tree.add(bits, module)
             bits = [total]
             incoming.append(carry)
         if column in constants:
@@ -125,16 +151,24 @@ def ripple(tree, columns, constants):
     return product
 
 
-def build(width=8):
-    """The reduction of a signed width-by-width product: a Tree whose outputs are the 2 width product bits."""
+def build(width=8, constants="tie"):
+    """The reduction of a signed width-by-width product: a Tree whose outputs are the 2 width product bits.
+    The constant ones come from TIE cells, or with constants="fold" are folded into their columns."""
     if not isinstance(width, int) or width < 2:
         raise CellError(f"a multiplier needs a width of 2 or more, not {width!r}")
+    if constants not in ("tie", "fold"):
+        raise CellError(f"the constant ones are tied or folded, not {constants!r}")
     tree = Tree(width)
-    columns, constants = partial_products(width)
-    pending = [column for column in constants if not fold(columns, column)]
+    columns, ones = partial_products(width)
+    if constants == "tie":
+        for column in ones:
+            columns[column].append(tree.one())
+        pending = []
+    else:
+        pending = [column for column in ones if not fold(columns, column)]
     reduce(tree, columns)
     product = ripple(tree, columns, set(pending))
-    nets = [buffered(tree, bit) for bit in product]
+    nets = [driven(tree, bit) for bit in product]
     if len(set(nets)) != len(nets):
         raise CellError("two product bits share a net")
     renamed = {net: f"product[{index}]" for index, net in enumerate(nets)}
@@ -144,22 +178,34 @@ def build(width=8):
     return tree
 
 
-def buffered(tree, bit):
-    """The net of an output bit. An input that would reach an output unchanged goes through two inverters,
-    so that no net joins two ports."""
-    if not bit.inverted and bit.net.startswith("pp["):
-        return tree.net(~Bit(tree.net(~bit)))
-    return tree.net(bit)
+def driven(tree, bit):
+    """The net of a product bit, driven at drive 2 or more. A full adder's sum drives its port, a half
+    adder's sum or a tie goes through a buffer, an inverted bit through the port inverter, and an input
+    through an inverter and the port inverter, so that no net joins two ports."""
+    module = tree.drivers().get(bit.net)
+    if bit.inverted:
+        return tree.place("inverter_port", [tree.net(Bit(bit.net))])[0]
+    if module is None:
+        return tree.place("inverter_port", [tree.net(~bit)])[0]
+    if module in FULL_ADDERS:
+        return bit.net
+    return tree.place("buffer", [bit.net])[0]
 
 
 # ------------------------------------------------------------------
 #  Verilog
 # ------------------------------------------------------------------
 
+ADDER_MODEL = "    assign sum = a ^ b ^ cin;\n    assign cout = (a & b) | (a & cin) | (b & cin);"
 MODELS = {
-    "full_adder": "    assign sum = a ^ b ^ cin;\n    assign cout = (a & b) | (a & cin) | (b & cin);",
-    "half_adder": "    assign sum = a ^ b;\n    assign cout = a & b;",
-    "inverter": "    assign y = ~a;",
+    "full_adder":       ADDER_MODEL,
+    "full_adder_chain": ADDER_MODEL,
+    "full_adder_port":  ADDER_MODEL,
+    "half_adder":       "    assign sum = a ^ b;\n    assign cout = a & b;",
+    "inverter":         "    assign y = ~a;",
+    "inverter_port":    "    assign y = ~a;",
+    "buffer":           "    assign y = a;",
+    "tie":              "    assign one = 1'b1;",
 }
 
 
@@ -177,9 +223,9 @@ def verilog(tree, top):
         lines.append(f"    {module} {name} ({ports});")
     lines += ["endmodule", ""]
     for module, (inputs, outputs) in GENERIC.items():
-        lines += [f"module {module} ({', '.join(inputs + outputs)});",
-                  f"    input  {', '.join(inputs)};", f"    output {', '.join(outputs)};",
-                  MODELS[module], "endmodule", ""]
+        lines += [f"module {module} ({', '.join(inputs + outputs)});"]
+        lines += [f"    input  {', '.join(inputs)};"] if inputs else []
+        lines += [f"    output {', '.join(outputs)};", MODELS[module], "endmodule", ""]
     return "\n".join(lines)
 
 

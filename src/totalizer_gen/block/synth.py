@@ -10,7 +10,9 @@ from pathlib import Path
 from ..errors import CellError
 
 MAP = Path(__file__).with_name("cells_map.v")
-MASTERS = ("INV_1", "HA_1", "FA_1")
+MASTERS = ("INV_1", "INV_4", "BUF_2", "TIE", "HA_1", "FA_1", "FA_2", "FA_4")
+# Masters the generator places by name; the flow keeps those instances as they are
+NAMED = ("INV_4", "BUF_2", "TIE", "FA_2", "FA_4")
 
 INSTANCE = re.compile(r"^\s*(\\?[A-Za-z_][\w$]*)\s+(\\?[^\s(]+)\s*\(")
 KEYWORDS = {"module", "input", "output", "wire", "assign", "endmodule", "inout", "reg"}
@@ -50,8 +52,8 @@ def run(source, liberty, top, folder):
     return netlist
 
 
-def masters(netlist, top):
-    """{master: count} of the top module's instances in a flat netlist written by Yosys."""
+def instances(netlist, top):
+    """{instance: master} of the top module's instances in a flat netlist written by Yosys or OpenROAD."""
     try:
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
@@ -66,10 +68,25 @@ def masters(netlist, top):
             break
         match = INSTANCE.match(line)
         if match and match.group(1) not in KEYWORDS:
-            found[match.group(1)] = found.get(match.group(1), 0) + 1
+            name = match.group(2).lstrip("\\")
+            if name in found:
+                raise CellError(f"block netlist: instance {name} appears twice in {netlist}")
+            found[name] = match.group(1)
     if not closed:
         raise CellError(f"block netlist: module {top} in {netlist} has no endmodule")
     return found
+
+
+def masters(netlist, top):
+    """{master: count} of the top module's instances."""
+    return tally(instances(netlist, top))
+
+
+def tally(found):
+    counts = {}
+    for master in found.values():
+        counts[master] = counts.get(master, 0) + 1
+    return counts
 
 
 def require_library(found, allowed=MASTERS):
@@ -80,3 +97,28 @@ def require_library(found, allowed=MASTERS):
     if not found:
         raise CellError("block netlist: no instance found")
     return found
+
+
+def compare(mapped, routed, named=NAMED):
+    """What the flow changed between two {instance: master} tables: (lines, faults). Instances the
+    resizer added or resized are listed. A mapped instance that is gone, or an instance placed by
+    name whose master changed, is a fault."""
+    added, resized, faults = {}, [], []
+    gone = sorted(set(mapped) - set(routed))
+    if gone:
+        faults.append(f"{len(gone)} mapped instances are not in the routed netlist: {', '.join(gone[:5])}")
+    for name, master in sorted(routed.items()):
+        if name not in mapped:
+            added.setdefault(master, []).append(name)
+        elif mapped[name] != master:
+            resized.append(f"{name} {mapped[name]} to {master}")
+            if mapped[name] in named:
+                faults.append(f"{name} changed from {mapped[name]} to {master}, though placed by name")
+    lines = [f"added {len(names)} {master} ({shortened(names)})" for master, names in sorted(added.items())]
+    if resized:
+        lines.append(f"resized {len(resized)} ({shortened(resized)})")
+    return lines or ["nothing added, resized or removed"], faults
+
+
+def shortened(items, shown=4):
+    return ", ".join(items[:shown]) + (", ..." if len(items) > shown else "")

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------
 #  taps.py : tap spacing in every row of a placed block
 # ------------------------------------------------------------------
-"""Every TAP counts, whether the tap step or the fill step placed it.
-Between two taps a row may run at most TAP_PITCH_MAX; from a row's end
+"""Between two taps a row may run at most TAP_PITCH_MAX; from a row's end
 to its first tap at most half of that, so that no point of a row lies
-farther than half the pitch from a tap."""
+farther than half the pitch from a tap. After fill, every site of every
+row must be covered, because a gap of one or two sites would split the
+nwell under its minimum width (nwell.2a)."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +19,7 @@ ROW = re.compile(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)
 COMPONENT = re.compile(r"^-\s+(\S+)\s+(\S+)\s+.*\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)\s*;$")
 UNPLACED = re.compile(r"^-\s+\S+\s+\S+(\s+\+\s+SOURCE\s+\S+)?\s*;$")
 UNITS = re.compile(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;$")
+SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -102,3 +105,65 @@ def check(path, pitch=template.TAP_PITCH_MAX, tap="TAP", tap_width=template.SITE
                               f"from x = {template.um(start)} to {template.um(end)} um, over the "
                               f"{template.um(limits[kind])} um allowed {'at a row end' if kind == 'end' else 'between taps'}")
     return faults, widest
+
+
+# ------------------------------------------------------------------
+#  Tap plan
+# ------------------------------------------------------------------
+
+def plan(sites, pitch=template.TAP_PITCH_MAX, site=template.SITE_WIDTH):
+    """Site indices of the fewest one-site taps that hold a row of `sites` sites within the limits,
+    the free sites shared out with half shares at the row ends."""
+    if sites < 1:
+        raise CellError(f"tap plan: a row of {sites} sites")
+    limits = {"end": pitch // 2 // site, "between": pitch // site}
+    count = max(1, math.ceil(sites * site / (pitch + site)))
+    while count <= sites:
+        free = sites - count
+        places = [round(free * (2 * index + 1) / (2 * count)) + index for index in range(count)]
+        stretches = [("end", places[0])] + [("between", right - left - 1) for left, right in zip(places, places[1:])]
+        stretches.append(("end", sites - places[-1] - 1))
+        if all(length <= limits[kind] for kind, length in stretches):
+            return places
+        count += 1
+    raise CellError(f"tap plan: no plan holds a row of {sites} sites")
+
+
+# ------------------------------------------------------------------
+#  Filled rows
+# ------------------------------------------------------------------
+
+def widths(lef_folder, masters):
+    """{master: width in nm} from each master's LEF SIZE line."""
+    found = {}
+    for master in masters:
+        path = Path(lef_folder) / f"{master}.lef"
+        try:
+            match = SIZE.search(path.read_text())
+        except OSError as error:
+            raise CellError(f"fill check: {path} cannot be read ({error.strerror})") from None
+        if not match:
+            raise CellError(f"fill check: {path} has no SIZE line")
+        found[master] = round(float(match.group(1)) * 1000)
+    return found
+
+
+def empty(path, lef_folder):
+    """(stretches, {master: count}): every stretch of a row that no component covers, as
+    (row, start, end) in nm, and the count of each master in the DEF."""
+    rows, components = read(path, placed=True)
+    masters = {master for _, master, _, _ in components}
+    size = widths(lef_folder, sorted(masters))
+    counts = {master: sum(1 for _, each, _, _ in components if each == master) for master in sorted(masters)}
+    found = []
+    for row in rows:
+        spans = sorted((x, x + size[master]) for _, master, x, y in components
+                       if y == row.y and row.x <= x < row.x + row.length)
+        reached = row.x
+        for start, end in spans:
+            if start > reached:
+                found.append((row.name, reached, start))
+            reached = max(reached, end)
+        if reached < row.x + row.length:
+            found.append((row.name, reached, row.x + row.length))
+    return found, counts

@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import catalogue, sizing
 from ..errors import CellError
 from ..topology import function
-from . import cases, corners, grid as grids, record, sessions, side_states
+from . import cases, corners, grid as grids, record, sessions, side_states, tie
 from .bench import Cell
 
 
@@ -30,20 +30,37 @@ def area_of(lef_path, name):
     return round(float(found.group(1)) * float(found.group(2)), 6)
 
 
-def logic_cells(cells_file, out, names=None):
-    """(entry, function, Cell) of every listed cell with an output, or of those named.
-    A cell whose characterisation waits for something is left out unless named."""
+def chosen_entries(cells_file, names=None):
+    """Entries of the named cells, or of every listed cell whose characterisation waits for
+    nothing."""
     entries = catalogue.read(cells_file)
-    chosen = [catalogue.find(entries, name) for name in names] if names else \
-        [entry for entry in entries if not entry.waits]
+    if names:
+        return [catalogue.find(entries, name) for name in names]
+    return [entry for entry in entries if not entry.waits]
+
+
+def logic_cells(cells_file, out, names=None):
+    """(entry, function, Cell) of every listed cell with an output but a tie cell, or of those
+    named. A cell whose characterisation waits for something is left out unless named."""
     found = []
-    for entry in chosen:
+    for entry in chosen_entries(cells_file, names):
         spec = function(entry.function)
-        if not spec.outputs:
+        if not spec.outputs or spec.role == "tie":
             continue
         netlist = Path(out) / "extracted" / f"{entry.name}.spice"
         cell = Cell.from_netlist(entry.name, netlist, spec.inputs, spec.outputs, spec.logic)
         found.append((entry, spec, cell))
+    return found
+
+
+def tie_cells(cells_file, out, names=None):
+    """(entry, Tie) of every listed tie cell, or of those named."""
+    found = []
+    for entry in chosen_entries(cells_file, names):
+        spec = function(entry.function)
+        if spec.role == "tie":
+            netlist = Path(out) / "extracted" / f"{entry.name}.spice"
+            found.append((entry, tie.Tie.from_netlist(entry.name, netlist, spec.outputs, spec.logic)))
     return found
 
 
@@ -64,7 +81,7 @@ def characterise(cells_file, out, names=None, corner_names=None, workers=None, s
     second walks the rest of the timing grid through the slowest side states that the first
     found, where that walk is shorter than the walk of every single change. Each round shares
     a corner's work among as many sessions as there are workers, each loading the models once.
-    Returns {stage: seconds}."""
+    Tie cells take a session of their own at each corner. Returns {stage: seconds}."""
     out = Path(out)
     started = time.monotonic()
     client = None
@@ -73,44 +90,14 @@ def characterise(cells_file, out, names=None, corner_names=None, workers=None, s
         client = cluster.connect(scheduler)
     try:
         chosen = logic_cells(cells_file, out, names)
+        ties = tie_cells(cells_file, out, names)
         found_corners = [corner for corner in corners.read() if not corner_names or corner["name"] in corner_names]
         workers = workers or sessions.cores()
         plan = [(corner, entry, spec, cell, grids.grid(entry.drive, size))
                 for corner in found_corners for entry, spec, cell in chosen]
-        for corner in found_corners:
-            for folder in sorted((out / "char" / corner["name"]).glob("*")):
-                if folder.is_dir() and ROUND_FOLDER.fullmatch(folder.name):
-                    shutil.rmtree(folder)
-        template = side_states.template(size)
-
-        def first(corner, entry, cell, grid):
-            return [*(sessions.Part(cell, entry.drive, grid, row, columns=tuple(template)) for row in template),
-                    sessions.Part(cell, entry.drive, grid)]
-
-        grouped, count = _round(plan, first, out, "first", workers, client)
-
-        walked = {}
-
-        def second(corner, entry, cell, grid):
-            points = {}
-            for found in grouped[(corner["name"], entry.name, "grid")]:
-                points.update(found)
-            walk = tuple(side_states.reduced_walk(points, cell))
-            if len(walk) >= len(side_states.full_walk(cell)):
-                walk = None
-            walked[(corner["name"], entry.name)] = len(walk or side_states.full_walk(cell)) - 1
-            parts = []
-            for row in range(len(grid.slews)):
-                columns = tuple(column for column in range(len(grid.loads))
-                                if not side_states.is_template((row, column), size))
-                if columns:
-                    parts.append(sessions.Part(cell, entry.drive, grid, row, columns=columns, walk=walk))
-            return parts
-
-        rest, more = _round(plan, second, out, "second", workers, client)
-        for key, found in rest.items():
-            grouped.setdefault(key, []).extend(found)
-        count += more
+        grouped, count, walked = _logic(plan, found_corners, out, size, workers, client) if plan else ({}, 0, {})
+        tied = _ties(ties, found_corners, out, workers, client)
+        count += len(tied)
     finally:
         if client is not None:
             client.close()
@@ -130,8 +117,66 @@ def characterise(cells_file, out, names=None, corner_names=None, workers=None, s
                  f"load {grid.datasheet[1]} pF", *cases.describe(spec, picked, cases.extremes(case_changes))]
         written.append(folder / f"{entry.name}.cases.txt")
         written[-1].write_text("\n".join(lines) + "\n")
+    tie_lines = []
+    for corner, entry, cell, (drive, leaked) in tied:
+        area = area_of(out / "lef" / f"{entry.name}.lef", entry.name)
+        found = tie.assemble(cell, corner, drive, leaked, area)
+        tie.write(found, out / "char" / corner["name"])
+        tie_lines += tie.describe(found)
     return {"characterisation": time.monotonic() - started, "sessions": count, "workers": workers,
-            "cases": written, "walks": walked}
+            "cases": written, "walks": walked, "ties": tie_lines}
+
+
+def _logic(plan, found_corners, out, size, workers, client):
+    """Both rounds of the planned logic cells. Returns ({(corner, cell, kind): [result]}, the
+    number of sessions, {(corner, cell): changes a point off the power template})."""
+    for corner in found_corners:
+        for folder in sorted((out / "char" / corner["name"]).glob("*")):
+            if folder.is_dir() and ROUND_FOLDER.fullmatch(folder.name):
+                shutil.rmtree(folder)
+    template = side_states.template(size)
+
+    def first(corner, entry, cell, grid):
+        return [*(sessions.Part(cell, entry.drive, grid, row, columns=tuple(template)) for row in template),
+                sessions.Part(cell, entry.drive, grid)]
+
+    grouped, count = _round(plan, first, out, "first", workers, client)
+
+    walked = {}
+
+    def second(corner, entry, cell, grid):
+        points = {}
+        for found in grouped[(corner["name"], entry.name, "grid")]:
+            points.update(found)
+        walk = tuple(side_states.reduced_walk(points, cell))
+        if len(walk) >= len(side_states.full_walk(cell)):
+            walk = None
+        walked[(corner["name"], entry.name)] = len(walk or side_states.full_walk(cell)) - 1
+        parts = []
+        for row in range(len(grid.slews)):
+            columns = tuple(column for column in range(len(grid.loads))
+                            if not side_states.is_template((row, column), size))
+            if columns:
+                parts.append(sessions.Part(cell, entry.drive, grid, row, columns=columns, walk=walk))
+        return parts
+
+    rest, more = _round(plan, second, out, "second", workers, client)
+    for key, found in rest.items():
+        grouped.setdefault(key, []).extend(found)
+    return grouped, count + more, walked
+
+
+def _ties(ties, found_corners, out, workers, client):
+    """[(corner, entry, Tie, (drive, leakage))] of every tie cell at every corner, a session
+    each, in a folder of its own that is cleared first."""
+    plan = [(corner, entry, cell) for corner in found_corners for entry, cell in ties]
+    jobs = []
+    for corner, entry, cell in plan:
+        folder = out.resolve() / "char" / corner["name"] / tie.FOLDER / entry.name
+        shutil.rmtree(folder, ignore_errors=True)
+        jobs.append((tie.session, (cell, corner, folder)))
+    results = sessions.run_all(jobs, workers, client) if jobs else []
+    return [(*planned, result) for planned, result in zip(plan, results)]
 
 
 def _round(plan, parts_of, out, name, workers, client):

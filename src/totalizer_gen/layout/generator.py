@@ -405,7 +405,7 @@ def external(placed, found_ports):
                 seen.setdefault((kind, node), set()).add(index + side)
     needed = set()
     for (kind, node), places in seen.items():
-        if node in gates or node in found_ports or len(places) > 1:
+        if node in gates or node in found_ports or node in RAILS.values() or len(places) > 1:
             needed.add((kind, node))
     return needed
 
@@ -1063,15 +1063,27 @@ def tap(name):
 
 
 # ------------------------------------------------------------------
+#  Fill, one or two sites
+# ------------------------------------------------------------------
+
+def fill(name, sites):
+    """Nothing of the route's own: post.finish adds the rails, the nwell and a logic cell's
+    implants, so a fill keeps the wells and implants of its neighbours whole."""
+    if sites < 1:
+        raise CellError(f"{name}: a fill needs one site or more, not {sites}")
+    return Drawing(name, sites=sites, role="fill")
+
+
+# ------------------------------------------------------------------
 #  Dispatch
 # ------------------------------------------------------------------
 
 def draw(name, found, devices, check=None):
-    if found.role == "tap":
-        drawing = tap(name)
+    if found.role in ("tap", "fill"):
+        drawing = tap(name) if found.role == "tap" else fill(name, found.sites)
         if check is not None:
             check(drawing)
         return drawing
-    if not found.stages:
+    if not found.stages and not found.held:
         raise CellError(f"{name}: {found.name} has no stages to draw")
     return cell(name, found, devices, check)

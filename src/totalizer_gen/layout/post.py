@@ -159,7 +159,7 @@ def pins(cell, width, points, role):
     label_x = template.COLUMN_TRACK_FIRST
     add(cell, layers.MET1_LABEL, db.Text("VGND", label_x, 0))
     add(cell, layers.MET1_LABEL, db.Text("VPWR", label_x, template.HEIGHT))
-    if role != "tap":
+    if role == "logic":
         add(cell, layers.NWELL_LABEL, db.Text("VPB", label_x, template.HEIGHT))
         add(cell, layers.PWELL_LABEL, db.Text("VNB", label_x, 0))
 
