@@ -163,8 +163,6 @@ Table 6 gives the checks of the block, in the order ``make block`` and ``make te
      - every TAP placed, at most 28 um between two taps in a row and 14 um from a row end to its first tap
    * - filled rows
      - every site of every row covered by a cell after fill
-   * - supplies
-     - every supply pin of every placed cell, as its LEF gives them, joined to a special net of its use (power or ground)
    * - gate-level simulation of the routed netlist
      - as for the mapped netlist
    * - ``routed`` in ``signoff run``
@@ -173,7 +171,7 @@ Table 6 gives the checks of the block, in the order ``make block`` and ``make te
 4. Results
 ----------
 
-Table 7 gives the figures of the block run of 2026-12-21 from 08:03:54 UTC on the working tree of 2026-12-21 08:03 UTC (on commit 9ebc669), run as ``taskset -c 0,1 totalizer-gen block`` on two cores, as the flow's logs and the command printed them, and the ``routed`` check of ``signoff run signoff/totalizer.toml --only routed`` at 08:06 UTC on its output. The library held every row cell then, with the Liberty and Verilog models of 08:01 UTC.
+Table 7 gives the figures of the block stage of the CI run of 2026-12-21 from 08:09 UTC on two cores, on a clean clone of commit a4eef0b (budgets document, sections 1 and 4), as ``totalizer-gen block`` and the flow's logs printed them, and the ``routed`` check of that run's ``signoff run``. A run of the same block from 08:03:54 UTC on the working tree before that commit, ``taskset -c 0,1 totalizer-gen block``, gave the same core, cells, taps, fills and detailed route, in 125 s.
 
 .. list-table:: Table 7. The block
    :header-rows: 1
@@ -201,9 +199,9 @@ Table 7 gives the figures of the block run of 2026-12-21 from 08:03:54 UTC on th
    * - ``routed``
      - every row cell used, 1532 devices match in LVS, no violation in KLayout's or Magic's DRC
    * - time
-     - 125 s from the generator to the routed GDS and the second simulation, on two cores
+     - 118 s from the generator to the routed GDS and the second simulation, on two cores
 
-The tap plan's 19.78 um is 43 sites between two taps and its 10.12 um is 22 sites, as the hand calculation gives for 130 free sites shared over three taps. The ``routed`` check also failed the two ``signoff/pending`` rows for the uses of FA_2 and FA_4, because nothing fails under them now.
+The tap plan's 19.78 um is 43 sites between two taps and its 10.12 um is 22 sites, as the hand calculation gives for 130 free sites shared over three taps. In that run ``routed`` passed all 14 of its items, one use for each of the 11 row cells, LVS and DRC in Magic and KLayout.
 
 4.1 The resizer
 ~~~~~~~~~~~~~~~

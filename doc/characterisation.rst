@@ -354,6 +354,6 @@ The transient at the interpolated limit gives the limit itself to four figures, 
 
 In a sign-off run of 2026-12-21 07:53:21 UTC (logic, liberty and arcs, on a copy of the configuration listing TIE, FILL1 and FILL2 with the Liberty of the run above), the logic check simulated TIE's one state at both corners and found HI and LO at the levels that the Verilog and the Liberty function give. The liberty check passed its pins, area and function and found no arc missing. The arcs check had no arc of TIE to simulate and noted it, so its ``max_capacitance`` and leakage are not simulated by sign-off. ``totalizer-gen bench tie`` simulates them again under signoff, with the characteriser's deck on signoff's netlist and models at the corner that signoff sets, and reads the limits from ``lib/totalizer__CORNER.lib`` (``--lib`` names another folder). It checks that the written figures hold, while the method itself is checked by the tests above. It prints each output's level with 1 uA drawn, as a share of the supply (``hi_level_share``, ``lo_level_share``), its 20 to 80 % time at the Liberty's ``max_capacitance`` over the Liberty's ``max_transition`` (``hi_transition_over_limit``, ``lo_transition_over_limit``), its resistance in kOhm, and the size of the leakage reading over ``cell_leakage_power`` (``leakage_over_liberty``).
 
-FILL1 and FILL2 hold no device, and like TAP carry only their area from the LEF and the VGND and VPWR supply pins in the Liberty, and no Verilog model. ``totalizer-gen bench fill`` counts the devices in signoff's netlist of a fill (``devices``) and prints the current that VPWR gives it at DC (``supply_na``, in nA).
+FILL1 and FILL2 hold no device, and like TAP carry only their area from the LEF and the VGND and VPWR supply pins in the Liberty, and no Verilog model. ``totalizer-gen bench fill`` counts the devices in signoff's netlist of a fill (``devices``) and prints the current that VPWR gives it at DC (``supply_na``, in nA). The library's sign-off configuration names this bench for TAP, FILL1 and FILL2 as the stated bench that stands in for logic and arcs of a cell with no logic, with rows of no device and at most 1 pA from VPWR, and the tie bench with rows on TIE's levels at 1 uA, its transition at each ``max_capacitance`` within 5 % of ``max_transition``, and its leakage reading under the Liberty's bound. In the ``signoff run`` of the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b every one of those rows passed at both corners, logic passed TIE at both corners, and arcs noted that TIE has no arc to simulate.
 
 The energy check of section 4 finds no internal-power table in TIE, TAP, FILL1 or FILL2 and names them in a note line, since none has an input. A cell with an input but no internal-power table fails the check. The check of 2026-12-21 from 07:45:43 UTC passed 504 of 504 table entries with TIE in the library.

@@ -49,12 +49,12 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - No net of the reduction tree calls for FA_2 or FA_4, so ``routed`` misses them.
      - high
      - The block generator places FA_2, FA_4, BUF_2 and INV_4 by name, marked dont_touch.
-     - in part: ``tests/test_block.py`` counts the masters of the first block's synthesised netlist before placement (48 FA_1, 15 HA_1, 17 INV_1), and ``make block`` counts them again in the routed netlist. FA_2 and FA_4 are drawn and pass every check of their own (``signoff run`` of 2026-12-21 01:54 UTC, and CI's in the run of 2026-12-21 from 02:09 UTC on commit e8473cb), but the block generator places none of FA_2, FA_4, BUF_2 and INV_4 by name, so ``routed`` fails on the uses of FA_2 and FA_4. That part waits for the block of step 8 and stands in ``signoff/pending`` as ``totalizer:routed:uses/FA_2``, ``totalizer:routed:uses/FA_4`` and ``project:review:F7_named_drives``
+     - ``tests/test_block.py`` (the mapped netlist's masters, 36 FA_1, 12 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2 and 2 TIE, and the instances of FA_2, FA_4, INV_4, BUF_2 and TIE exactly those the generator named); ``make block``, which marks those 18 instances dont_touch before the flow's first resizer step, finds them kept at each later stage, and fails on a mapped instance missing from the routed netlist or a kept one whose cell changed; ``routed`` in the ``signoff run`` of the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b (every row cell used, DRC and LVS of the routed block). FA_4 and INV_4 stand on product outputs that FA_2 and BUF_2 would serve, so that the block uses them (routed block document, section 1)
    * - F8
      - The first block has no filler and no TIE; narrow gaps split the nwell (nwell.2a) and the constants have no source.
      - high
-     - TAP fills the rows, and each constant one is folded into its column.
-     - ``routed`` in CI's ``signoff run`` on the first block (DRC in KLayout and Magic, LVS, every row cell used); ``tests/test_block.py`` (every signed product of the generated reduction at widths 2 to 5 and 8, no constant in the netlist); the routed block document, section 4
+     - TAP fills the first block's rows, and each constant one is folded into its column. Since step 8, TIE supplies each constant one, FILL1 and FILL2 fill every gap after routing, and TAP stands only at the sites the 28 um tap rule needs.
+     - the first block: ``routed`` in CI's ``signoff run`` (DRC in KLayout and Magic, LVS, every row cell used). The block of step 8: ``routed`` in the ``signoff run`` of the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b, on a block with 2 TIE, 48 TAP, 45 FILL1 and 488 FILL2; ``make block``, which fails on a stretch of a row that no cell covers after fill and on a stretch past the tap rule; ``tests/test_block.py`` (every signed product of the generated reduction at widths 2 to 5 and 8 with the ones tied and folded, the tap plan and the fill check just inside and past their limits); the routed block document, section 4
    * - F9
      - CMPR42_1 with CIN on the fastest input slows the cell to make the CIN and X4 swap visible.
      - medium
@@ -161,7 +161,7 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
 4. Third round
 --------------
 
-The first drawn adders changed the plan's template, sizing, layout, studies and order of work. A review of those sections raised rows R9 to R13, all of which held on checking. Table 4 keeps each row with the test or run that covers it. R9's step 8 part, the characteriser's budget on a projection that counts CMPR42_1's own changes, is measured, and its projection is over the line, so R9 stands in ``signoff/pending`` with that figure and with step 9 (CMPR42_1 and the full block). R11 is covered since FA_4 was built.
+The first drawn adders changed the plan's template, sizing, layout, studies and order of work. A review of those sections raised rows R9 to R13, all of which held on checking. Table 4 keeps each row with the test or run that covers it. R9's step 8 part is built: the characteriser's budget is measured on a projection that counts CMPR42_1's own changes, and a block with every cell drawn so far is routed. The projection is over the line, so R9 stands in ``signoff/pending`` with that figure and with step 9 (CMPR42_1 and the full block). R11 is covered since FA_4 was built.
 
 .. list-table:: Table 4. Third-round findings
    :header-rows: 1
@@ -176,7 +176,7 @@ The first drawn adders changed the plan's template, sizing, layout, studies and 
      - high
      - The order of work put the characterisation budget and the full block before CMPR42_1, which takes 80 % of the projected characterisation time and is needed for a block that uses every core cell.
      - Step 8 brings the characteriser within its budget on a projection that counts CMPR42_1's own changes and routes a block with every cell drawn so far; step 9 measures CMPR42_1 and routes the full block.
-     - in part: the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a, whose characterisation stage took 363 s on two cores for the five cells built, and whose projection for every core cell at three corners, CMPR42_1 at its 160 single-input changes at every grid point and its 992 case changes, is 39.8 min against 12 min (budgets document, section 2). The projection is over its line and CMPR42_1 and the full block wait for step 9, so the row stands in ``signoff/pending``
+     - in part: the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b, whose characterisation stage took 297 s on two cores for the eight cells built (INV_1, INV_4, BUF_2, TIE, HA_1, FA_1, FA_2 and FA_4), whose projection for every core cell at three corners, CMPR42_1 at its 160 single-input changes at every grid point and its 992 case changes, is 31.8 min against 12 min (budgets document, section 2), and whose ``routed`` passed on the block with every row cell drawn so far (routed block document, section 4). The projection is over its line and CMPR42_1 and the full block wait for step 9, so the row stands in ``signoff/pending``
    * - R10
      - high
      - Three rules gave a repaired cell's route, so FA_1 could take a different route under each.

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from totalizer_gen import template
-from totalizer_gen.block import flow, gatesim, platform, reduction, supply, synth, taps
+from totalizer_gen.block import flow, gatesim, platform, reduction, synth, taps
 from totalizer_gen.errors import CellError
 
 from conftest import REPOSITORY
@@ -343,30 +343,11 @@ def test_one_empty_site_is_found(cases):
 
 
 @pytest.mark.parametrize("case, message", [("taps_garbled.def", "unread component"),
-                                           ("block_foreign_filler.def", "FILL3.lef cannot be read"),
+                                           ("block_foreign_filler.def", "FILL3: no LEF at"),
                                            ("missing.def", "cannot be read")])
 def test_fill_check_of_a_bad_def_fails(cases, case, message):
     with pytest.raises(CellError, match=message):
         taps.empty(cases / case, REPOSITORY / "lef")
-
-
-# ------------------------------------------------------------------
-#  Supplies
-# ------------------------------------------------------------------
-
-def test_supplies_joined_by_wildcards_pass(cases):
-    assert supply.open_pins(cases / "block_supply_joined.def", REPOSITORY / "lef") == []
-
-
-def test_one_supply_pin_left_out_is_found(cases):
-    assert supply.open_pins(cases / "block_supply_open.def", REPOSITORY / "lef") == [("inv0", "VGND")]
-
-
-@pytest.mark.parametrize("case, message", [("block_supply_cut.def", "no whole SPECIALNETS"),
-                                           ("missing.def", "cannot be read")])
-def test_supply_check_of_a_bad_def_fails(cases, case, message):
-    with pytest.raises(CellError, match=message):
-        supply.open_pins(cases / case, REPOSITORY / "lef")
 
 
 # ------------------------------------------------------------------

@@ -320,7 +320,7 @@ def test_resistance_is_the_swept_current_near_the_rail(tie_runs):
 
 
 def test_leakage_reading_lies_within_the_floor(tie_runs):
-    # Every device rests with no voltage across it, so by hand the leakage is zero.
+    # Every device rests with no voltage across it, so the expected leakage is zero and the reading is rounding.
     *_, log = tie_runs[:4]
     reading = ngspice.read_values(log, ["leak"])["leak"]
     assert abs(reading) < FLOOR_W

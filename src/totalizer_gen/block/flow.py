@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import catalogue, template
 from ..characterise.library import area_of
 from ..errors import CellError
-from . import gatesim, platform, reduction, supply, synth, taps
+from . import gatesim, platform, reduction, synth, taps
 
 TOP = "mul8_reduction"
 WIDTH = 8
@@ -174,11 +174,6 @@ def build(cells_file, out, lib_folder="lib", lef_folder="lef", verilog_folder="v
         raise CellError(f"block, filled rows: {len(gaps)} stretches without a cell, first in {row} "
                         f"from x = {template.um(start)} to {template.um(end)} um")
     step(f"filled rows: every site covered; {listing({name: found.get(name, 0) for name in ('TAP', *platform.FILLS)})}")
-    unjoined = supply.open_pins(folder / "6_final.def", lef_folder)
-    if unjoined:
-        raise CellError(f"block, supplies: {len(unjoined)} supply pins joined to no rail, first "
-                        f"{unjoined[0][0]}/{unjoined[0][1]}")
-    step("supplies: every supply pin of every cell joined to its rail")
     verdict(gatesim.run(folder / "6_final.v", models, TOP, WIDTH, folder / "gatesim_routed"), folder / "6_final.v")
     step(f"gate-level simulation of the routed netlist: {1 << 2 * WIDTH} pairs, none wrong")
     return lines

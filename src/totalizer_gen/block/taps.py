@@ -13,13 +13,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import template
+from ..characterise.library import size_of
 from ..errors import CellError
 
 ROW = re.compile(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+0\s*;$")
 COMPONENT = re.compile(r"^-\s+(\S+)\s+(\S+)\s+.*\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)\s*;$")
 UNPLACED = re.compile(r"^-\s+\S+\s+\S+(\s+\+\s+SOURCE\s+\S+)?\s*;$")
 UNITS = re.compile(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;$")
-SIZE = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -135,17 +135,7 @@ def plan(sites, pitch=template.TAP_PITCH_MAX, site=template.SITE_WIDTH):
 
 def widths(lef_folder, masters):
     """{master: width in nm} from each master's LEF SIZE line."""
-    found = {}
-    for master in masters:
-        path = Path(lef_folder) / f"{master}.lef"
-        try:
-            match = SIZE.search(path.read_text())
-        except OSError as error:
-            raise CellError(f"fill check: {path} cannot be read ({error.strerror})") from None
-        if not match:
-            raise CellError(f"fill check: {path} has no SIZE line")
-        found[master] = round(float(match.group(1)) * 1000)
-    return found
+    return {master: round(1000 * size_of(Path(lef_folder) / f"{master}.lef", master)[0]) for master in masters}
 
 
 def empty(path, lef_folder):

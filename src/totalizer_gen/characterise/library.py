@@ -19,15 +19,21 @@ from .bench import Cell
 ROUND_FOLDER = re.compile(r"(first|second)\d+")
 
 
-def area_of(lef_path, name):
-    """Cell area in um2 from the SIZE line of its LEF."""
+def size_of(lef_path, name):
+    """(width, height) in um from the SIZE line of a cell's LEF."""
     lef_path = Path(lef_path)
     if not lef_path.is_file():
-        raise CellError(f"{name}: no LEF at {lef_path}, so its area is unknown")
+        raise CellError(f"{name}: no LEF at {lef_path}, so its size is unknown")
     found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef_path.read_text(), re.MULTILINE)
     if not found:
         raise CellError(f"{lef_path}: no SIZE line")
-    return round(float(found.group(1)) * float(found.group(2)), 6)
+    return float(found.group(1)), float(found.group(2))
+
+
+def area_of(lef_path, name):
+    """Cell area in um2 from the SIZE line of its LEF."""
+    width, height = size_of(lef_path, name)
+    return round(width * height, 6)
 
 
 def chosen_entries(cells_file, names=None):

@@ -14,6 +14,11 @@ Each cell is drawn by the route recorded in cells.toml, and by no other. A cell 
 | FA_1 | FA | 1 | own gdstk generator | none | lclayout 0.0.18 draws no multi-device cell clean, and found no route for this sizing from any placement tried in the study's first round, so by the one route rule of architecture section 5 FA_1 takes lclayout+repair or own, whichever draws less by (c) within the delay limit. The least energy of a drawing by lclayout and the repair step within that limit is 49.93 fJ (FA_1_T63_K2), against 40.27 fJ for this sizing by the own route |
 | FA_2 | FA | 2 | own gdstk generator | none | every adder of the library is drawn by the own route, which FA_1 took by the one route rule of architecture section 5; lclayout 0.0.18 drew no multi-device cell clean |
 | FA_4 | FA | 4 | own gdstk generator | none | every adder of the library is drawn by the own route, which FA_1 took by the one route rule of architecture section 5; lclayout 0.0.18 drew no multi-device cell clean, and found no route for FA_1's first-round sizing with the series multiplier patched to 1 |
+| INV_4 | INV | 4 | own gdstk generator | none | lclayout 0.0.18 with the project's tech module stopped in its router with 'Nets without terminals' on INV_4's two finger pairs (totalizer-gen place INV_4, seed 0, 2026-12-21 07:36 UTC), which is a failure by the rule of architecture section 5, and lclayout+repair has no drawing to mend, so INV_4 takes the own route |
+| BUF_2 | BUF | 2 | own gdstk generator | none | lclayout 0.0.18 drew BUF_2 from a fresh placement (seed 0) in 5 sites but not clean (difftap.3, li.5, li.6 and m1.5 markers); the repair step mended it into 6 sites, clean in DRC, LVS and abutment. By the one route rule of architecture section 5 BUF_2 takes the route that draws less by definition (c) at 5 fF, tt: own 20.52 fJ in 4 sites with a worst delay of 132 ps, lclayout+repair 21.37 fJ in 6 sites and 137 ps (both from their signoff extract netlists, 2026-12-21 07:37 UTC) |
+| TIE | TIE | 1 | own gdstk generator | none | lclayout 0.0.18 drew TIE from a fresh placement (seed 0) but not clean (difftap.3, li.5 and li.6 markers), and on the lclayout+repair route the drawing stopped before the repair with no VNB label in lclayout's GDS (2026-12-21 07:36 UTC). By the one route rule of architecture section 5 a cell the repair can't make clean takes the own route |
+| FILL1 | FILL1 | 1 | own gdstk generator | none | no device to place, so there is nothing for lclayout to do; the own generator's finishing step draws the rails, the nwell and the implants |
+| FILL2 | FILL2 | 1 | own gdstk generator | none | no device to place, so there is nothing for lclayout to do; the own generator's finishing step draws the rails, the nwell and the implants |
 
 ## 2. Cells lclayout did not draw clean
 
@@ -21,7 +26,7 @@ No cell of the list is drawn by lclayout.
 
 ## 3. Sign-off figures
 
-Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-21 01:54 UTC, verdict FAIL (build/signoff/totalizer/report.json), beside the figures recorded in cells.toml with the run that measured them.
+Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-21 08:29 UTC, verdict OPEN (build/signoff/totalizer/report.json), beside the figures recorded in cells.toml with the run that measured them.
 
 | cell | area (um2) | wiring (fF) | recorded area (um2) | recorded wiring (fF) | recorded from |
 |------|------------|-------------|---------------------|----------------------|---------------|
@@ -31,3 +36,8 @@ Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-2
 | FA_1 | 33.78 | 14.73 | 33.78 | 14.73 | signoff run 1.6c of 2026-12-20 21:45 UTC |
 | FA_2 | 35.66 | 14.21 | 35.66 | 14.21 | signoff run 1.6c of 2026-12-21 01:54 UTC |
 | FA_4 | 56.3 | 25.72 | 56.3 | 25.72 | signoff run 1.6c of 2026-12-21 01:54 UTC |
+| INV_4 | 7.507 | 2.313 | 7.507 | 2.313 | signoff run 1.6c of 2026-12-21 07:35 UTC |
+| BUF_2 | 7.507 | 2.375 | 7.507 | 2.375 | signoff run 1.6c of 2026-12-21 07:35 UTC |
+| TIE | 7.507 | 2.102 | 7.507 | 2.102 | signoff run 1.6c of 2026-12-21 07:35 UTC |
+| FILL1 | 1.877 | 0.3832 | 1.877 | 0.383 | signoff run 1.6c of 2026-12-21 07:35 UTC |
+| FILL2 | 3.754 | 0.6609 | 3.754 | 0.661 | signoff run 1.6c of 2026-12-21 07:35 UTC |
