@@ -67,7 +67,13 @@ def lab_runs(folder):
     return lab.report(folder)
 
 
-SIMULATED = {"inverter_session": inverter_runs, "lab_report": lab_runs, "rival_swings": rival_runs}
+def tie_runs_of(folder):
+    from test_tie import tie_sessions
+    return tie_sessions(folder)
+
+
+SIMULATED = {"inverter_session": inverter_runs, "lab_report": lab_runs, "rival_swings": rival_runs,
+             "tie_runs": tie_runs_of}
 
 
 def pytest_collection_modifyitems(items):
@@ -100,3 +106,8 @@ def lab_report(simulations):
 @pytest.fixture(scope="session")
 def rival_swings(simulations):
     return simulations["rival_swings"].result()
+
+
+@pytest.fixture(scope="session")
+def tie_runs(simulations):
+    return simulations["tie_runs"].result()

@@ -254,12 +254,14 @@ def iv_lines(cell):
     return circuit, control
 
 
-@pytest.fixture(scope="module")
-def tie_runs(tmp_path_factory):
+def tie_sessions(folder):
     """The ladder's figures, and a second session: transients at each output's limit and
-    the DC current of each output swept over the rails."""
+    the DC current of each output swept over the rails. conftest starts it in the background
+    as the fixture tie_runs."""
     cell, corner = tie_cell(), corners.find("tt_025C_1v80", REPOSITORY / "signoff" / "totalizer.limits.toml")
-    first = tmp_path_factory.mktemp("tie_ladder")
+    first, second = folder / "ladder", folder / "limits"
+    first.mkdir()
+    second.mkdir()
     drive, _ = tie.session(cell, corner, first, LADDER)
     log = (first / "tie.log").read_text()
     limits = [drive[output]["max_capacitance_pf"] for output in cell.outputs]
@@ -267,7 +269,6 @@ def tie_runs(tmp_path_factory):
     text = tie.deck(cell, corner, limits)
     text = text.replace(".control\n", "\n".join(circuit) + "\n.control\n", 1)
     text = text.replace(f"echo {tie.DONE}\n", "\n".join(control) + f"\necho {tie.DONE}\n", 1)
-    second = tmp_path_factory.mktemp("tie_limits")
     ngspice.run(text, second, "tie", tie.DONE)
     return cell, corner, drive, log, limits, tie.transitions(cell, corner, second, limits), second
 
