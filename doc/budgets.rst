@@ -50,7 +50,7 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
      - 1499 s
      - 60 min
 
-The whole run takes 25.0 minutes against 60, against 25.5 minutes in the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a (1530 s), which held five cells with outputs where this one holds eight, on a machine that loaded the models in 11.9 s against 9.1 s here. The characterisation stage, which section 2 gives, took 297 s, within its line of 12 minutes, and the two tie sessions took 8.3 s each, side by side after the logic cells. The unit tests took 98 s, within their line of 2 minutes. The next CI run on two cores, from 08:37 UTC on commit f84a2be, which changed no test but removed four, took 130 s for them, over the line, on a machine that ran its characterisation 9 % slower (324 s). Its slowest setup was the tie cell's two ngspice sessions (22 s), which ran in the foreground. They now start at the beginning of the session on the thread that runs the other simulations that tests read, and the unit tests alone then took 98 s on two cores (``taskset -c 0,1``, 912 tests with the built LEF views of the working tree, a run that ended on 2026-12-21 at 09:07 UTC). The energy check, the lab comparison and the energy report take 167 s of their 4 minutes. The fault builds took 224 s, against 137 s in the run of commit 8abb12a, with no change to the faults; FA_4's rebuild by the own route sets most of it.
+The whole run takes 25.0 minutes against 60, against 25.5 minutes in the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a (1530 s), which held five cells with outputs where this one holds eight, on a machine that loaded the models in 11.9 s against 9.1 s here. The characterisation stage, which section 2 gives, took 297 s, within its line of 12 minutes, and the two tie sessions took 8.3 s each, side by side after the logic cells. The unit tests took 98 s, within their line of 2 minutes. The next CI run on two cores, from 08:37 UTC on commit f84a2be, which changed no test but removed four, took 130 s for them, over the line, on a machine that ran its characterisation 9 % slower (324 s). Its slowest setup was the tie cell's two ngspice sessions (22 s), which ran in the foreground. They now start at the beginning of the session on the thread that runs the other simulations that tests read, and the unit tests alone then took 98 s on two cores (``taskset -c 0,1``, 912 tests with the built LEF views of the working tree, a run that ended on 2026-12-21 at 09:07 UTC), and 106 s in the CI run on two cores from 09:08 UTC on commit ff3b479, whose characterisation took 365 s and whose whole ``.ci/run`` took 1619 s. The energy check, the lab comparison and the energy report take 167 s of their 4 minutes. The fault builds took 224 s, against 137 s in the run of commit 8abb12a, with no change to the faults; FA_4's rebuild by the own route sets most of it.
 
 2. Characterisation time and grid size
 --------------------------------------
