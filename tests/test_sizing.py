@@ -2,13 +2,15 @@
 #  test_sizing.py : series-stack rule, finger fold, width cap, least width
 # ------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from totalizer_gen import sizing, spice, template
+from totalizer_gen import catalogue, sizing, spice, template, topology
 from totalizer_gen.errors import CellError
 from totalizer_gen.topology import Function, Stage, adder, function, parallel, series
 
@@ -307,3 +309,88 @@ def test_fills_and_tap_have_no_device_and_no_body_port():
         found = function(name)
         assert sizing.size(found, 1) == [] and found.ports == ("VGND", "VPWR")
     assert (function("FILL1").sites, function("FILL2").sites) == (1, 2)
+
+
+# ------------------------------------------------------------------
+#  Every listed cell's schematic on the rule
+# ------------------------------------------------------------------
+
+# Each device is the unit pair's width for its kind, times its series count, times the
+# cell's drive, raised to the least width. A device folded into m fingers has fingers of
+# that width over m, rounded up to the grid and raised to the least width.
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+
+
+def rule_widths(entry):
+    """{device: rule width in nm} from the cell's wiring and drive alone."""
+    unit = dict(zip("np", template.UNIT_PAIR))
+    return {device.name: max(unit[device.kind] * device.series * entry.drive, template.LEAST_WIDTH)
+            for device in topology.devices(function(entry.function))}
+
+
+def drawn_widths(path):
+    """{device: (finger width in nm, fingers)} from a schematic's device lines."""
+    return {name: (round(width * 1000), fingers) for name, (_, width, fingers) in
+            schematic_devices(path.read_text()).items()}
+
+
+def off_rule(entry, path):
+    """Devices of the schematic that are not on the rule, as (device, drawn, rule) in nm."""
+    rule, drawn = rule_widths(entry), drawn_widths(path)
+    if set(rule) != set(drawn):
+        raise AssertionError(f"{entry.name}: schematic devices {sorted(drawn)} against {sorted(rule)}")
+    found = []
+    for name, (width, fingers) in sorted(drawn.items()):
+        finger = max(math.ceil(rule[name] / fingers / template.GRID) * template.GRID, template.LEAST_WIDTH)
+        if width != finger:
+            found.append((name, width * fingers, rule[name]))
+    return found
+
+
+def listed_cells_with_devices():
+    return [entry for entry in catalogue.read(REPOSITORY / "cells.toml")
+            if topology.devices(function(entry.function))]
+
+
+@pytest.mark.parametrize("entry", listed_cells_with_devices(), ids=lambda entry: entry.name)
+def test_committed_schematic_is_on_the_rule(entry):
+    assert off_rule(entry, REPOSITORY / "cells" / f"{entry.name}.spice") == []
+
+
+def on_rule_fa_1(tmp_path, old="", new=""):
+    """FA_1's schematic worked from the rule with k = 1, one device line edited, written to tmp_path."""
+    text = spice.subcircuit("FA_1", function("FA").ports, sizing.size(function("FA"), 1, inner=1))
+    edited = text.replace(old, new)
+    assert edited != text or old == new
+    path = tmp_path / "FA_1.spice"
+    path.write_text(edited)
+    return catalogue.Entry("FA_1", "FA", 1, "own", "test case"), path
+
+
+STACK_DEVICE = "XMN5 SUMb CIN n1_5 VNB sky130_fd_pr__nfet_01v8 w="
+
+
+def test_fa_1_worked_from_the_rule_passes(tmp_path):
+    assert off_rule(*on_rule_fa_1(tmp_path)) == []
+
+
+@pytest.mark.parametrize("width, total", [("1.255", 1255), ("1.265", 1265)], ids=["under", "over"])
+def test_a_device_one_grid_step_off_the_rule_is_found(tmp_path, width, total):
+    found = off_rule(*on_rule_fa_1(tmp_path, STACK_DEVICE + "1.26 ", STACK_DEVICE + width + " "))
+    assert found == [("MN5", total, 1260)]
+
+
+def test_a_schematic_short_of_a_device_fails(tmp_path):
+    with pytest.raises(AssertionError, match="schematic devices"):
+        off_rule(*on_rule_fa_1(tmp_path, "XMN5 ", "* XMN5 "))
+
+
+def test_a_garbled_width_fails(tmp_path):
+    with pytest.raises(ValueError):
+        off_rule(*on_rule_fa_1(tmp_path, STACK_DEVICE + "1.26 ", STACK_DEVICE + "1.26u "))
+
+
+def test_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        off_rule(catalogue.Entry("FA_1", "FA", 1, "own", "test case"), tmp_path / "absent.spice")
