@@ -44,7 +44,9 @@ Every product port is driven at drive 2 or more by a cell placed for it, as tabl
 
 No load inside the block calls for drive 4. FA_2 would serve at ``product[14]``, and BUF_2 alone would serve at ``product[0]`` in 1.38 um less row. FA_4 and INV_4 stand there so that the block, and the sign-off check ``routed``, use every row cell.
 
-The generator names each module by its role, and ``block/cells_map.v`` maps each onto exactly one cell, so the mapped netlist holds every FA_2, FA_4, INV_4, BUF_2 and TIE under the instance name the generator gave it. The flow marks those 18 instances dont_touch before its first resizer step. Table 3 gives the cells of the mapped netlist, which a unit test counts before placement.
+Each input pin of FA_4 takes 29 to 41 fF, over the 40 fF max_capacitance of a drive-1 output, so the Dadda adder whose carry feeds FA_4 is placed as FA_2 too. Without it the resizer stopped after global routing, unable to buffer that net before a kept pin (RSZ-3006).
+
+The generator names each module by its role, and ``block/cells_map.v`` maps each onto exactly one cell, so the mapped netlist holds every FA_2, FA_4, INV_4, BUF_2 and TIE under the instance name the generator gave it. The flow marks those 19 instances dont_touch before its first resizer step. Table 3 gives the cells of the mapped netlist, which a unit test counts before placement.
 
 .. list-table:: Table 3. Cells of the mapped netlist
    :header-rows: 1
@@ -55,12 +57,12 @@ The generator names each module by its role, and ``block/cells_map.v`` maps each
      - use
    * - ``full_adder``
      - FA_1
-     - 36
+     - 35
      - Dadda stages
    * - ``full_adder_chain``
      - FA_2
-     - 12
-     - ripple adder, columns 2 to 13
+     - 13
+     - ripple adder, columns 2 to 13, and the Dadda adder whose carry feeds FA_4
    * - ``full_adder_port``
      - FA_4
      - 1
@@ -98,13 +100,13 @@ Each constant one can instead be folded into its column, because x + 1 gives a s
      - cells
      - area
    * - tied (the block)
-     - 77: 36 FA_1, 12 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2, 2 TIE
-     - 1987.53 um²
+     - 77: 35 FA_1, 13 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2, 2 TIE
+     - 2625.64 um²
    * - folded
-     - 81: 35 FA_1, 12 FA_2, 1 FA_4, 15 HA_1, 15 INV_1, 2 INV_4, 1 BUF_2
-     - 2083.25 um²
+     - 81: 34 FA_1, 13 FA_2, 1 FA_4, 15 HA_1, 15 INV_1, 2 INV_4, 1 BUF_2
+     - 2719.48 um²
 
-The tied tree is 4 cells and 95.72 um² (4.6 %) smaller, although it holds two TIE cells (15.01 um²). Folding column 8's one sends a bit up into column 9, which then holds 7 bits where the tied tree's holds 6, and the Dadda stages take 15 half adders where the tied tree takes 8. The figures are counts of the two generated trees, and the folded tree was not placed or routed.
+The tied tree is 4 cells and 93.84 um² (3.5 %) smaller, although it holds two TIE cells (15.01 um²). Folding column 8's one sends a bit up into column 9, which then holds 7 bits where the tied tree's holds 6, and the Dadda stages take 15 half adders where the tied tree takes 8. The figures are counts of the two generated trees, and the folded tree was not placed or routed.
 
 2. Platform
 -----------
@@ -171,7 +173,7 @@ Table 6 gives the checks of the block, in the order ``make block`` and ``make te
 4. Results
 ----------
 
-Table 7 gives the figures of the block stage of the CI run of 2026-12-21 from 08:09 UTC on two cores, on a clean clone of commit a4eef0b (budgets document, sections 1 and 4), as ``totalizer-gen block`` and the flow's logs printed them, and the ``routed`` check of that run's ``signoff run``. A run of the same block from 08:03:54 UTC on the working tree before that commit, ``taskset -c 0,1 totalizer-gen block``, gave the same core, cells, taps, fills and detailed route, in 125 s.
+Table 7 gives the figures of ``totalizer-gen block`` run on cores 2 to 7 from 2026-12-21 17:58 UTC on the working tree of the sizing rule's change, as it and the flow's logs printed them, and the ``routed`` check of the ``signoff run`` of 18:24 UTC on the same build.
 
 .. list-table:: Table 7. The block
    :header-rows: 1
@@ -179,36 +181,36 @@ Table 7 gives the figures of the block stage of the CI run of 2026-12-21 from 08
    * - item
      - value
    * - core
-     - 61.18 by 65.28 um, 16 rows of 133 sites
+     - 71.76 by 73.44 um, 18 rows of 156 sites
    * - logic cells
-     - 77 (table 3), 1987.53 um², 50 % of the core (the flow's floorplan reports an effective utilisation of 0.498)
+     - 77 (table 3), 2625.64 um², 50 % of the core (the flow's floorplan reports an effective utilisation of 0.498)
    * - TAP
-     - 48, three a row at sites 22, 66 and 110 (52 % of the core with the logic)
+     - 54, three a row at sites 26, 77 and 130
    * - tap spacing
-     - 19.78 um at most between taps and 10.12 um at a row end, after the tap step and after fill
+     - 23.92 um at most between taps and 11.96 um at a row end, after the tap step and after fill
    * - fill
-     - 45 FILL1 and 488 FILL2, every site covered
+     - 63 FILL1 and 646 FILL2, every site covered
    * - instances
-     - 658 in the final odb
+     - 840 in the final odb
    * - detailed route
-     - 6 iterations, 82 violations after the first and none after the last, 2754 um of wire, 739 vias
+     - 4 iterations, 9 violations after the first and none after the last, 3120 um of wire, 723 vias
    * - resizer
      - nothing added, resized or removed (section 4.1)
    * - gate-level simulation
      - 65,536 pairs, none wrong, for both netlists
    * - ``routed``
-     - every row cell used, 1532 devices match in LVS, no violation in KLayout's or Magic's DRC
+     - every row cell used, LVS and DRC in Magic and KLayout passed
    * - time
-     - 118 s from the generator to the routed GDS and the second simulation, on two cores
+     - 78 s from the generator to the routed GDS and the second simulation, the flow on 6 cores
 
-The tap plan's 19.78 um is 43 sites between two taps and its 10.12 um is 22 sites, as the hand calculation gives for 130 free sites shared over three taps. In that run ``routed`` passed all 14 of its items, one use for each of the 11 row cells, LVS and DRC in Magic and KLayout.
+The tap plan's 23.92 um is 52 sites between two taps and its 11.96 um is 26 sites, as the hand calculation gives for 153 free sites shared over three taps. In that run ``routed`` passed all 14 of its items, one use for each of the 11 row cells, LVS and DRC in Magic and KLayout.
 
 4.1 The resizer
 ~~~~~~~~~~~~~~~
 
-Every resizer step ran and changed nothing, as the flow's logs of the same run give. ``repair_timing`` found no setup violation in the floorplan, and no setup or hold violation after the clock step or after global routing. ``repair_design`` resized no cell and inserted no buffer after global placement or after global routing. ``buffer_ports -outputs`` inserted no buffer, because every output's driver is a kept instance (RSZ-0084 for each of the 16 outputs). The routed netlist therefore holds the same 77 instances as the mapped one, and each later stage's hook found all 18 kept instances still marked dont_touch.
+Every resizer step ran and changed nothing, as the flow's logs of the same run give. ``repair_timing`` found no setup violation in the floorplan, and no setup or hold violation after the clock step or after global routing. ``repair_design`` resized no cell and inserted no buffer after global placement or after global routing. ``buffer_ports -outputs`` inserted no buffer, because every output's driver is a kept instance (RSZ-0084 for each of the 16 outputs). The routed netlist therefore holds the same 77 instances as the mapped one, and each later stage's hook found all 19 kept instances still marked dont_touch.
 
 4.2 Against the kit's cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same 77 cells taken from the kit's hd library (fa_1, fa_2, fa_4, ha_1, inv_1, inv_4, buf_2 and conb_1 for TIE) would cover 1198.65 um² by the sizes in its LEF, so the block's logic takes 1.66 times the kit's area. Most of the difference is the template's height of 4.08 um against the hd cells' 2.72 um. This is a calculation from the two LEF files, and the kit's cells were not placed or routed for it.
+The same 77 cells taken from the kit's hd library (fa_1, fa_2, fa_4, ha_1, inv_1, inv_4, buf_2 and conb_1 for TIE) would cover 1201.15 um² by the sizes in its LEF, so the block's logic takes 2.19 times the kit's area. The template's height of 4.08 um against the hd cells' 2.72 um gives 1.5 times, and the adders' inner stages, sized at the drive by the sizing rule where the kit's keep them narrow, give most of the rest. This is a calculation from the two LEF files, and the kit's cells were not placed or routed for it.

@@ -109,7 +109,7 @@ Leakage is the VPWR power of a separate instance of the cell, held at each input
 4. Energy check
 ---------------
 
-``totalizer-gen check energy`` (``make energy-check``) reads every internal-power table back from the written Liberty files in ``build/lib`` and compares two entries of each, at the datasheet point (the middle of both indices) and at the middle slew and lightest load, with its change simulated again by a deck of the check's own. The side inputs and the start state are taken from the Liberty's ``when`` and function, the edge of the related pin from the function. Each cell at each slew and load of the checks gets one subcircuit deck, walking with the characteriser's windows for the cell's drive, (``build/energy_check/CORNER/walkN.cir``) holding its own supply, input sources that walk every single change in the characteriser's order one window apart, the cell and the loads, and each table's change is measured at its place in that walk. The walk matters for the mirror adder, whose floating stack nodes carry charge from one change to the next. Started from a settled state instead, FA_1's B to SUM rise with A and CIN low drew -0.53 fJ of internal energy against the table's -0.37 fJ, and -0.20 to -1.20 fJ after each other single change tried before it, so the first energy check after the study's second round failed three tables, by 9 to 190 %, while every table of INV_1 agreed to 0.01 %. Walked as the characteriser walks, every table agrees within 0.21 % (check of 2026-12-20 21:42 UTC). The corner's session includes every walk deck and runs them in one transient, so the models are loaded once a corner, and the two corners run in parallel. The simulated internal energy follows the rule of section 3, with the leakage read back from the Liberty. A table passes when it lies within 5 % of the simulation. A Liberty file that is missing, holds no internal-power table or cannot be parsed fails the check.
+``totalizer-gen check energy`` (``make energy-check``) reads every internal-power table back from the written Liberty files in ``build/lib`` and compares two entries of each, at the datasheet point (the middle of both indices) and at the middle slew and lightest load, with its change simulated again by a deck of the check's own. The side inputs and the start state are taken from the Liberty's ``when`` and function, the edge of the related pin from the function. Each cell at each slew and load of the checks gets one subcircuit deck, walking with the characteriser's windows for the cell's drive, (``build/energy_check/CORNER/walkN.cir``) holding its own supply, input sources that walk every single change in the characteriser's order one window apart, the cell and the loads, and each table's change is measured at its place in that walk. The walk matters for the mirror adder, whose floating stack nodes carry charge from one change to the next. Started from a settled state instead, FA_1's B to SUM rise with A and CIN low drew -0.53 fJ of internal energy against the table's -0.37 fJ, and -0.20 to -1.20 fJ after each other single change tried before it, so the first energy check after the study's second round failed three tables, by 9 to 190 %, while every table of INV_1 agreed to 0.01 %. Walked as the characteriser walks, every table agreed within 0.21 % (check of 2026-12-20 21:42 UTC). The check's transient takes the characteriser's charge and truncation tolerances (section 2), because with every stage at the drive two entries whose internal energy is near zero moved by more than 5 % under ngspice's own (FA_4's B to SUM rise with A and CIN high at ss and 2 fF, 0.0520 fJ against the table's 0.0426 fJ, and 0.0412 fJ with the tighter tolerances). The corner's session includes every walk deck and runs them in one transient, so the models are loaded once a corner, and the two corners run in parallel. The simulated internal energy follows the rule of section 3, with the leakage read back from the Liberty. A table passes when it lies within 5 % of the simulation. A Liberty file that is missing, holds no internal-power table or cannot be parsed fails the check.
 
 The planted fault ``internal_power_halved`` (``tests/faults/internal_power_halved.patch``) halves INV_1's A to Y rise table in the Liberty writer. Its build rewrites the Liberty from the stored records only, and the energy check is its command.
 

@@ -135,12 +135,12 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
      - high
      - At k = 1/3 every device of FA_1 and HA_1 sits on the 0.42 um clamp, so the series multiplier patched to 1 changes no width there, and with inner stages not scaled by drive FA_2 and FA_4 would change only in their output inverters.
      - Inner stages are sized at k d. The fault's entry targets a cell whose slowest arc runs through a narrowed stack, and stays pending until that cell is built. No width is raised so that the fault shows.
-     - ``tests/test_sizing.py`` (inner stages at k times the drive, and FA_4 device by device against a table worked from the rule). At the pair 0.42/0.42 and k = 1/3 every device of INV_1, HA_1 and FA_1 sits on the clamp, but FA_4's inner stages (1.12 and 1.68 um) do not. The ``[[fault]]`` ``series_multiplier_one`` narrows them to 0.56 um and is caught by ``arcs`` in CI's ``signoff run``: in the run of 2026-12-21 01:54 UTC, A to SUM fall at tt (10 ps, 160 fF) took 876.7 ps in ngspice against 642.6 ps in the committed table
+     - ``tests/test_sizing.py`` (every listed cell's committed schematic against the unit pair times series count times drive, and FA_4 device by device against a table worked from the rule). With every stage at the drive (k = 1) FA_1's stacks stand above the clamp, so the ``[[fault]]`` ``series_multiplier_one`` now narrows FA_1's 0.84 and 1.26 um paths to 0.42 um and is caught by ``arcs`` in CI's ``signoff run``. FA_4 narrowed the same way is not drawn by the own route (no order routes), so the fault left it
    * - R5
      - medium
      - The inner factor was defined as a load in unit-inverter inputs and also called 1 for FA_1, so the definition and table 4 disagreed.
-     - k is one library parameter, chosen by the study, applied as k d to every inner stage. CMPR42_1's S1 inverter is sized for the gate width it drives.
-     - ``sizing.INNER_FACTOR``, set to 1/3 by the study's rows (energy document, section 3), and ``tests/test_catalogue.py`` (the sizing stated in ``cells.toml`` is the one built). CMPR42_1 is not built, so its S1 inverter stands in ``signoff/pending``
+     - k = 1, the sizing rule as the statement of work gives it, so every stage is sized at the drive. CMPR42_1's S1 inverter is sized for the gate width it drives.
+     - ``sizing.INNER_FACTOR`` = 1, ``tests/test_sizing.py`` (every listed cell's schematic on the rule) and ``tests/test_catalogue.py`` (the sizing stated in ``cells.toml`` is the one built). CMPR42_1 is not built, so its S1 inverter stands in ``signoff/pending``
    * - R6
      - medium
      - A cell whose lclayout output needs KLayout repairs would be reported as drawn by lclayout, although lclayout failed on it, so the route report would hide which cells took another route.
@@ -155,7 +155,7 @@ A review of the plan's changed sections raised rows R4 to R8 by reading and smal
      - medium
      - Under (c) the default sizing's schematic margin over the kit is 3.4 %, under the 5 % of F6, before any parasitic.
      - The default stands only until the study, which must find its margin in the unit pair, the sum stage's order and the layout's parasitics. A margin under 5 % is printed and listed as a miss.
-     - the energy report, section 4. FA_1's margin on the kit's extracted fa_1 is 11.3 % since the study's second round (energy report run of 2026-12-21 03:18 UTC), over 5 %, so its row has left ``signoff/pending``; its margin on the kit's fa_1 from its SPICE stands there under the specification row
+     - the energy report, section 4. With every stage at the drive FA_1 draws 1.294 times the kit's extracted fa_1 (energy report run of 2026-12-21 18:02 UTC), no margin, and the miss stands in ``signoff/pending``; its margin on the kit's fa_1 from its SPICE stands there under the specification row
 
 
 4. Third round
@@ -237,3 +237,24 @@ The plan changed again for step 8 (FA_2 and FA_4, the characteriser's cost, the 
      - FA_1's specification row is out of reach, so ``signoff/pending`` can never be empty and no release can be cut; the review proposed a second list of measured misses that does not block a release.
      - None. The project keeps one list of what is unmet, and no release is cut while it holds a row. The row's records can go into the lock as ``out_of_reach`` after three attempts.
      - ``signoff/pending``, printed at the end of every CI run
+
+
+6. Findings after step 8
+------------------------
+
+Table 6 keeps each finding raised against the built library after the fourth round, with the test that now covers it.
+
+.. list-table:: Table 6. Findings after step 8
+   :header-rows: 1
+   :widths: 6 8 32 28 26
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R19
+     - high
+     - Inner stages sat at k = 1/3 of the sizing rule, leaving FA_1 and HA_1 at the least width.
+     - k = 1. Every cell redrawn and characterised again.
+     - ``tests/test_sizing.py`` (schematics on the rule)

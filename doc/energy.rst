@@ -200,7 +200,7 @@ Every candidate was drawn by the layout route (lclayout and the repair step), at
      - 0
      - not drawn
 
-``totalizer-gen study run`` (``make study``, not part of CI) draws every candidate from its committed placement, extracts them with ``signoff extract``, and measures them and the kit's extracted fa_1 at tt. Table 4 gives its run of 2026-12-20 11:34 UTC on cores 1 to 7, which drew the six candidates again from their committed placements with the figures of the search. FA_1 takes the candidate of least energy by definition (c) whose worst delay is within that of the kit's extracted fa_1 (``study.choose``; equal energies go to the faster). That is FA_1_T63_K3: the textbook form at Wn = 0.42 um, Wp = 0.63 um and k = 1/3. Its choice is stated in ``cells.toml`` and in the header of ``cells/FA_1.spice``, and the same unit pair and k size every other cell (``template.UNIT_PAIR``, ``sizing.INNER_FACTOR``), so INV_1 and HA_1 were rebuilt with 0.63 um output pfets. FA_1 is drawn from FA_1_T63_K3's committed placement, but routed with lclayout's hash seed 2, which converged in 19 iterations where seed 0 took 45 (budgets, section 3). Its figures in section 4 are therefore its own, a little below the candidate's row (44.62 against 44.70 fJ, 573 against 575 ps).
+``totalizer-gen study run`` (``make study``, not part of CI) draws every candidate from its committed placement, extracts them with ``signoff extract``, and measures them and the kit's extracted fa_1 at tt. Table 4 gives its run of 2026-12-20 11:34 UTC on cores 1 to 7, which drew the six candidates again from their committed placements with the figures of the search. FA_1 takes the candidate of least energy by definition (c) whose worst delay is within that of the kit's extracted fa_1 (``study.choose``; equal energies go to the faster). That was FA_1_T63_K3: the textbook form at Wn = 0.42 um, Wp = 0.63 um and k = 1/3. A candidate at k under 1 sizes its inner stages under the sizing rule, which sizes every stage at the drive, so the study's choice of k is withdrawn and the library's cells take k = 1 (section 4).
 
 .. list-table:: Table 4. Drawn candidates, extracted, tt_025C_1v80
    :header-rows: 1
@@ -403,7 +403,7 @@ Table 5 gives every candidate from its schematic, with no parasitics, from the s
 4. The library against the kit
 -------------------------------
 
-Table 6 gives the library's adders beside the kit's cells, from the report run of 2026-12-20 21:59 UTC, made after the study's second round moved FA_1 and HA_1 to the own route at Wn = Wp = 0.42 um and k = 1/3 (section 7). FA_1 draws 40.27 fJ at tt, 1.380 times the kit's fa_1 from its own SPICE, which carries no parasitics, and 0.887 times the kit's extracted fa_1. The first misses the specification row ``fa_1_energy_vs_kit`` (at most 1.0), which ``signoff run`` judged by the ``energy`` bench at 1.3796 in its run of 2026-12-20 21:45 UTC, and the miss stands in ``signoff/pending``. The second is a margin of 11.3 %, over the 5 % of finding F6. HA_1 draws 0.921 times the kit's extracted ha_1, with a worst delay of 351 ps against its 296 ps.
+Every cell is sized by the series-stack rule with every stage at its drive (k = 1), at the unit pair Wn = Wp = 0.42 um and in the textbook form that the study's second round chose (section 7), and drawn by the own route. Table 6 gives the library's adders beside the kit's cells, from the report run of 2026-12-21 18:02 UTC. FA_1 draws 58.73 fJ at tt, 2.012 times the kit's fa_1 from its own SPICE, which carries no parasitics, and 1.294 times the kit's extracted fa_1, with a worst delay of 459 ps against the extracted fa_1's 601 ps. The first misses the specification row ``fa_1_energy_vs_kit`` (at most 1.0), which ``signoff run`` judged by the ``energy`` bench at 2.0123 in its run of 2026-12-21 18:24 UTC. The second leaves no margin, where finding F6 asks 5 %. Both misses stand in ``signoff/pending``. HA_1 draws 1.125 times the kit's extracted ha_1, with a worst delay of 345 ps against its 296 ps.
 
 .. list-table:: Table 6. Library cells by definition (c), extracted
    :header-rows: 1
@@ -418,40 +418,40 @@ Table 6 gives the library's adders beside the kit's cells, from the report run o
      - over kit extracted
    * - FA_1
      - ss_100C_1v60
-     - 19.56
-     - 31.62
-     - 1000
+     - 25.89
+     - 46.51
+     - 728
      - fa_1
-     - 1.397
-     - 0.886
+     - 2.055
+     - 1.303
    * - FA_1
      - tt_025C_1v80
-     - 24.60
-     - 40.27
-     - 574
+     - 32.11
+     - 58.73
+     - 459
      - fa_1
-     - 1.380
-     - 0.887
+     - 2.012
+     - 1.294
    * - HA_1
      - tt_025C_1v80
-     - 22.74
-     - 28.24
-     - 351
+     - 25.67
+     - 34.48
+     - 345
      - ha_1
-     - 1.244
-     - 0.921
+     - 1.520
+     - 1.125
 
-No drawing of either round of the study could meet the row (section 9). Before parasitics the same adders draw 26.57 to 29.19 fJ at k = 1/3 (table 5), so the row's comparison sets an extracted cell against a schematic one.
+No drawing of either round of the study could meet the row (section 9). Before parasitics FA_1 at the sizing rule draws 43.72 fJ, 1.50 times the target (FA_1_T42_K1's schematic, table 10), so no layout of it can meet the row.
 
 5. Hand calculation
 -------------------
 
-One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.2 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 2026-12-20 21:59 UTC the change drew 19.09 fJ from VPWR against 17.21 fJ by the hand calculation, a ratio of 1.109, and the reverse change drew 21.02 fJ, a ratio of 1.221, because SUMb and the nodes of the sum stage's pfet stacks charge. The band's upper edge stood at 1.3 while FA_1's reverse change drew 1.455 times the hand figure (report run of 18:40 UTC). With every pfet at 0.42 um the reverse change charges less, so in the first report run after the second round's rebuild the band held both edges and the report failed. The edge now stands at 1.2, between the change and its reverse, a margin of 0.021 under the reverse, which a later change of FA_1's layout can use up.
+One change of FA_1's extracted netlist is compared with a hand calculation on every report run: A rises with B and CIN low, so SUM rises, SUMb falls, and COUT and COUTb hold. The hand figure is C V^2, with C the 5 fF load plus each extracted capacitor on SUM weighted by the move of its other plate against SUM's (1 for a plate that holds or is grounded, 2 for SUMb, which falls, 0 for A, which rises with it, and 0 for a plate on VPWR or VPB, which returns the charge it takes). It leaves out the drain junctions and overlap of SUM's inverter and its crowbar current, so the simulated VPWR energy of the change must lie between 1.0 and 1.2 times it, or the report fails. A factor of 2 either way falls outside. The same transient then runs the reverse change, A falling back so that SUM falls, whose VPWR energy must lie outside the band, so that the check tells the two edges apart. In the report run of 2026-12-21 18:02 UTC the change drew 20.16 fJ from VPWR against 17.26 fJ by the hand calculation, a ratio of 1.168, and the reverse change drew 35.53 fJ, a ratio of 2.059, because SUMb and the nodes of the sum stage's pfet stacks charge. FA_2 and FA_4 have bands of their own, 1.1 to 1.4 and 1.05 to 1.5, because their wider output inverters add junction and crowbar energy that the hand figure leaves out. In the same run FA_2 gave 1.277 and 1.150 at 5 and 10 fF and FA_4 1.320 and 1.097 at 5 and 20 fF, with every reverse change outside its band.
 
 6. Drawings by the own route
 ----------------------------
 
-The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each stage's finger pairs along an Euler path of both rows, contacts each gate in the gap between the rows, where a column that shares an uncontacted node at the 0.36 um poly pitch has no room it contacts beside a row, and routes on li1 with met1 where nets cross. In the first round every one of the twelve candidates was drawn by it, with HA_1 and FA_1 at the library's sizing; since the second round's pin rule FA_1_I63_K1 is not (section 7). FA_1_I63_K1 has been drawn again since the route began holding each pin's via pad clear while it routes (section 11). The drawings pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment`` in ``signoff run signoff/study.toml``, which CI runs on every build (``make study-signoff``), and a second carry-bar cut, planted in the own route's layout stage, is caught there by ``lvs`` on FA_1. The CI run of 2026-12-20 from 22:05 UTC on commit f79c139 passed all six of those checks in 73 s on two cores, on the thirteen drawings and TAP (budgets, section 1).
+The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each stage's finger pairs along an Euler path of both rows, contacts each gate in the gap between the rows, where a column that shares an uncontacted node at the 0.36 um poly pitch has no room it contacts beside a row, and routes on li1 with met1 where nets cross. The fingers of one pair are placed in turn, gate pads of one gate side by side in the gap are one poly bar, and a net meeting both rows at more than one boundary crosses the gap in li1 at one of them, so that FA_4 at the sizing rule fits the template's 48 sites. Where the search of the whole cell passes its limit undecided, as for FA_4, each stage is ordered alone and the stages are joined with the most shared nodes, and the route tries the eight joined orders of least wiring in turn. In the first round every one of the twelve candidates was drawn by it, with HA_1 and FA_1 at the library's sizing; since the second round's pin rule FA_1_I63_K1 is not (section 7). FA_1_I63_K1 has been drawn again since the route began holding each pin's via pad clear while it routes (section 11). The drawings pass ``drc``, ``lvs``, ``pex``, ``lef`` and ``abutment`` in ``signoff run signoff/study.toml``, which CI runs on every build (``make study-signoff``), and a second carry-bar cut, planted in the own route's layout stage, is caught there by ``lvs`` on FA_1. The CI run of 2026-12-20 from 22:05 UTC on commit f79c139 passed all six of those checks in 73 s on two cores, on the thirteen drawings and TAP (budgets, section 1).
 
 Table 7 gives every drawing of both routes, from the study run of 2026-12-20 18:39 UTC (``totalizer-gen study run`` on the machine's eight cores), at tt_025C_1v80 with the conditions of table 1. Pin capacitances are from the extracted netlist, and the schematic's (c) energy is that of the drawing's own netlist with no parasitics, whose pin capacitances table 5 gives. The parasitic share is the extracted (c) energy less the schematic's. FA_1 by the own route has FA_1_T63_K3's devices and the same figures.
 
@@ -1034,7 +1034,7 @@ Table 10 gives every drawing of the study by both routes, from the study run of 
      - 26.57
      - 13.70
 
-The least energy within the kit's extracted fa_1 (601 ps) is FA_1_T42_K3 by the own route, 40.27 fJ at 574 ps in 18 sites, every device at 0.42 um (``study.choose``). FA_1 therefore moves to that sizing, and the unit pair becomes Wn = Wp = 0.42 um at k = 1/3 (``template.UNIT_PAIR``), which INV_1 and HA_1 take too. It is 0.887 times the kit's extracted fa_1 and 1.380 times the kit's fa_1 from its SPICE. Its parasitic share is 13.70 fJ, against the round's aim of 8.4 fJ, half of the first round's 16.8 fJ, and it takes 18 sites against the aim of 16. Both misses stand in ``signoff/pending``. The choice, its figures and this run are stated in ``cells.toml`` and in the header of every schematic in ``cells/``. HA_1 at the same sizing draws less by the own route (28.24 fJ in 11 sites) than by lclayout and the repair step from its stored placement (29.89 fJ in 15 sites), so it takes the own route, as table 11 gives.
+The least energy within the kit's extracted fa_1 (601 ps) is FA_1_T42_K3 by the own route, 40.27 fJ at 574 ps in 18 sites, every device at 0.42 um (``study.choose``). The library takes its unit pair, Wn = Wp = 0.42 um (``template.UNIT_PAIR``), and its textbook form, but not its k = 1/3, which sizes the inner stages under the sizing rule. At the rule's k = 1 FA_1 has FA_1_T42_K1's devices, which drew 58.38 fJ at 462 ps in 19 sites by the own route in this run, against 61.16 fJ in 24 sites by lclayout and the repair step, so FA_1 keeps the own route. The library's figures are those of section 4. Its parasitic share is 15.01 fJ (58.73 fJ extracted against 43.72 fJ from its schematic), against the round's aim of 8.4 fJ, half of the first round's 16.8 fJ, and it takes 19 sites against the aim of 16. Both misses stand in ``signoff/pending``. HA_1 at k = 1/3 drew less by the own route (28.24 fJ in 11 sites) than by lclayout and the repair step from its stored placement (29.89 fJ in 15 sites), as table 11 gives, and it keeps the own route at k = 1, where lclayout has not drawn it.
 
 .. list-table:: Table 11. HA_1 at the second round's sizing, extracted, tt_025C_1v80
    :header-rows: 1
@@ -1168,7 +1168,7 @@ The swing check was compared with a second simulation. A copy of the hybrid with
 9. Attempts at the specification row
 ------------------------------------
 
-The locked row ``fa_1_energy_vs_kit`` asks FA_1, from its extracted netlist, to draw at most as much as the kit's fa_1 from its own SPICE, 29.19 fJ by definition (c). Table 14 lists every attempt the study has recorded, with its best figure and the run that made it. The best drawn figure is the library's FA_1 of the second round, 40.27 fJ, 1.380 times the target, which ``signoff/pending`` names as the row's reason. The only figure under the target is a schematic without parasitics, of a form not yet drawn. Every drawn adder of the study carries 13.7 fJ or more of parasitics, and the kit's fa_1 from its SPICE carries none.
+The locked row ``fa_1_energy_vs_kit`` asks FA_1, from its extracted netlist, to draw at most as much as the kit's fa_1 from its own SPICE, 29.19 fJ by definition (c). Table 14 lists every attempt the study has recorded, with its best figure and the run that made it. The best drawn figure, 40.27 fJ, is at k = 1/3, under the sizing rule. The library's FA_1 at the rule draws 58.73 fJ, 2.012 times the target, which ``signoff/pending`` names as the row's reason, and its schematic alone draws 43.72 fJ. The only figure under the target is a schematic without parasitics, of a form not yet drawn. Every drawn adder of the study carries 13.7 fJ or more of parasitics, and the kit's fa_1 from its SPICE carries none.
 
 .. list-table:: Table 14. Attempts at the specification row fa_1_energy_vs_kit, tt_025C_1v80
    :header-rows: 1
@@ -1198,11 +1198,16 @@ The locked row ``fa_1_energy_vs_kit`` asks FA_1, from its extracted netlist, to 
      - 40.27
      - 1.380
      - study run of 21:43 UTC
-   * - second round, library FA_1
+   * - second round, library FA_1 at k = 1/3
      - FA_1
      - 40.27
      - 1.380 (1.3796 by the energy bench)
      - energy report of 21:59 UTC, signoff run of 21:45 UTC
+   * - library FA_1 at the sizing rule, k = 1
+     - FA_1
+     - 58.73
+     - 2.012 (2.0123 by the energy bench)
+     - energy report of 2026-12-21 18:02 UTC, signoff run of 18:24 UTC
    * - rival forms, schematic level only
      - transmission-gate adder, every device 0.42 um
      - 25.39
@@ -1212,7 +1217,7 @@ The locked row ``fa_1_energy_vs_kit`` asks FA_1, from its extracted netlist, to 
 10. Not done
 ------------
 
-The transmission-gate adder is measured at schematic level only and is drawn in the next release as TGFA_1. FA_1_I63_K1 is not drawn by the own route, and six of the twelve sizings are drawn by the own route only, because lclayout routed them from no placement tried (section 3); two more fail the pin rule by lclayout (section 7). The own route has since drawn FA_1_I63_K1 as well (section 11). The series-multiplier fault is not planted: at the second round's sizing every device of INV_1, HA_1 and FA_1 sits on the 0.42 um clamp, so the patch changes none of them, and it waits for FA_4 (``signoff/pending``). FA_2, FA_4 and CMPR42_1 are not built, so the report gives FA_1 and HA_1 only. FA_2 and FA_4 have since been built, and the energy report gives them beside the kit's fa_2 and fa_4 at 5 fF and at their drive times 5 fF, and the series-multiplier fault is planted on FA_4 and caught by ``arcs`` (design review, table 3). FA_1 misses the second round's aims, with a parasitic share of 13.70 fJ against 8.4 fJ and 18 sites against 16 (``signoff/pending``). The study itself is outside CI, and its runs are named where their figures stand.
+The transmission-gate adder is measured at schematic level only and is drawn in the next release as TGFA_1. FA_1_I63_K1 is not drawn by the own route, and six of the twelve sizings are drawn by the own route only, because lclayout routed them from no placement tried (section 3); two more fail the pin rule by lclayout (section 7). The own route has since drawn FA_1_I63_K1 as well (section 11). CMPR42_1 is not built. The energy report gives FA_2 and FA_4 beside the kit's fa_2 and fa_4 at 5 fF and at their drive times 5 fF, and the series-multiplier fault is planted on FA_1 and caught by ``arcs`` (design review, table 3). FA_1 misses the second round's aims, with a parasitic share of 15.01 fJ against 8.4 fJ and 19 sites against 16 (``signoff/pending``). The study itself is outside CI, and its runs are named where their figures stand.
 
 11. Pin pads held while routing
 -------------------------------
@@ -1317,4 +1322,4 @@ Table 15 gives the four drawings before the change, from the study run of 2026-1
      - 485
      - 24.61
 
-The choice did not change. FA_1_T42_K3 by the own route is still the least energy within the kit's extracted fa_1, 40.27 fJ at 574 ps in 18 sites, and HA_1 still takes the own route, 28.24 fJ in 11 sites. The least of the four changed drawings, FA_1_T42_K1, draws 58.58 fJ. FA_1_I63_K1 carries the largest parasitic share of the second round's drawings, 24.61 fJ, against 25.49 fJ for its drawing of the first round (table 7).
+By ``study.choose`` FA_1_T42_K3 by the own route is still the least energy within the kit's extracted fa_1, 40.27 fJ at 574 ps in 18 sites, a pick at k = 1/3 that the library does not take (section 7), and HA_1 drew least by the own route, 28.24 fJ in 11 sites. The least of the four changed drawings, FA_1_T42_K1, draws 58.58 fJ. FA_1_I63_K1 carries the largest parasitic share of the second round's drawings, 24.61 fJ, against 25.49 fJ for its drawing of the first round (table 7).

@@ -61,9 +61,9 @@ def test_reduction_gives_every_signed_product(width, constants):
 
 
 @pytest.mark.parametrize("constants, expected", [
-    ("tie", {"full_adder": 36, "full_adder_chain": 12, "full_adder_port": 1, "half_adder": 8,
+    ("tie", {"full_adder": 35, "full_adder_chain": 13, "full_adder_port": 1, "half_adder": 8,
              "inverter": 15, "inverter_port": 1, "buffer": 2, "tie": 2}),
-    ("fold", {"full_adder": 35, "full_adder_chain": 12, "full_adder_port": 1, "half_adder": 15,
+    ("fold", {"full_adder": 34, "full_adder_chain": 13, "full_adder_port": 1, "half_adder": 15,
               "inverter": 15, "inverter_port": 2, "buffer": 1}),
 ])
 def test_eight_bit_reduction_cells(constants, expected):
@@ -121,9 +121,18 @@ def test_every_port_is_driven_by_a_cell_placed_for_it():
     assert modules == ["inverter_port", "buffer"] + ["full_adder_chain"] * 12 + ["full_adder_port", "buffer"]
 
 
+def test_the_adders_feeding_the_port_adder_are_drawn_at_drive_2():
+    tree = reduction.build(8)
+    port = next(pins for module, _, pins in tree.instances if module == "full_adder_port")
+    feeders = [module for module, _, pins in tree.instances
+               if {pins.get("sum"), pins.get("cout")} & {port["a"], port["b"], port["cin"]}]
+    assert feeders and set(feeders) == {"full_adder_chain"}
+
+
 def test_carry_chain_runs_through_the_final_adder():
     tree = reduction.build(8)
-    chain = [pins for module, _, pins in tree.instances if module in ("full_adder_chain", "full_adder_port")]
+    chain = [pins for module, name, pins in tree.instances
+             if module in ("full_adder_chain", "full_adder_port") and not name.startswith("fa")]
     assert all(later["cin"] == earlier["cout"] for earlier, later in zip(chain, chain[1:]))
 
 
@@ -155,7 +164,7 @@ def test_reduction_refuses_a_bad_width(width):
 #  Mapping and master count
 # ------------------------------------------------------------------
 
-MAPPED = {"FA_1": 36, "FA_2": 12, "FA_4": 1, "HA_1": 8, "INV_1": 15, "INV_4": 1, "BUF_2": 2, "TIE": 2}
+MAPPED = {"FA_1": 35, "FA_2": 13, "FA_4": 1, "HA_1": 8, "INV_1": 15, "INV_4": 1, "BUF_2": 2, "TIE": 2}
 
 
 @pytest.fixture(scope="module")

@@ -46,12 +46,12 @@ def test_garbled_list_is_refused(cases, case):
 def test_stated_sizing_of_fa_1_is_the_one_built(cells_file):
     # The choice is written in cells.toml for the reader; the build takes it from the code.
     stated = catalogue.find(catalogue.read(cells_file), "FA_1").sizing
-    found = re.search(r"the (\w+) mirror adder at Wn = ([\d.]+) um, Wp = ([\d.]+) um and k = (\d+)/(\d+)", stated)
+    found = re.search(r"the (\w+) mirror adder at Wn = ([\d.]+) um, Wp = ([\d.]+) um and k = (\d+)(?:/(\d+))?", stated)
     assert found, stated
     form, wn, wp, top, bottom = found.groups()
     assert form == topology.ADDER_FORM
     assert (round(float(wn) * 1000), round(float(wp) * 1000)) == template.UNIT_PAIR
-    assert Fraction(int(top), int(bottom)) == sizing.INNER_FACTOR
+    assert Fraction(int(top), int(bottom or 1)) == sizing.INNER_FACTOR
 
 
 def test_missing_list_is_refused(tmp_path):

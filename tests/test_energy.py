@@ -137,16 +137,16 @@ def test_the_reverse_change_must_fall_outside_the_band(simulated, reverse, passe
     assert energy.hand_judged(simulated, reverse, 1.0)[0] is passed
 
 
-@pytest.mark.parametrize("name, low, high", [("FA_2", 1.1, 1.4), ("FA_4", 1.15, 1.9)])
+@pytest.mark.parametrize("name, low, high", [("FA_2", 1.1, 1.4), ("FA_4", 1.05, 1.5)])
 def test_each_drive_band_passes_at_its_edges_and_fails_just_past_them(name, low, high):
     for ratio, passed in ((low - 0.001, False), (low, True), (high, True), (high + 0.001, False)):
         assert energy_report.judged(name, 5e-15, ratio * 1e-15, 3.5e-15, 1e-15).passed is passed
     assert energy.hand_band("FA_1") == (1.0, 1.2)
 
 
-# Ratios and reverse ratios of the run of 2026-12-21 01:23 UTC
-RUN_RATIOS = [("FA_2", 5e-15, 1.286, 1.730), ("FA_2", 10e-15, 1.155, 0.903),
-              ("FA_4", 5e-15, 1.766, 3.431), ("FA_4", 20e-15, 1.215, 0.921)]
+# Ratios and reverse ratios of the energy report run of 2026-12-21 18:02 UTC
+RUN_RATIOS = [("FA_2", 5e-15, 1.277, 4.237), ("FA_2", 10e-15, 1.150, 2.196),
+              ("FA_4", 5e-15, 1.320, 7.699), ("FA_4", 20e-15, 1.097, 2.045)]
 
 
 @pytest.mark.parametrize("name, load, ratio, reverse", RUN_RATIOS)
@@ -346,7 +346,7 @@ AGREED = second_of(23.1e-15, 14.9e-15, 24.4e-12, 57.6e-12)
 def test_the_report_fails_on_a_hand_or_second_check_and_never_on_a_miss(monkeypatch, cells_file, tmp_path,
                                                                        doubled, second):
     ratios = {(name, load): (ratio, reverse) for name, load, ratio, reverse in RUN_RATIOS}
-    ratios[("FA_1", energy.LOAD)] = (1.109, 1.221)
+    ratios[("FA_1", energy.LOAD)] = (1.168, 2.059)
     mine = {**MINE, "INV_4": ("INV", "z.spice")}
 
     def hand_checks(items):

@@ -179,3 +179,17 @@ def test_each_table_is_checked_at_its_datasheet_point_and_at_the_lightest_load()
     one = {"index_1": [0.01, 0.12, 1.5], "index_2": None}
     assert energy_check.points_of(two) == [(1, 1), (1, 0)]
     assert energy_check.points_of(one) == [(1, None), (2, None)]
+
+
+def test_the_check_simulates_at_the_characterisers_tolerances(monkeypatch, tmp_path):
+    from totalizer_gen.characterise import corners, sessions
+    decks = []
+
+    def run(deck, folder, label, done):
+        decks.append(deck)
+
+    monkeypatch.setattr(energy_check.ngspice, "run", run)
+    monkeypatch.setattr(energy_check.ngspice, "read_table", lambda path: {})
+    corner = corners.find("tt_025C_1v80")
+    energy_check.session([check()], corner, tmp_path / "tt", tmp_path)
+    assert len(decks) == 1 and all(option in decks[0].splitlines() for option in sessions.OPTIONS)

@@ -203,7 +203,7 @@ def test_full_adder_order_spans_less_input_than_the_first_found(full_drawn):
     plain, _ = generator._search(cells, 1, ())
     # the drawing's own search, which is searched("FA", cells, found.inputs)
     assert len(tried) == 1
-    placed, spans, _ = tried[0][0]
+    placed, spans, _, _ = tried[0][0]
     assert spans[0] < generator.wiring(plain, found.inputs)[0]
     assert drawing.spans["inputs"] == spans[0]
 
@@ -211,7 +211,7 @@ def test_full_adder_order_spans_less_input_than_the_first_found(full_drawn):
 def test_order_search_cut_short_keeps_an_order_and_says_so(monkeypatch, full):
     found, devices, _ = full
     monkeypatch.setattr(generator, "IMPROVE_LIMIT", 0)
-    placed, _, whole = generator.searched("FA", generator.columns("FA", devices), found.inputs)
+    placed, _, whole, _ = generator.searched("FA", generator.columns("FA", devices), found.inputs)
     assert not whole and len(placed) == len(generator.columns("FA", devices))
 
 
@@ -241,7 +241,9 @@ def test_a_drawing_every_check_refuses_fails_naming_each_try(refused):
     seen, failure = refused
     assert isinstance(failure, CellError) and "no wiring fits" in str(failure)
     tries = len(generator.orders("HA", generator.columns("HA", devices), found.inputs)) * len(generator.SPREADS)
-    assert str(failure).count("li.3 left") == tries == len(seen)
+    # A try whose wiring does not converge is named with its own error, before any check.
+    assert str(failure).count(" more pitch: ") == tries
+    assert str(failure).count("li.3 left") == len(seen) > 0
 
 
 # ------------------------------------------------------------------
@@ -374,8 +376,11 @@ def test_a_closed_cell_keeps_every_pin_pad_clear_of_met1(pad_flags):
         assert min(gaps) >= generator.rules.MET1_SPACE, port
 
 
-def test_an_open_cell_routes_without_pin_pads(half_drawn):
-    assert half_drawn[3] == [False]
+def test_an_open_cell_routes_without_pin_pads(pad_flags):
+    # HA at k = 1/3 has every device at 0.42 um, which leaves li1 tracks beside both rows.
+    found = function("HA")
+    generator.draw("HA", found, sizing.size(found, 1, inner=sizing.Fraction(1, 3)))
+    assert pad_flags and not any(pad_flags)
 
 
 def test_a_rail_met_once_between_two_fingers_is_contacted():
@@ -383,7 +388,7 @@ def test_a_rail_met_once_between_two_fingers_is_contacted():
     found, devices = sized("INV", drive=4)
     drawing = generator.draw("INV_4", found, devices)
     licons = {(x0 + x1) // 2 for x0, y0, x1, y1 in drawing.boxes[layers.LICON] if y1 < template.N_BAND[1] + 1}
-    poly = sorted({(x0 + x1) // 2 for x0, _, x1, _ in drawing.boxes[layers.POLY]})
+    poly = sorted({(x0 + x1) // 2 for x0, y0, x1, y1 in drawing.boxes[layers.POLY] if y1 - y0 > x1 - x0})
     assert len(poly) == 2
     assert any(poly[0] < x < poly[1] for x in licons)
 
@@ -405,3 +410,87 @@ def test_a_fill_draws_nothing_of_its_own(name, sites):
 def test_a_fill_of_no_site_is_refused():
     with pytest.raises(CellError, match="FILL0: a fill needs one site"):
         generator.fill("FILL0", 0)
+
+
+# ------------------------------------------------------------------
+#  Folded adders: fingers in turn, stages alone, pads joined
+# ------------------------------------------------------------------
+
+def test_the_fingers_of_a_pair_are_placed_in_turn():
+    found = function("HA")
+    cells = generator.columns("HA_2", sizing.size(found, 2, name="HA_2"))
+    placed, _ = generator._search(cells, 2, found.inputs)
+    seen = {}
+    for entry in placed:
+        seen.setdefault(id(entry.column.n), []).append(entry.column.index)
+    assert any(len(indices) > 1 for indices in seen.values())
+    assert all(indices == sorted(indices) for indices in seen.values())
+
+
+@pytest.fixture(scope="module")
+def staged():
+    found, devices = sized("FA", drive=4)
+    cells = generator.columns("FA_4", devices)
+    return cells, generator.by_stage("FA_4", cells, found.inputs)
+
+
+def test_stage_by_stage_orders_hold_every_column_once_and_each_stage_together(staged):
+    cells, tried = staged
+    assert len(tried) == generator.BY_STAGE_ORDERS
+    for placed, _, _, name in tried:
+        assert sorted(entry.column.index for entry in placed) == list(range(len(cells)))
+        stages = [entry.column.stage for entry in placed]
+        assert stages == sorted(stages) and name.startswith("stage by stage")
+
+
+def test_stage_by_stage_breaks_only_where_no_stage_end_meets_the_next(staged):
+    # The carry stage ends and the sum stage starts on the rail; the sum stage ends on SUMb.
+    _, tried = staged
+    assert all(sum(1 for kinds in generator.boundaries(placed) if kinds) == 1 for placed, *_ in tried)
+
+
+def test_a_search_past_its_limit_is_ordered_stage_by_stage(monkeypatch):
+    found, devices = sized("FA")
+    monkeypatch.setattr(generator, "SEARCH_LIMIT", 100)
+    tried = generator.orders("FA", generator.columns("FA", devices), found.inputs)
+    assert tried and all(name.startswith("stage by stage") for *_, name in tried)
+
+
+def test_side_by_side_pads_of_one_gate_are_one_poly_bar():
+    found, devices = sized("INV", drive=4)
+    drawing = generator.draw("INV_4", found, devices)
+    poly = drawing.boxes[layers.POLY]
+    columns = sorted({(x0 + x1) // 2 for x0, y0, x1, y1 in poly if y1 - y0 > x1 - x0})
+    bars = [box for box in poly if (box[0], box[2]) == (columns[0], columns[1])]
+    assert len(bars) == 1 and bars[0][1] < generator.GAP_LEVEL < bars[0][3]
+    assert any((box[0], box[2]) == (columns[0], columns[1]) for box in drawing.boxes[layers.LI1])
+
+
+def row(gates):
+    """Columns alternating VGND and X in the nfet row, VPWR and X in the pfet row."""
+    placed = []
+    for index, gate in enumerate(gates):
+        ends = ("VGND", "X") if index % 2 == 0 else ("X", "VGND")
+        column = generator.Column(index, gate, 0, SimpleNamespace(), SimpleNamespace())
+        placed.append(generator.Placed(column, {"n": ends, "p": tuple("VPWR" if end == "VGND" else end for end in ends)}))
+    return placed
+
+
+@pytest.mark.parametrize("gates, crossing", [
+    (("A", "A", "B", "C"), {2}),
+    (("A", "A", "B", "B"), {0}),
+], ids=["apart_preferred", "middle_of_bridged"])
+def test_a_net_crosses_the_gap_at_one_boundary(gates, crossing):
+    placed = row(gates)
+    found, _ = generator.throughs(placed, generator.boundaries(placed), {("n", "X"), ("p", "X")})
+    assert found == crossing
+
+
+def test_a_pad_beside_the_rows_clears_a_wider_neighbours_diffusion():
+    widths = (420, 1420, 420)
+    placed = [generator.Placed(generator.Column(index, gate, 0, SimpleNamespace(finger_width=420),
+                                                SimpleNamespace(finger_width=width)), {})
+              for index, (gate, width) in enumerate(zip("ABC", widths))]
+    y = generator.level_room("p", 0, [0, 460, 920], placed)
+    top = generator.band("p", 1420)[1]
+    assert y is None or y - generator.HALF_LICON - top >= generator.rules.POLY_LICON_DIFF_SPACE

@@ -51,8 +51,9 @@ def folded(devices):
 
 
 def test_fa_4_carry_stage_folds_into_the_pfets_two_fingers():
-    # The third review's case (R12), at the first round's unit pair with Wp = 0.63 um
-    devices = [device for device in sizing.fold(sizing.size(function("FA"), 4, unit=(420, 630), drawn=False))
+    # The third review's case (R12), at the first round's unit pair with Wp = 0.63 um and k = 1/3
+    devices = [device for device in sizing.fold(sizing.size(function("FA"), 4, unit=(420, 630), drawn=False,
+                                                            inner=sizing.Fraction(1, 3)))
                if device.stage == 0]
     assert [sizing.fingers_of(device.kind, device.width) for device in devices] == [1] * 5 + [2] * 5
     assert folded(devices) == {"n": [(1120, 2, 560)] * 5, "p": [(1680, 2, 840)] * 5}
@@ -160,7 +161,7 @@ def test_built_schematics_hold_no_width_under_least(built):
 
 
 # ------------------------------------------------------------------
-#  Adders: inner stages at k times the drive
+#  Adders: inner stages at k times the drive, as the study drew them
 # ------------------------------------------------------------------
 
 def stage_widths(devices):
@@ -230,24 +231,25 @@ def test_the_header_states_the_sizing():
 #  FA_4, device by device
 # ------------------------------------------------------------------
 
-# The rule at the library's unit pair (Wn = Wp = 0.42 um) and k = 1/3, drive d = 4:
-#   carry stage (COUTb), every device in a two-high path:  0.42 * 2 * (4/3) = 1.12 um
-#   sum stage (SUMb), the CIN-B-A stack, three high:       0.42 * 3 * (4/3) = 1.68 um
-#   sum stage, COUTb and the A, B, CIN group, two high:    0.42 * 2 * (4/3) = 1.12 um
-#   output inverters (COUT, SUM), alone, at the drive:     0.42 * 1 * 4     = 1.68 um
-# Widest fingers are 1.26 um (nfet) and 1.42 um (pfet), so 1.12 um stays one finger
-# and 1.68 um becomes two of 0.84 um, for the nfet and pfet of a gate alike.
+# The rule at the library's unit pair (Wn = Wp = 0.42 um), drive d = 4, every stage at d:
+#   carry stage (COUTb), every device in a two-high path:  0.42 * 2 * 4 = 3.36 um
+#   sum stage (SUMb), the CIN-B-A stack, three high:       0.42 * 3 * 4 = 5.04 um
+#   sum stage, COUTb and the A, B, CIN group, two high:    0.42 * 2 * 4 = 3.36 um
+#   output inverters (COUT, SUM), alone:                   0.42 * 1 * 4 = 1.68 um
+# Widest fingers are 1.26 um (nfet) and 1.42 um (pfet): 3.36 um folds into three fingers of
+# 1.12 um, 5.04 um into four of 1.26 um and 1.68 um into two of 0.84 um, for the nfet and pfet
+# of a gate alike.
 FA_4_FROM_THE_RULE = {
     # carry stage, pull-down then its mirror pull-up
-    "MN0": ("B", 1.12, 1), "MN1": ("A", 1.12, 1), "MN2": ("CIN", 1.12, 1), "MN3": ("A", 1.12, 1),
-    "MN4": ("B", 1.12, 1),
-    "MP0": ("B", 1.12, 1), "MP1": ("A", 1.12, 1), "MP2": ("CIN", 1.12, 1), "MP3": ("A", 1.12, 1),
-    "MP4": ("B", 1.12, 1),
+    "MN0": ("B", 1.12, 3), "MN1": ("A", 1.12, 3), "MN2": ("CIN", 1.12, 3), "MN3": ("A", 1.12, 3),
+    "MN4": ("B", 1.12, 3),
+    "MP0": ("B", 1.12, 3), "MP1": ("A", 1.12, 3), "MP2": ("CIN", 1.12, 3), "MP3": ("A", 1.12, 3),
+    "MP4": ("B", 1.12, 3),
     # sum stage: the three-high stack, then COUTb over the parallel group
-    "MN5": ("CIN", 0.84, 2), "MN6": ("B", 0.84, 2), "MN7": ("A", 0.84, 2), "MN8": ("COUTb", 1.12, 1),
-    "MN9": ("A", 1.12, 1), "MN10": ("B", 1.12, 1), "MN11": ("CIN", 1.12, 1),
-    "MP5": ("CIN", 0.84, 2), "MP6": ("B", 0.84, 2), "MP7": ("A", 0.84, 2), "MP8": ("COUTb", 1.12, 1),
-    "MP9": ("A", 1.12, 1), "MP10": ("B", 1.12, 1), "MP11": ("CIN", 1.12, 1),
+    "MN5": ("CIN", 1.26, 4), "MN6": ("B", 1.26, 4), "MN7": ("A", 1.26, 4), "MN8": ("COUTb", 1.12, 3),
+    "MN9": ("A", 1.12, 3), "MN10": ("B", 1.12, 3), "MN11": ("CIN", 1.12, 3),
+    "MP5": ("CIN", 1.26, 4), "MP6": ("B", 1.26, 4), "MP7": ("A", 1.26, 4), "MP8": ("COUTb", 1.12, 3),
+    "MP9": ("A", 1.12, 3), "MP10": ("B", 1.12, 3), "MP11": ("CIN", 1.12, 3),
     # output inverters
     "MN12": ("COUTb", 0.84, 2), "MP12": ("COUTb", 0.84, 2),
     "MN13": ("SUMb", 0.84, 2), "MP13": ("SUMb", 0.84, 2),
@@ -275,12 +277,11 @@ def test_fa_4_schematic_holds_the_widths_and_fingers_worked_from_the_rule():
 #  Buffer, inverter at drive 4, tie and fills
 # ------------------------------------------------------------------
 
-def test_buffer_sizes_its_inner_inverter_at_k_d_and_its_output_at_d():
-    # Inner stage: 0.42 um x 1 x (1/3 x 2) = 0.28 um, raised to 0.42 um.
-    # Output stage: 0.42 um x 1 x 2 = 0.84 um, one finger of each kind.
+def test_buffer_sizes_both_inverters_at_the_drive():
+    # Each stage: 0.42 um x 1 x 2 = 0.84 um, one finger of each kind.
     devices = sizing.size(function("BUF"), 2)
     table = {(device.stage, device.kind): (device.width, device.fingers) for device in devices}
-    assert table == {(0, "n"): (420, 1), (0, "p"): (420, 1), (1, "n"): (840, 1), (1, "p"): (840, 1)}
+    assert table == {(0, "n"): (840, 1), (0, "p"): (840, 1), (1, "n"): (840, 1), (1, "p"): (840, 1)}
     assert function("BUF").ports == ("A", "VGND", "VNB", "VPB", "VPWR", "X")
 
 

@@ -31,7 +31,7 @@ module BUF_2 (
     assign X = A;
 
     specify
-        (A +=> X) = (0.1775, 0.1885);
+        (A +=> X) = (0.1572, 0.1516);
     endspecify
 
 endmodule

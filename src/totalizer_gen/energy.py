@@ -167,9 +167,8 @@ GROUND_PLATES = ("VGND", "VNB")
 # The change of the hand calculation: A rises with B and CIN low, so SUM rises and SUMb
 # falls, COUT and COUTb hold. Simulated over hand must lie within this band, which holds the
 # drain junctions, overlap and crowbar current that the hand figure leaves out. The
-# reverse change, SUM falling, runs beside it and must land outside. At the sizing of the
-# study's second round (every pfet 0.42 um) the change drew 1.11 times the hand figure and
-# its reverse 1.22, so the band stops at 1.2, under the reverse.
+# reverse change, SUM falling, runs beside it and must land outside. In the energy report's
+# run of 2026-12-21 17:50 UTC FA_1 drew 1.168 times the hand figure and its reverse 2.059.
 HAND_CHANGE = {"FA": (0b000, 0b100, "SUM", {"SUM": 1, "sumb": -1, "A": 1})}
 HAND_BAND = (1.0, 1.2)
 
@@ -177,10 +176,12 @@ HAND_BAND = (1.0, 1.2)
 # figure leaves out, near 5 and 14 fJ at either load, so each cell has a band of its own over
 # both its loads. Each top is under twice its bottom, so a factor of 2 lands outside.
 HAND_BANDS = {
-    # In the energy report's run of 2026-12-21 03:18 UTC the ratios were 1.286 at 5 fF and 1.155 at 10 fF, reverses 1.730 and 0.903.
+    # In the energy report's run of 2026-12-21 17:50 UTC the ratios were 1.277 at 5 fF and 1.150 at 10 fF, reverses 4.237 and 2.196.
     "FA_2": (1.1, 1.4),
-    # In the energy report's run of 2026-12-21 03:18 UTC the ratios were 1.766 at 5 fF and 1.215 at 20 fF, reverses 3.431 and 0.921.
-    "FA_4": (1.15, 1.9),
+    # With every stage at the drive the sum stage turns SUM's inverter faster, so less crowbar
+    # energy: in the energy report's run of 2026-12-21 17:50 UTC the ratios were 1.320 at 5 fF
+    # and 1.097 at 20 fF, reverses 7.699 and 2.045.
+    "FA_4": (1.05, 1.5),
 }
 
 

@@ -208,7 +208,10 @@ def session(checks, corner, folder, netlists):
     walked = {}
     for check in checks:
         walked.setdefault(key_of(check), (len(walked), check))
-    lines = [f"energy check at {corner['name']}", *ngspice.corner_lines(corner)]
+    # The characteriser's charge and truncation tolerances: with ngspice's own, entries near
+    # zero moved by over 5 % (FA_4 B to SUM rise when A&CIN at ss, 2 fF: 0.0520 fJ against the
+    # table's 0.0426 fJ, and 0.0412 fJ with these).
+    lines = [f"energy check at {corner['name']}", *ngspice.corner_lines(corner), *sessions.OPTIONS]
     for cell in sorted({check.cell for check in checks}):
         lines.append(f".include {(netlists / f'{cell}.spice').resolve()}")
     for number, check in walked.values():

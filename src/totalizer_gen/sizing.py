@@ -2,9 +2,9 @@
 #  sizing.py : series-stack sizing rule and the template's width cap
 # ------------------------------------------------------------------
 """Each device is the unit width times its series count times its stage's
-factor, rounded up to the grid and raised to the least width. A stage that
-drives a cell output takes the cell's drive as its factor; every inner
-stage takes the inner factor k times the drive (architecture, section 3).
+factor, rounded up to the grid and raised to the least width. Every stage,
+inner or output, takes the cell's drive as its factor (architecture,
+section 3, with the inner factor k = 1).
 An nfet and the pfet on the same gate share poly columns, so both are drawn
 in the larger of their two finger counts."""
 
@@ -17,8 +17,8 @@ from .errors import CellError
 from .topology import ADDER_FORM, Device
 from .topology import devices as wired
 
-# The library's inner factor k, chosen with the unit pair by the energy study
-INNER_FACTOR = Fraction(1, 3)
+# The sizing rule's inner factor. The energy study's drawings at k < 1 are off the rule.
+INNER_FACTOR = Fraction(1)
 CHOICE = "the energy study of FA_1, second round, run of 2026-12-20 21:43 UTC"
 
 
@@ -111,7 +111,7 @@ def header(found, unit=template.UNIT_PAIR, inner=INNER_FACTOR, form=None):
     lines = [f"* sized by the series-stack rule at Wn = {template.um(unit[0])} um, Wp = {template.um(unit[1])} um "
              f"and inner factor k = {Fraction(inner)}"]
     if (unit, inner, form) == (template.UNIT_PAIR, INNER_FACTOR, None):
-        lines.append(f"* the library's unit pair, inner factor and adder form, chosen by {CHOICE}")
+        lines.append(f"* the library's unit pair and adder form, chosen by {CHOICE}")
     if any(stage.mirror for stage in found.stages):
         lines.append(f"* sum stage in the {(form or ADDER_FORM).replace('_', ' ')} form of the mirror adder")
     return lines

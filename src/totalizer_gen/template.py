@@ -32,7 +32,7 @@ PFET = "sky130_fd_pr__pfet_01v8_hvt"
 LENGTH = 150
 LEAST_WIDTH = 420
 WIDEST_FINGER = {"n": 1260, "p": 1420}
-# Wn and Wp of the unit pair, chosen with the inner factor by the energy study
+# Wn and Wp of the unit pair, chosen by the energy study
 UNIT_PAIR = (420, 420)
 POLY_PITCH = 460
 

@@ -38,8 +38,7 @@ def dual(network):
 
 @dataclass(frozen=True)
 class Stage:
-    """One inverting stage. A stage whose output is a cell output is sized at
-    the drive; every other stage at the inner factor times the drive."""
+    """One inverting stage, sized at the cell's drive."""
     output: str
     pull_down: object
     mirror: bool = False
@@ -125,7 +124,7 @@ ADDER_FORMS = ("textbook", "inputs_next")
 ADDER_FORM = "textbook"
 MIRROR_ADDER = mirror_adder(ADDER_FORM)
 
-# Buffer: an inner inverter at k d, then the output inverter at the drive.
+# Buffer: an inner inverter, then the output inverter, both at the drive.
 BUFFER = (
     Stage("Xb", "A"),
     Stage("X", "Xb"),

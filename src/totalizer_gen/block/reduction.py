@@ -151,6 +151,16 @@ def ripple(tree, columns, constants):
     return product
 
 
+def upsize_port_feeders(tree):
+    """A full adder of the tree whose output feeds the port adder is drawn at drive 2, because
+    each input pin of FA_4 is over the max_capacitance of a drive-1 output."""
+    feeding = {net for module, _, pins in tree.instances if module == "full_adder_port"
+               for port, net in pins.items() if port in GENERIC[module][0]}
+    tree.instances = [("full_adder_chain" if module == "full_adder" and
+                       any(pins[port] in feeding for port in GENERIC[module][1]) else module, name, pins)
+                      for module, name, pins in tree.instances]
+
+
 def build(width=8, constants="tie"):
     """The reduction of a signed width-by-width product: a Tree whose outputs are the 2 width product bits.
     The constant ones come from TIE cells, or with constants="fold" are folded into their columns."""
@@ -168,6 +178,7 @@ def build(width=8, constants="tie"):
         pending = [column for column in ones if not fold(columns, column)]
     reduce(tree, columns)
     product = ripple(tree, columns, set(pending))
+    upsize_port_feeders(tree)
     nets = [driven(tree, bit) for bit in product]
     if len(set(nets)) != len(nets):
         raise CellError("two product bits share a net")

@@ -6,8 +6,9 @@ cell's sized devices. Implants, wells, rails, npc, the outline and pin
 shapes are added by post.finish."""
 
 import heapq
+import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import gdstk
 
@@ -57,6 +58,7 @@ PRESSURE_GROWTH = 1.2
 SEARCH_LIMIT = 400_000
 IMPROVE_LIMIT = 40_000
 ORDER_NAMES = ("least wiring", "first found")
+BY_STAGE_ORDERS = 8
 
 
 @dataclass
@@ -224,15 +226,92 @@ def orders(name, cells, inputs=()):
     where the two differ."""
     lower = max(least_breaks([column.edge(kind) for column in cells]) for kind in KINDS)
     for budget in range(lower, len(cells)):
-        found, whole = _search(cells, budget, tuple(inputs))
+        try:
+            found, whole = _search(cells, budget, tuple(inputs))
+        except SearchLimit:
+            return by_stage(name, cells, tuple(inputs))
         if found is None:
             continue
-        tried = [(found, wiring(found, inputs), whole)]
-        plain = found if not inputs else _search(cells, budget, ())[0]
+        tried = [(found, wiring(found, inputs), whole, ORDER_NAMES[0])]
+        try:
+            plain = found if not inputs else _search(cells, budget, ())[0]
+        except SearchLimit:
+            plain = found
         if [entry.column.index for entry in plain] != [entry.column.index for entry in found]:
-            tried.append((plain, wiring(plain, inputs), True))
+            tried.append((plain, wiring(plain, inputs), True, ORDER_NAMES[1]))
         return tried
     raise CellError(f"{name}: no column order found")
+
+
+class SearchLimit(CellError):
+    pass
+
+
+def by_stage(name, cells, inputs, count=BY_STAGE_ORDERS):
+    """Where the search of the whole cell passes its limit undecided, each stage is searched
+    alone at the fewest breaks it allows, once by input span and once for the first order, and
+    the stages are joined in turn, each in one of its variants. Of the joined orders with the
+    most joins that share their node in both rows, the `count` of least wiring are returned,
+    least first, each as (order, wiring, whether its stages' searches ran to their ends)."""
+    stages = []
+    for stage in sorted({column.stage for column in cells}):
+        own = [replace(column, index=index) for index, column in
+               enumerate(column for column in cells if column.stage == stage)]
+        lower = max(least_breaks([column.edge(kind) for column in own]) for kind in KINDS)
+        options, complete = [], True
+        for wanted in (inputs, ()):
+            for budget in range(lower, len(own)):
+                found, whole = _search(own, budget, wanted)
+                if found is not None:
+                    options += [variant for variant in variants(found)
+                                if not any(same(variant, other) for other in options)]
+                    complete = complete and whole
+                    break
+        if not options:
+            raise CellError(f"{name}: stage {stage} has no column order")
+        stages.append((options, complete))
+
+    def joins(parts):
+        return sum(all(left[-1].nodes[kind][1] == right[0].nodes[kind][0] for kind in KINDS)
+                   for left, right in zip(parts, parts[1:]))
+
+    whole = all(complete for _, complete in stages)
+    originals = {}
+    for column in cells:
+        originals.setdefault((column.stage, column.n.name, column.p.name), []).append(column)
+
+    def restored(parts):
+        used = {key: iter(columns) for key, columns in originals.items()}
+        return [Placed(next(used[(entry.column.stage, entry.column.n.name, entry.column.p.name)]), entry.nodes)
+                for part in parts for entry in part]
+
+    joined = [(joins(parts), parts) for parts in itertools.product(*(options for options, _ in stages))]
+    most = max(found for found, _ in joined)
+    ranked = sorted(((wiring(restored(parts), inputs), restored(parts)) for found, parts in joined if found == most),
+                    key=lambda pair: pair[0])
+    return [(order, spans, whole, f"stage by stage, {rank + 1} of {len(ranked)} by wiring")
+            for rank, (spans, order) in enumerate(ranked[:count])]
+
+
+def same(one, other):
+    return [(entry.column.gate, entry.nodes["n"], entry.nodes["p"]) for entry in one] == \
+        [(entry.column.gate, entry.nodes["n"], entry.nodes["p"]) for entry in other]
+
+
+def variants(found):
+    """A stage's order and its turn end for end; for a closed path, also each turn of it that
+    starts at a boundary where neither row breaks."""
+    def turned(order):
+        return [Placed(entry.column, {kind: entry.nodes[kind][::-1] for kind in KINDS}) for entry in reversed(order)]
+
+    result = [found, turned(found)]
+    closed = all(found[0].nodes[kind][0] == found[-1].nodes[kind][1] for kind in KINDS)
+    if closed:
+        for index, kinds in enumerate(boundaries(found)):
+            if not kinds:
+                rotated = found[index + 1:] + found[:index + 1]
+                result += [rotated, turned(rotated)]
+    return result
 
 
 def _spans(places, nets):
@@ -253,7 +332,7 @@ def wiring(placed, inputs):
     return _spans(places, inputs), _spans(places, signals)
 
 
-def _search(cells, budget, inputs=()):
+def _search(cells, budget, inputs=(), start=None):
     """Branch and bound over the orders within `budget` breaks, by the span of the input nets.
     A partial order bounds every completion from below: an input with columns still to place
     reaches at least the next free places, and one not yet placed spans its own columns. Of
@@ -266,7 +345,9 @@ def _search(cells, budget, inputs=()):
     count = len(cells)
     failed = set()
     visits, found_at, cut = [0], [None], [False]
-    best = [None, None]
+    best = [None, None] if start is None else [list(start), wiring(start, inputs)[0]]
+    if start is not None:
+        found_at[0] = 0
     edges = {column.index: {kind: column.edge(kind) for kind in KINDS} for column in cells}
     totals = {}
     for column in cells:
@@ -274,6 +355,13 @@ def _search(cells, budget, inputs=()):
     inputs = [net for net in dict.fromkeys(inputs) if net in totals]
     placed = dict.fromkeys(totals, 0)
     first, last = {}, {}
+
+    # Fingers of one pair are alike, so they are placed in index order only.
+    sibling, previous = {}, {}
+    for column in cells:
+        pair = (id(column.n), id(column.p))
+        sibling[column.index] = previous.get(pair)
+        previous[pair] = column.index
 
     def bound(length):
         reach = 0
@@ -296,7 +384,8 @@ def _search(cells, budget, inputs=()):
         return [((a, b), True), ((b, a), True)] if a != b else [((a, b), True)]
 
     def candidates(used, last_column):
-        rest = [column for column in cells if not used >> column.index & 1]
+        rest = [column for column in cells if not used >> column.index & 1
+                and (sibling[column.index] is None or used >> sibling[column.index] & 1)]
         if last_column is None:
             return rest
         if inputs:
@@ -317,7 +406,7 @@ def _search(cells, budget, inputs=()):
             return False
         visits[0] += 1
         if best[0] is None and visits[0] > SEARCH_LIMIT:
-            raise CellError(f"column order search passed {SEARCH_LIMIT} steps")
+            raise SearchLimit(f"column order search passed {SEARCH_LIMIT} steps")
         if best[0] is not None and visits[0] - found_at[0] > IMPROVE_LIMIT:
             cut[0] = True
             return True
@@ -379,6 +468,7 @@ class Plan:
     contacts: list
     diffusion: list       # (kind, x0, x1, y0, y1)
     width: int
+    crossing: set = field(default_factory=set)    # boundaries where li1 may cross the gap
 
 
 def band(kind, width):
@@ -434,8 +524,11 @@ def level_room(kind, index, xs, placed):
     x = xs[index]
     near = [other for other in range(len(xs)) if other != index and abs(xs[other] - x) < PAD_TO_LINE]
     tracks = [track.position for track in template.row_tracks()]
+    # The diffusion beside the column runs to the midpoints of its pitches, so the pad keeps
+    # its spacing to the wider of the column and its neighbours.
+    beside = [other for other in (index - 1, index, index + 1) if 0 <= other < len(placed)]
     if kind == "n":
-        own = band("n", placed[index].column.width("n"))[0]
+        own = min(band("n", placed[other].column.width("n"))[0] for other in beside)
         bound = own - rules.POLY_LICON_DIFF_SPACE - HALF_LICON
         bound = min(bound, own - rules.LI_ENCLOSES_LICON_END + rules.DIFF_ENCLOSES_LICON_END
                     - rules.LI_SPACE - LI_PAD_HALF_Y)
@@ -445,7 +538,7 @@ def level_room(kind, index, xs, placed):
         floor = HALF_LI + rules.LI_SPACE + LI_PAD_HALF_Y
         fitting = [y for y in tracks if floor <= y <= bound]
         return max(fitting) if fitting else None
-    own = band("p", placed[index].column.width("p"))[1]
+    own = max(band("p", placed[other].column.width("p"))[1] for other in beside)
     bound = own + rules.POLY_LICON_DIFF_SPACE + HALF_LICON
     bound = max(bound, own + rules.LI_ENCLOSES_LICON_END - rules.DIFF_ENCLOSES_LICON_END
                 + rules.LI_SPACE + LI_PAD_HALF_Y)
@@ -457,6 +550,12 @@ def level_room(kind, index, xs, placed):
     return min(fitting) if fitting else None
 
 
+def bridged(placed, index):
+    """True where the columns at index and index + 1 are on one gate, so that a gate pad of each
+    in the gap is drawn as one poly bar."""
+    return 0 <= index < len(placed) - 1 and placed[index].column.gate == placed[index + 1].column.gate
+
+
 def assign_levels(xs, placed):
     """A gate contact level for each column, left to right. Returns (levels, None), or (levels so
     far, (column, left pitch, right pitch)) for the first column that needs wider pitches. A
@@ -466,14 +565,16 @@ def assign_levels(xs, placed):
     for index, x in enumerate(xs):
         left = x - xs[index - 1] if index else None
         right = xs[index + 1] - x if index + 1 < len(xs) else None
+        beside = [bridged(placed, index - 1), bridged(placed, index)]
         taken = {}
         for other, y in enumerate(levels):
-            taken.setdefault(y, []).append(xs[other])
+            if not (other == index - 1 and beside[0] and y == GAP_LEVEL):
+                taken.setdefault(y, []).append(xs[other])
 
         def free(y):
             return all(abs(x - other) >= PAD_TO_PAD for other in taken.get(y, []))
 
-        lines_clear = all(pitch is None or pitch >= PAD_TO_LINE for pitch in (left, right))
+        lines_clear = all(pitch is None or same or pitch >= PAD_TO_LINE for pitch, same in zip((left, right), beside))
         if lines_clear and free(GAP_LEVEL):
             levels.append(GAP_LEVEL)
             continue
@@ -492,12 +593,22 @@ def throughs(placed, breaks, needed):
     """Where a net meets the nfet row and the pfet row at one place, its li1 can cross the gap
     straight. Returns (boundaries with such a contact, {(kind, column, side): contact offset})
     for the contacts at segment ends, which move out to leave the gate pads room."""
-    crossing, offsets = set(), {}
+    offsets = {}
+    # One crossing joins a net's rows. It is drawn at the middle of the net's boundaries between
+    # columns on two gates, or where it has none, at the middle of those between columns of one
+    # gate, whose pads it parts.
+    candidates = {}
     for index, kinds in enumerate(breaks):
         nets = {kind: placed[index].nodes[kind][1] for kind in KINDS}
         if not kinds and nets["n"] == nets["p"] and nets["n"] not in RAILS.values() \
                 and all((kind, nets[kind]) in needed for kind in KINDS):
-            crossing.add(index)
+            candidates.setdefault(nets["n"], []).append(index)
+    crossing = set()
+    for places in candidates.values():
+        apart = [index for index in places if not bridged(placed, index)]
+        chosen = apart or places
+        crossing.add(chosen[(len(chosen) - 1) // 2])
+    for index, kinds in enumerate(breaks):
         if kinds == set(KINDS):
             for column, side in ((index, 1), (index + 1, 0)):
                 ends = {placed[column].nodes[kind][side] for kind in KINDS}
@@ -557,7 +668,7 @@ def plan(name, found, placed, spread=0):
             ends = (offset(kind, segment[0], 0), offset(kind, segment[-1], 1))
             _segment(kind, segment, placed, xs, needed, ends, contacts, diffusion)
             start = index + 1
-    return Plan(placed, xs, levels, contacts, diffusion, sites * template.SITE_WIDTH), breaks
+    return Plan(placed, xs, levels, contacts, diffusion, sites * template.SITE_WIDTH, crossing), breaks
 
 
 def _segment(kind, segment, placed, xs, needed, ends, contacts, diffusion):
@@ -879,7 +990,17 @@ def _devices(drawing, cell_plan, shapes, terminals):
         pad = (x - HALF_LI, level - LI_PAD_HALF_Y, x + HALF_LI, level + LI_PAD_HALF_Y)
         drawing.box(layers.LI1, *pad)
         shapes.add("li", pad, entry.column.gate)
-        terminals.setdefault(entry.column.gate, []).append({(x, level)})
+        if index and bridged(placed, index - 1) and cell_plan.levels[index - 1] == level == GAP_LEVEL:
+            # Pads of one gate side by side in the gap are one poly bar, and one li1 bar where
+            # no net crosses the gap between them.
+            drawing.box(layers.POLY, xs[index - 1], level - PAD_HALF_Y, x, level + PAD_HALF_Y)
+            if index - 1 not in cell_plan.crossing:
+                bar = (xs[index - 1], level - HALF_LI, x, level + HALF_LI)
+                drawing.box(layers.LI1, *bar)
+                shapes.add("li", bar, entry.column.gate)
+            terminals[entry.column.gate][-1].add((x, level))
+        else:
+            terminals.setdefault(entry.column.gate, []).append({(x, level)})
 
     for contact in cell_plan.contacts:
         rows = contact_rows(contact.low, contact.high, rules.DIFF_ENCLOSES_LICON_END)
@@ -997,15 +1118,19 @@ def cell(name, found, devices, check=None):
     misses = []
     cells = columns(name, devices)
     pads = rows_closed(cells)
-    for rank, (placed, spans, whole) in enumerate(orders(name, cells, found.inputs)):
+    for placed, spans, whole, order_name in orders(name, cells, found.inputs):
         for spread in SPREADS:
             cell_plan, breaks = plan(name, found, placed, spread)
+            if cell_plan.width > template.width_of(template.MAX_SITES):
+                misses.append(f"{order_name} order at {spread} nm more pitch: "
+                              f"{cell_plan.width // template.SITE_WIDTH} sites, over the template's cap")
+                continue
             drawing = Drawing(name, sites=cell_plan.width // template.SITE_WIDTH)
             drawing.order = [entry.column.gate for entry in placed]
             drawing.breaks = {kind: [index for index, kinds in enumerate(breaks) if kind in kinds] for kind in KINDS}
             drawing.spread = spread
             drawing.spans = {"inputs": spans[0], "signals": spans[1], "search": "whole" if whole else "cut short",
-                             "order": ORDER_NAMES[rank]}
+                             "order": order_name}
             shapes, terminals = Shapes(), {}
             _rails(shapes, cell_plan.width)
             _devices(drawing, cell_plan, shapes, terminals)
@@ -1017,7 +1142,7 @@ def cell(name, found, devices, check=None):
                 if check is not None:
                     check(drawing)
             except CellError as error:
-                misses.append(f"{ORDER_NAMES[rank]} order at {spread} nm more pitch: {error}")
+                misses.append(f"{order_name} order at {spread} nm more pitch: {error}")
                 continue
             return drawing
     raise CellError(f"{name}: no wiring fits; " + "; ".join(misses))

@@ -46,11 +46,11 @@ The command `totalizer-gen` does the same work from the shell: `totalizer-gen ce
 | devices                | `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, W of 0.42 um or more |
 | widest cell            | 48 sites                                         |
 
-Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own generator (`own`). The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each gate's nfet and pfet finger pair on one poly column so that diffusion is shared along an Euler path of both rows, breaking only where the rows' odd nodes demand it and, among such orders, keeping each input's columns as close together as the search finds, places the rows against the inner edges of their bands, contacts each gate in the gap between them (or beside the rows where a 0.36 um pitch leaves no room there), and routes the nets on li1 with met1 where they cross, by negotiated rip-up and reroute. Where a row's widest finger leaves no li1 track free beside it (FA_2 and FA_4, whose wiring must cross the rows in met1), each pin's via pad is kept clear of every met1 wire, the pin's own included, while the cell is routed. A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised; no cell waits now. Every cell is sized at the unit pair Wn = Wp = 0.42 um and inner factor k = 1/3, with the full adders (FA_1, FA_2 and FA_4, output inverters at the drive d and inner stages at k d) in the textbook form of the mirror adder, which the energy study chose in its second round together with the own route for FA_1 and HA_1 (energy document, section 7), so every cell of the library is now drawn by the own generator. INV_4 (two finger pairs of 0.84 um), BUF_2 (an inverter at k d, raised to 0.42 um, then one at drive 2) and TIE are drawn by the own generator too, and FILL1 and FILL2 carry only the rails, the nwell and the implants of a logic cell, with no device. TIE drives HI through a pfet whose gate a diode-connected nfet holds low, and LO through an nfet whose gate a diode-connected pfet holds high, so no gate is tied to a rail. Each signal pin lands on a track crossing and has room for a via whose met1 clears the cell's own met1. `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
+Each cell is drawn by the route recorded in `cells.toml`: LibreCell's lclayout with the project's sky130A technology file (`lclayout`), lclayout followed by the project's KLayout repair step (`lclayout+repair`), or the project's own generator (`own`). The own generator draws any function of the topology module from its sized devices, with no seed and no placement file. It orders each gate's nfet and pfet finger pair on one poly column so that diffusion is shared along an Euler path of both rows, breaking only where the rows' odd nodes demand it and, among such orders, keeping each input's columns as close together as the search finds, places the rows against the inner edges of their bands, contacts each gate in the gap between them (or beside the rows where a 0.36 um pitch leaves no room there), and routes the nets on li1 with met1 where they cross, by negotiated rip-up and reroute. The fingers of one pair are placed in turn, side by side gate pads of one gate in the gap are drawn as one poly bar, and a net meeting both rows crosses the gap in li1 at one boundary. Where the search of the whole cell passes its step limit undecided (FA_4), each stage is ordered alone and the stages are joined with the most shared nodes, and the route tries the joined orders of least wiring in turn. Where a row's widest finger leaves no li1 track free beside it (FA_2 and FA_4, whose wiring must cross the rows in met1), each pin's via pad is kept clear of every met1 wire, the pin's own included, while the cell is routed. A cell on an lclayout route is drawn from its committed placement, with lclayout's hash seed and address randomisation fixed so that every run routes it the same way. The repair step extends li1 and met1 past their contacts (li.5, m1.5), fills notches (poly.2, li.3, m1.2), pads small pieces (li.6, m1.6) and adds a site where diffusion lies too near a side (difftap.3), and it fails the cell rather than join two pieces. A KLayout step then adds wells, implants, hvtp, npc, rails and pins. A cell whose `cells.toml` row has `waits` is drawn, extracted and signed off for its layout but not characterised; no cell waits now. Every cell is sized by the series-stack rule at the unit pair Wn = Wp = 0.42 um, every device the unit width times its series count times the cell's drive, in every stage. The full adders (FA_1 in 19 sites, FA_2 in 41 and FA_4 in 48, the template's cap) are in the textbook form of the mirror adder, which the energy study chose with the unit pair in its second round, together with the own route for FA_1 and HA_1 (energy document, section 7), so every cell of the library is drawn by the own generator. INV_4 (two finger pairs of 0.84 um), BUF_2 (two inverters of 0.84 um) and TIE are drawn by the own generator too, and FILL1 and FILL2 carry only the rails, the nwell and the implants of a logic cell, with no device. TIE drives HI through a pfet whose gate a diode-connected nfet holds low, and LO through an nfet whose gate a diode-connected pfet holds high, so no gate is tied to a rail. Each signal pin lands on a track crossing and has room for a via whose met1 clears the cell's own met1. `doc/layout_routes.md` gives each cell's route, the reason for it, and what the repair step found and mended.
 
 ## 4. Routed block
 
-`make block` routes the partial-product reduction of a signed 8 by 8 multiplier (Baugh-Wooley, a Dadda tree and a ripple adder) on every row cell of the library. The generator writes it from generic modules named by their role, and Yosys maps each onto one cell: FA_1 and HA_1 in the Dadda stages, FA_2 on the ripple adder's carry chain, FA_4, INV_4 and BUF_2 on product outputs, and TIE for the two constant ones of the Baugh-Wooley form. The OpenROAD flow scripts keep those cells by name (dont_touch) and place and route the block on a platform written from the library's views and the kit's hd technology LEF, with TAP only where the 28 um tap rule needs it, and FILL1 and FILL2 in every gap after routing. Both the mapped and the routed netlist are simulated over all 65,536 operand pairs. `signoff run` judges the final odb and GDS with its check `routed`. The routed block document gives the design, the flow's settings and the steps it leaves out.
+`make block` routes the partial-product reduction of a signed 8 by 8 multiplier (Baugh-Wooley, a Dadda tree and a ripple adder) on every row cell of the library. The generator writes it from generic modules named by their role, and Yosys maps each onto one cell: FA_1 and HA_1 in the Dadda stages, FA_2 on the ripple adder's carry chain and on each adder that feeds FA_4 (whose input pins are over a drive-1 output's max_capacitance), FA_4, INV_4 and BUF_2 on product outputs, and TIE for the two constant ones of the Baugh-Wooley form. The OpenROAD flow scripts keep those cells by name (dont_touch) and place and route the block on a platform written from the library's views and the kit's hd technology LEF, with TAP only where the 28 um tap rule needs it, and FILL1 and FILL2 in every gap after routing. Both the mapped and the routed netlist are simulated over all 65,536 operand pairs. `signoff run` judges the final odb and GDS with its check `routed`. The routed block document gives the design, the flow's settings and the steps it leaves out.
 
 ## 5. Folders
 

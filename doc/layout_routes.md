@@ -10,8 +10,8 @@ Each cell is drawn by the route recorded in cells.toml, and by no other. A cell 
 |------|----------|-------|-------|-----------|--------|
 | INV_1 | INV | 1 | own gdstk generator | none | lclayout 0.0.18 drew an LVS-clean INV_1 within 20 route iterations and 1 placement candidate, but not a DRC-clean one: its outer diffusion contacts sit 0.23 um from the cell edge, so abutted cells break difftap.3, and its li1 pads break li.5 and li.6 (lclayout on INV_1, sections 5 and 6). It is drawn by the own generator's general route, as every study drawing is |
 | TAP | TAP | 1 | own gdstk generator | none | no device to place, so there is nothing for lclayout to do; the own generator draws the ties and implants |
-| HA_1 | HA | 1 | own gdstk generator | none | lclayout 0.0.18 routes it from its stored placement and passes its own LVS, but leaves li1 short of li.5 at contacts and diffusion 0.085 um from the sides (difftap.3 once abutted), among other rules, so by the one route rule of architecture section 5 it takes lclayout+repair or own, whichever draws less by (c); own draws less (28.24 against 29.89 fJ) and takes 11 sites against 15 |
-| FA_1 | FA | 1 | own gdstk generator | none | lclayout 0.0.18 draws no multi-device cell clean, and found no route for this sizing from any placement tried in the study's first round, so by the one route rule of architecture section 5 FA_1 takes lclayout+repair or own, whichever draws less by (c) within the delay limit. The least energy of a drawing by lclayout and the repair step within that limit is 49.93 fJ (FA_1_T63_K2), against 40.27 fJ for this sizing by the own route |
+| HA_1 | HA | 1 | own gdstk generator | none | lclayout 0.0.18 routes it from its stored placement and passes its own LVS, but leaves li1 short of li.5 at contacts and diffusion 0.085 um from the sides (difftap.3 once abutted), among other rules, so by the one route rule of architecture section 5 it takes lclayout+repair or own, whichever draws less by (c). At the study's second-round sizing (k = 1/3) own drew less, 28.24 against 29.89 fJ in 11 sites against 15, and lclayout has not drawn it at k = 1 |
+| FA_1 | FA | 1 | own gdstk generator | none | lclayout 0.0.18 draws no multi-device cell clean, and found no route for this sizing from any placement tried in the study's first round, so by the one route rule of architecture section 5 FA_1 takes lclayout+repair or own, whichever draws less by (c) within the delay limit. At this sizing, the study's FA_1_T42_K1 (second round, run of 2026-12-20 21:43 UTC), the own route drew 58.38 fJ in 19 sites and lclayout and the repair step 61.16 fJ in 24 |
 | FA_2 | FA | 2 | own gdstk generator | none | every adder of the library is drawn by the own route, which FA_1 took by the one route rule of architecture section 5; lclayout 0.0.18 drew no multi-device cell clean |
 | FA_4 | FA | 4 | own gdstk generator | none | every adder of the library is drawn by the own route, which FA_1 took by the one route rule of architecture section 5; lclayout 0.0.18 drew no multi-device cell clean, and found no route for FA_1's first-round sizing with the series multiplier patched to 1 |
 | INV_4 | INV | 4 | own gdstk generator | none | lclayout 0.0.18 with the project's tech module stopped in its router with 'Nets without terminals' on INV_4's two finger pairs (totalizer-gen place INV_4, seed 0, 2026-12-21 07:36 UTC), which is a failure by the rule of architecture section 5, and lclayout+repair has no drawing to mend, so INV_4 takes the own route |
@@ -26,18 +26,18 @@ No cell of the list is drawn by lclayout.
 
 ## 3. Sign-off figures
 
-Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-21 08:29 UTC, verdict OPEN (build/signoff/totalizer/report.json), beside the figures recorded in cells.toml with the run that measured them.
+Cell area and extracted wiring capacitance, from `signoff run` 1.6c of 2026-12-21 18:24 UTC, verdict OPEN (build/signoff/totalizer/report.json), beside the figures recorded in cells.toml with the run that measured them.
 
 | cell | area (um2) | wiring (fF) | recorded area (um2) | recorded wiring (fF) | recorded from |
 |------|------------|-------------|---------------------|----------------------|---------------|
 | INV_1 | 5.63 | 1.558 | 5.63 | 1.558 | signoff run 1.6c of 2026-12-20 21:45 UTC |
 | TAP | 1.877 | 0.401 | 1.877 | 0.401 | signoff run 1.6c of 2026-12-20 21:45 UTC |
-| HA_1 | 20.64 | 8.161 | 20.64 | 8.161 | signoff run 1.6c of 2026-12-20 21:45 UTC |
-| FA_1 | 33.78 | 14.73 | 33.78 | 14.73 | signoff run 1.6c of 2026-12-20 21:45 UTC |
-| FA_2 | 35.66 | 14.21 | 35.66 | 14.21 | signoff run 1.6c of 2026-12-21 01:54 UTC |
-| FA_4 | 56.3 | 25.72 | 56.3 | 25.72 | signoff run 1.6c of 2026-12-21 01:54 UTC |
-| INV_4 | 7.507 | 2.313 | 7.507 | 2.313 | signoff run 1.6c of 2026-12-21 07:35 UTC |
-| BUF_2 | 7.507 | 2.375 | 7.507 | 2.375 | signoff run 1.6c of 2026-12-21 07:35 UTC |
+| HA_1 | 20.64 | 8.203 | 20.64 | 8.203 | signoff run 1.6c of 2026-12-21 18:24 UTC |
+| FA_1 | 35.66 | 14.42 | 35.66 | 14.42 | signoff run 1.6c of 2026-12-21 18:24 UTC |
+| FA_2 | 76.95 | 33.58 | 76.95 | 33.58 | signoff run 1.6c of 2026-12-21 18:24 UTC |
+| FA_4 | 90.09 | 44.02 | 90.09 | 44.02 | signoff run 1.6c of 2026-12-21 18:24 UTC |
+| INV_4 | 7.507 | 2.331 | 7.507 | 2.331 | signoff run 1.6c of 2026-12-21 18:24 UTC |
+| BUF_2 | 7.507 | 2.432 | 7.507 | 2.432 | signoff run 1.6c of 2026-12-21 18:24 UTC |
 | TIE | 7.507 | 2.102 | 7.507 | 2.102 | signoff run 1.6c of 2026-12-21 07:35 UTC |
 | FILL1 | 1.877 | 0.3832 | 1.877 | 0.383 | signoff run 1.6c of 2026-12-21 07:35 UTC |
 | FILL2 | 3.754 | 0.6609 | 3.754 | 0.661 | signoff run 1.6c of 2026-12-21 07:35 UTC |
