@@ -4,7 +4,7 @@ Budgets
 1. Measured stage times
 -----------------------
 
-CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-21 from 08:09 to 08:34 UTC, on a clean clone of commit a4eef0b, beside the plan's budget for each stage. The library then held INV_1, INV_4, BUF_2, TIE, TAP, FILL1, FILL2, HA_1, FA_1, FA_2 and FA_4, every one drawn by the own generator, and the block with every row cell. A session loaded the kit's models in 9.1 s on average.
+CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its own time. Table 1 gives the times of one such run on two cores (``taskset -c 0,1``, ``nproc`` = 2) of an Intel Xeon at 2.0 GHz with 23 GB, on 2026-12-21 from 18:26 to 18:46 UTC, on a clean clone of commit efabed4, beside the plan's budget for each stage. The library then held INV_1, INV_4, BUF_2, TIE, TAP, FILL1, FILL2, HA_1, FA_1, FA_2 and FA_4, every one drawn by the own generator with every stage at its drive, and the block with every row cell. A session loaded the kit's models in 4.7 s on average.
 
 .. list-table:: Table 1. Stage times, two cores
    :header-rows: 1
@@ -14,43 +14,43 @@ CI runs ``.ci/run`` on a clean clone with an empty HOME. Each stage prints its o
      - measured
      - budget
    * - installs (venv, lclayout, gdstk, klayout, numpy, dask, distributed, pytest)
-     - 67 s
+     - 33 s
      - 3 min
    * - layout of the listed cells (every one by the own generator)
-     - 97 s
+     - 205 s
      - 4 min
    * - extraction (``signoff extract``)
-     - 7 s
+     - 4 s
      - 1 min
    * - characterisation, INV_1, INV_4, BUF_2, HA_1, FA_1, FA_2 and FA_4 at both corners with their case passes (8 ngspice sessions on 2 workers), and TIE (a session a corner)
-     - 297 s
+     - 279 s
      - 12 min
    * - Liberty and Verilog
      - 1 s
      - (in characterisation)
-   * - unit tests (897 tests)
-     - 98 s
+   * - unit tests (917 tests)
+     - 52 s
      - 2 min
    * - energy check (every internal-power table at two points, one session a corner), lab comparison (one session) and energy report (eight sessions, one of them the hand checks and one the second simulation, and the kit's extraction)
-     - 45 s, 15 s and 107 s
+     - 60 s, 8 s and 75 s
      - 4 min with the case pass, reports and datasheets
    * - block, from the generator to the routed GDS, with both gate-level simulations (``make block``, the flow on 2 cores)
-     - 118 s
+     - 60 s
      - 4 min
-   * - ``signoff run`` with its three faults and ``routed`` (the faults 224 s of it)
-     - 320 s
+   * - ``signoff run`` with its three faults and ``routed`` (the faults 197 s of it)
+     - 252 s
      - 14 min plus 6 min for fault builds
    * - the study's 14 drawings by the own generator, 2 workers (``make study-signoff``)
-     - 220 s
+     - 104 s
      - none of its own (reserve of 10 min)
    * - ``signoff run signoff/study.toml`` on DRC, LVS, extraction, LEF, abutment and the own route's fault
-     - 108 s
+     - 55 s
      - none of its own (reserve of 10 min)
    * - whole ``.ci/run``
-     - 1499 s
+     - 1186 s
      - 60 min
 
-The whole run takes 25.0 minutes against 60, against 25.5 minutes in the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a (1530 s), which held five cells with outputs where this one holds eight, on a machine that loaded the models in 11.9 s against 9.1 s here. The characterisation stage, which section 2 gives, took 297 s, within its line of 12 minutes, and the two tie sessions took 8.3 s each, side by side after the logic cells. The unit tests took 98 s, within their line of 2 minutes. The next CI run on two cores, from 08:37 UTC on commit f84a2be, which changed no test but removed four, took 130 s for them, over the line, on a machine that ran its characterisation 9 % slower (324 s). Its slowest setup was the tie cell's two ngspice sessions (22 s), which ran in the foreground. They now start at the beginning of the session on the thread that runs the other simulations that tests read, and the unit tests alone then took 98 s on two cores (``taskset -c 0,1``, 912 tests with the built LEF views of the working tree, a run that ended on 2026-12-21 at 09:07 UTC), and 106 s in the CI run on two cores from 09:08 UTC on commit ff3b479, whose characterisation took 365 s and whose whole ``.ci/run`` took 1619 s. The energy check, the lab comparison and the energy report take 167 s of their 4 minutes. The fault builds took 224 s, against 137 s in the run of commit 8abb12a, with no change to the faults; FA_4's rebuild by the own route sets most of it.
+The whole run takes 19.8 minutes against 60, against 25.0 minutes in the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b (1499 s), before every stage was sized at its drive, on a machine that loaded the models in 9.1 s against 4.7 s here. The characterisation stage, which section 2 gives, took 279 s, within its line of 12 minutes, with the two tie sessions after the logic cells. The unit tests took 52 s, within their line of 2 minutes. The energy check, the lab comparison and the energy report take 143 s of their 4 minutes. The layout stage took 205 s of its 4 minutes, FA_2 and FA_4 side by side setting it (section 3). The fault builds took 197 s, the series-multiplier fault now redrawing FA_1 where it redrew FA_4.
 
 2. Characterisation time and grid size
 --------------------------------------
@@ -185,7 +185,7 @@ Four levers brought the stage down (characterisation document, section 2). Each 
      - 16.6 s, 38.6 s
      - 57 %
 
-Every session of a run writes its model load and each run's time, as ngspice prints them, to ``timing.json`` in its folder. Table 5 gives each cell's runs in the CI run of table 1, summed over both corners, beside the same cells in the CI run of 2026-12-21 from 06:07 UTC on commit 8abb12a, the run of this table before step 8's small cells, on a machine that loaded the models 31 % slower.
+Every session of a run writes its model load and each run's time, as ngspice prints them, to ``timing.json`` in its folder. Table 5 gives each cell's runs in the CI run of table 1, summed over both corners, beside the same cells in the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b, the run of this table before every stage was sized at its drive, on a machine that loaded the models 94 % slower.
 
 .. list-table:: Table 5. Characterisation by cell, both corners, two cores
    :header-rows: 1
@@ -193,49 +193,49 @@ Every session of a run writes its model load and each run's time, as ngspice pri
    * - cell
      - changes a corner (grid and case pass)
      - runs, this run
-     - runs, run of commit 8abb12a
+     - runs, run of commit a4eef0b
    * - INV_1
      - 50 and 2
+     - 4.6 s
      - 6.5 s
-     - 8.1 s
    * - INV_4
      - 50 and 2
+     - 5.0 s
      - 7.2 s
-     - not built
    * - BUF_2
      - 50 and 2
+     - 5.2 s
      - 6.7 s
-     - not built
    * - HA_1
      - 200 and 12
+     - 14.5 s
      - 24.4 s
-     - 29.1 s
    * - FA_1
      - 600 and 56
+     - 71.0 s
      - 116.0 s
-     - 148.7 s
    * - FA_2
-     - 584 and 56
+     - 600 and 56 (584 before)
+     - 143.5 s
      - 116.9 s
-     - 154.1 s
    * - FA_4
-     - 584 and 56
+     - 600 and 56 (584 before)
+     - 234.9 s
      - 175.7 s
-     - 223.6 s
    * - model loads
      - 
+     - 8 of 4.7 s on average, 37.9 s
      - 8 of 9.1 s on average, 72.8 s
-     - 8 of 11.9 s on average, 95.0 s
-   * - TIE, a session a corner with its own model load (no ``timing.json``; the times of its files)
+   * - TIE, a session a corner with its own model load
      - 
+     - not timed apart in this run
      - 8.3 s each, side by side
-     - not built
    * - stage on two workers
      -
+     - 279 s
      - 297 s
-     - 363 s
 
-The logic cells' runs and loads add up to 526 s of the 577 s that two workers had before the tie sessions. The rest is the Python measurement of the waveforms and the wait of the first round's last session before the second round starts.
+The logic cells' runs and loads add up to 517 s of the 557 s that two workers had in the stage. FA_2 and FA_4 take longer than before on a faster machine, because their folded stages hold more devices and their grids walk 600 changes a corner against 584. The rest is the Python measurement of the waveforms and the wait of the first round's last session before the second round starts.
 
 ``make characterise`` prints the stage projected from the run's own timings (``benches/budget/projection.py``) for every core cell at three corners on two cores. A measured cell takes its measured time per change at each corner, and the ff corner the mean of tt and ss. CMPR42_1, not built yet, is likened to FA_1 at twice its time a change, walking all of its 160 single-input changes at every grid point, since the side states of its slowest arcs can't be known before it is drawn, and its 992 case changes. Every corner takes four sessions, two a round, at the run's mean model load. TIE's two sessions, under 10 s a corner, are not counted. Table 6 gives the projection of the CI run of table 1.
 
@@ -247,36 +247,36 @@ The logic cells' runs and loads add up to 526 s of the 577 s that two workers ha
      - CPU time, three corners
    * - INV_1, measured
      - 50 and 2
-     - 9.7 s
+     - 6.9 s
    * - INV_4, measured
      - 50 and 2
-     - 10.9 s
+     - 7.5 s
    * - BUF_2, measured
      - 50 and 2
-     - 10.0 s
+     - 7.8 s
    * - HA_1, measured
      - 200 and 12
-     - 36.6 s
+     - 21.7 s
    * - FA_1, measured
      - 600 and 56
-     - 174.0 s
+     - 106.5 s
    * - FA_2, measured
-     - 584 and 56
-     - 175.4 s
+     - 600 and 56
+     - 217.5 s
    * - FA_4, measured
-     - 584 and 56
-     - 263.5 s
+     - 600 and 56
+     - 356.2 s
    * - CMPR42_1, at twice FA_1's time a change
      - 4000 and 992
-     - 3031.0 s
-   * - model loads, 12 at 9.1 s
+     - 1875.8 s
+   * - model loads, 12 at 4.7 s
      -
-     - 109 s
+     - 56 s
    * - stage on two cores
      -
-     - 1910 s (31.8 min), against 12 min
+     - 1328 s (22.1 min), against 12 min
 
-The projection misses its line by 2.7 times, and CMPR42_1 takes 79 % of it. The CI run of commit 8abb12a gave 39.8 minutes by the same method, with INV_4 and BUF_2 likened to INV_1 and a model load of 11.9 s; most of the difference is the machine's speed in the two runs. The miss stands in ``signoff/pending`` with this run's figure. The energy report's walks that CMPR42_1 brings, its own 992 changes and as many on the kit's pair of fa_1 from its SPICE and extracted, come to 1084 s of CPU at FA_1's case-pass time a change at tt, 542 s on two cores, which alone is over the 4 minutes of the line that holds them. Finding R15 of the design review moves the case pass to the energy report's point so that CMPR42_1's 992 changes are walked once, which is not built yet.
+The projection misses its line by 1.8 times, and CMPR42_1 takes 71 % of it. The CI run of commit a4eef0b gave 31.8 minutes by the same method on a machine that loaded the models in 9.1 s; most of the difference is the machine's speed in the two runs. The miss stands in ``signoff/pending`` with this run's figure. The energy report's walks that CMPR42_1 brings, its own 992 changes and as many on the kit's pair of fa_1 from its SPICE and extracted, come to 769 s of CPU at FA_1's case-pass time a change at tt, 385 s on two cores, which alone is over the 4 minutes of the line that holds them. Finding R15 of the design review moves the case pass to the energy report's point so that CMPR42_1's 992 changes are walked once, which is not built yet.
 
 3. Layout
 ---------
@@ -289,33 +289,33 @@ The cells are laid out one a worker. Every cell of the library is drawn by the o
    * - cell
      - route
      - time
-   * - FA_4
-     - own generator
-     - 89.0 s
-   * - FA_1
-     - own generator
-     - 10.5 s
    * - FA_2
      - own generator
-     - 5.4 s
+     - 204.7 s
+   * - FA_4
+     - own generator
+     - 184.6 s
+   * - FA_1
+     - own generator
+     - 2.7 s
    * - HA_1
      - own generator
-     - 2.2 s
+     - 0.4 s
    * - INV_1, INV_4, BUF_2, TIE, TAP, FILL1, FILL2
      - own generator
-     - under 0.2 s each
+     - under 0.1 s each
    * - stage, two workers
      -
-     - 97 s
+     - 205 s
 
-The stage takes 97 s against its line of 4 minutes. FA_4 sets it. Its rows leave no li1 track beside them, so its pins hold their via pads clear while it routes, and its wiring converges only at the widest of the four spreads, after three narrower ones each run 40 routing passes without converging. A guard of 660 s still fails a cell rather than switch its route.
+The stage takes 205 s against its line of 4 minutes, FA_2 and FA_4 side by side setting it. Their rows leave no li1 track beside them, so their pins hold their via pads clear while they route. FA_2's wiring converges only at the widest of the four spreads, by its second order, after seven tries of 40 routing passes each. FA_4's search of the whole cell passes its limit undecided, so it is ordered stage by stage, and the fifth of those orders routes at the least pitch, in the template's 48 sites, after four that do not converge. A guard of 660 s still fails a cell rather than switch its route.
 
 Finding an lclayout placement is not part of the build, and no library cell needs one now. ``totalizer-gen place`` and ``totalizer-gen study place`` try one hash seed at a time. In the first round FA_1 was drawn by lclayout from the energy study's placement for its chosen candidate, made with seed 0. Routed with seed 0 from that placement, FA_1 took 45 iterations and 249 s alone on one core, and 254 s in the layout stage of a CI run on 2026-12-20 from 11:54 UTC, over its line. Of the route seeds 1 to 6, tried six at once on cores 2 to 7 at 12:00 UTC, seed 2 routed and was mended clean in 122 s, so FA_1 was routed with seed 2 until the second round.
 
 4. Block
 --------
 
-Table 8 gives the block stage of the CI run of table 1 (``make block``, the flow on 2 cores), as ``totalizer-gen block`` and the flow's logs printed them. The routed block document, section 4, gives the same run's figures with the checks behind them.
+Table 8 gives the block stage of the CI run of table 1 (``make block``, the flow on 2 cores), as ``totalizer-gen block`` and the flow's logs printed them. The routed block document, section 4, gives the figures of a run of the same block on six cores, which placed and routed it alike, with the checks behind them.
 
 .. list-table:: Table 8. The block, CI run of table 1
    :header-rows: 1
@@ -323,12 +323,12 @@ Table 8 gives the block stage of the CI run of table 1 (``make block``, the flow
    * - item
      - value
    * - core
-     - 61.18 by 65.28 um, 16 rows of 133 sites, 50 % of it logic
+     - 71.76 by 73.44 um, 18 rows of 156 sites, 50 % of it logic
    * - cells by master
-     - 36 FA_1, 12 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2, 2 TIE, the same in the mapped and the routed netlist
+     - 35 FA_1, 13 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2, 2 TIE, the same in the mapped and the routed netlist
    * - taps and fills
-     - 48 TAP, 19.78 um at most between taps and 10.12 um at a row end; 45 FILL1 and 488 FILL2, every site covered
+     - 54 TAP, 23.92 um at most between taps and 11.96 um at a row end; 63 FILL1 and 646 FILL2, every site covered
    * - detailed route
-     - 6 iterations, 82 violations after the first and none after the last, 2754 um of wire, 739 vias
+     - 4 iterations, 9 violations after the first and none after the last, 3120 um of wire, 723 vias
    * - time
-     - 5 s to the mapped netlist and its gate-level simulation, 106 s in the flow, 118 s to the routed netlist's gate-level simulation, against 4 min
+     - 2 s to the mapped netlist and its gate-level simulation, 55 s in the flow, 60 s to the routed netlist's gate-level simulation, against 4 min

@@ -49,12 +49,12 @@ Before any cell was drawn, a review of the plan found fifteen failing cases (F1 
      - No net of the reduction tree calls for FA_2 or FA_4, so ``routed`` misses them.
      - high
      - The block generator places FA_2, FA_4, BUF_2 and INV_4 by name, marked dont_touch.
-     - ``tests/test_block.py`` (the mapped netlist's masters, 36 FA_1, 12 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2 and 2 TIE, and the instances of FA_2, FA_4, INV_4, BUF_2 and TIE exactly those the generator named); ``make block``, which marks those 18 instances dont_touch before the flow's first resizer step, finds them kept at each later stage, and fails on a mapped instance missing from the routed netlist or a kept one whose cell changed; ``routed`` in the ``signoff run`` of the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b (every row cell used, DRC and LVS of the routed block). FA_4 and INV_4 stand on product outputs that FA_2 and BUF_2 would serve, so that the block uses them (routed block document, section 1)
+     - ``tests/test_block.py`` (the mapped netlist's masters, 35 FA_1, 13 FA_2, 1 FA_4, 8 HA_1, 15 INV_1, 1 INV_4, 2 BUF_2 and 2 TIE, and the instances of FA_2, FA_4, INV_4, BUF_2 and TIE exactly those the generator named); ``make block``, which marks those 19 instances dont_touch before the flow's first resizer step, finds them kept at each later stage, and fails on a mapped instance missing from the routed netlist or a kept one whose cell changed; ``routed`` in the ``signoff run`` of the CI run of 2026-12-21 from 18:26 UTC on commit efabed4 (every row cell used, DRC and LVS of the routed block). FA_4 and INV_4 stand on product outputs that FA_2 and BUF_2 would serve, so that the block uses them (routed block document, section 1)
    * - F8
      - The first block has no filler and no TIE; narrow gaps split the nwell (nwell.2a) and the constants have no source.
      - high
      - TAP fills the first block's rows, and each constant one is folded into its column. Since step 8, TIE supplies each constant one, FILL1 and FILL2 fill every gap after routing, and TAP stands only at the sites the 28 um tap rule needs.
-     - the first block: ``routed`` in CI's ``signoff run`` (DRC in KLayout and Magic, LVS, every row cell used). The block of step 8: ``routed`` in the ``signoff run`` of the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b, on a block with 2 TIE, 48 TAP, 45 FILL1 and 488 FILL2; ``make block``, which fails on a stretch of a row that no cell covers after fill and on a stretch past the tap rule; ``tests/test_block.py`` (every signed product of the generated reduction at widths 2 to 5 and 8 with the ones tied and folded, the tap plan and the fill check just inside and past their limits); the routed block document, section 4
+     - the first block: ``routed`` in CI's ``signoff run`` (DRC in KLayout and Magic, LVS, every row cell used). The block of step 8: ``routed`` in the ``signoff run`` of the CI run of 2026-12-21 from 18:26 UTC on commit efabed4, on a block with 2 TIE, 54 TAP, 63 FILL1 and 646 FILL2; ``make block``, which fails on a stretch of a row that no cell covers after fill and on a stretch past the tap rule; ``tests/test_block.py`` (every signed product of the generated reduction at widths 2 to 5 and 8 with the ones tied and folded, the tap plan and the fill check just inside and past their limits); the routed block document, section 4
    * - F9
      - CMPR42_1 with CIN on the fastest input slows the cell to make the CIN and X4 swap visible.
      - medium
@@ -176,7 +176,7 @@ The first drawn adders changed the plan's template, sizing, layout, studies and 
      - high
      - The order of work put the characterisation budget and the full block before CMPR42_1, which takes 80 % of the projected characterisation time and is needed for a block that uses every core cell.
      - Step 8 brings the characteriser within its budget on a projection that counts CMPR42_1's own changes and routes a block with every cell drawn so far; step 9 measures CMPR42_1 and routes the full block.
-     - in part: the CI run of 2026-12-21 from 08:09 UTC on commit a4eef0b, whose characterisation stage took 297 s on two cores for the eight cells built (INV_1, INV_4, BUF_2, TIE, HA_1, FA_1, FA_2 and FA_4), whose projection for every core cell at three corners, CMPR42_1 at its 160 single-input changes at every grid point and its 992 case changes, is 31.8 min against 12 min (budgets document, section 2), and whose ``routed`` passed on the block with every row cell drawn so far (routed block document, section 4). The projection is over its line and CMPR42_1 and the full block wait for step 9, so the row stands in ``signoff/pending``
+     - in part: the CI run of 2026-12-21 from 18:26 UTC on commit efabed4, whose characterisation stage took 279 s on two cores for the eight cells built (INV_1, INV_4, BUF_2, TIE, HA_1, FA_1, FA_2 and FA_4), whose projection for every core cell at three corners, CMPR42_1 at its 160 single-input changes at every grid point and its 992 case changes, is 22.1 min against 12 min (budgets document, section 2), and whose ``routed`` passed on the block with every row cell drawn so far (routed block document, section 4). The projection is over its line and CMPR42_1 and the full block wait for step 9, so the row stands in ``signoff/pending``
    * - R10
      - high
      - Three rules gave a repaired cell's route, so FA_1 could take a different route under each.

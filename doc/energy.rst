@@ -1034,7 +1034,7 @@ Table 10 gives every drawing of the study by both routes, from the study run of 
      - 26.57
      - 13.70
 
-The least energy within the kit's extracted fa_1 (601 ps) is FA_1_T42_K3 by the own route, 40.27 fJ at 574 ps in 18 sites, every device at 0.42 um (``study.choose``). The library takes its unit pair, Wn = Wp = 0.42 um (``template.UNIT_PAIR``), and its textbook form, but not its k = 1/3, which sizes the inner stages under the sizing rule. At the rule's k = 1 FA_1 has FA_1_T42_K1's devices, which drew 58.38 fJ at 462 ps in 19 sites by the own route in this run, against 61.16 fJ in 24 sites by lclayout and the repair step, so FA_1 keeps the own route. The library's figures are those of section 4. Its parasitic share is 15.01 fJ (58.73 fJ extracted against 43.72 fJ from its schematic), against the round's aim of 8.4 fJ, half of the first round's 16.8 fJ, and it takes 19 sites against the aim of 16. Both misses stand in ``signoff/pending``. HA_1 at k = 1/3 drew less by the own route (28.24 fJ in 11 sites) than by lclayout and the repair step from its stored placement (29.89 fJ in 15 sites), as table 11 gives, and it keeps the own route at k = 1, where lclayout has not drawn it.
+The least energy within the kit's extracted fa_1 (601 ps) is FA_1_T42_K3 by the own route, 40.27 fJ at 574 ps in 18 sites, every device at 0.42 um (``study.choose``). The library takes its unit pair, Wn = Wp = 0.42 um (``template.UNIT_PAIR``), and its textbook form, but not its k = 1/3, which sizes the inner stages under the sizing rule. At the rule's k = 1 FA_1 has FA_1_T42_K1's devices, which drew 58.38 fJ at 462 ps in 19 sites by the own route in this run, against 61.16 fJ in 24 sites by lclayout and the repair step, so FA_1 keeps the own route. The library's figures are those of section 4. Its parasitic share is 15.01 fJ (58.73 fJ extracted in the energy report run of 2026-12-21 18:02 UTC, against 43.72 fJ from its schematic in this run), against the round's aim of 8.4 fJ, half of the first round's 16.8 fJ, and it takes 19 sites against the aim of 16. Both misses stand in ``signoff/pending``. HA_1 at k = 1/3 drew less by the own route (28.24 fJ in 11 sites) than by lclayout and the repair step from its stored placement (29.89 fJ in 15 sites), as table 11 gives, and it keeps the own route at k = 1, where lclayout has not drawn it.
 
 .. list-table:: Table 11. HA_1 at the second round's sizing, extracted, tt_025C_1v80
    :header-rows: 1

@@ -216,14 +216,15 @@ def order(name, cells, inputs=()):
 
 
 def searched(name, cells, inputs=()):
-    """(order, wiring, whether the search ran to its end) of `order`."""
+    """(order, wiring, whether the search ran to its end, the order's name) of `order`."""
     return orders(name, cells, inputs)[0]
 
 
 def orders(name, cells, inputs=()):
     """The orders the route tries in turn, each as (order, wiring, whether its search ran to its
-    end): the least wiring, then the first order the search meets without regard to wiring,
-    where the two differ."""
+    end, name): the least wiring, then the first order the search meets without regard to
+    wiring, where the two differ. Where the search passes its limit undecided, the orders of
+    `by_stage` instead."""
     lower = max(least_breaks([column.edge(kind) for column in cells]) for kind in KINDS)
     for budget in range(lower, len(cells)):
         try:
@@ -252,7 +253,7 @@ def by_stage(name, cells, inputs, count=BY_STAGE_ORDERS):
     alone at the fewest breaks it allows, once by input span and once for the first order, and
     the stages are joined in turn, each in one of its variants. Of the joined orders with the
     most joins that share their node in both rows, the `count` of least wiring are returned,
-    least first, each as (order, wiring, whether its stages' searches ran to their ends)."""
+    least first, each as (order, wiring, whether its stages' searches ran to their ends, name)."""
     stages = []
     for stage in sorted({column.stage for column in cells}):
         own = [replace(column, index=index) for index, column in
@@ -332,7 +333,7 @@ def wiring(placed, inputs):
     return _spans(places, inputs), _spans(places, signals)
 
 
-def _search(cells, budget, inputs=(), start=None):
+def _search(cells, budget, inputs=()):
     """Branch and bound over the orders within `budget` breaks, by the span of the input nets.
     A partial order bounds every completion from below: an input with columns still to place
     reaches at least the next free places, and one not yet placed spans its own columns. Of
@@ -345,9 +346,7 @@ def _search(cells, budget, inputs=(), start=None):
     count = len(cells)
     failed = set()
     visits, found_at, cut = [0], [None], [False]
-    best = [None, None] if start is None else [list(start), wiring(start, inputs)[0]]
-    if start is not None:
-        found_at[0] = 0
+    best = [None, None]
     edges = {column.index: {kind: column.edge(kind) for kind in KINDS} for column in cells}
     totals = {}
     for column in cells:
