@@ -173,14 +173,12 @@ HAND_CHANGE = {"FA": (0b000, 0b100, "SUM", {"SUM": 1, "sumb": -1, "A": 1})}
 HAND_BAND = (1.0, 1.2)
 
 # The wider output inverters of FA_2 and FA_4 add junction and crowbar energy that the hand
-# figure leaves out, near 5 and 14 fJ at either load, so each cell has a band of its own over
-# both its loads. Each top is under twice its bottom, so a factor of 2 lands outside.
+# figure leaves out, 5 to 6.5 fJ at either load, so each cell has a band of its own over both
+# its loads. Each top is under twice its bottom, so a factor of 2 lands outside.
 HAND_BANDS = {
     # In the energy report's run of 2026-12-21 17:50 UTC the ratios were 1.277 at 5 fF and 1.150 at 10 fF, reverses 4.237 and 2.196.
     "FA_2": (1.1, 1.4),
-    # With every stage at the drive the sum stage turns SUM's inverter faster, so less crowbar
-    # energy: in the energy report's run of 2026-12-21 17:50 UTC the ratios were 1.320 at 5 fF
-    # and 1.097 at 20 fF, reverses 7.699 and 2.045.
+    # In the energy report's run of 2026-12-21 17:50 UTC the ratios were 1.320 at 5 fF and 1.097 at 20 fF, reverses 7.699 and 2.045.
     "FA_4": (1.05, 1.5),
 }
 
