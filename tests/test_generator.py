@@ -486,11 +486,14 @@ def test_a_net_crosses_the_gap_at_one_boundary(gates, crossing):
     assert found == crossing
 
 
-def test_a_pad_beside_the_rows_clears_a_wider_neighbours_diffusion():
-    widths = (420, 1420, 420)
+@pytest.mark.parametrize("neighbour", [420, 630], ids=["as_wide", "wider"])
+def test_a_pad_beside_the_rows_clears_its_neighbours_diffusion(neighbour):
+    # Above a 0.42 um pfet the first track clear of licon.14 is 3.23 um; a 0.63 um neighbour's
+    # diffusion, running to the midpoint of the pitch, pushes the pad to the next track.
     placed = [generator.Placed(generator.Column(index, gate, 0, SimpleNamespace(finger_width=420),
                                                 SimpleNamespace(finger_width=width)), {})
-              for index, (gate, width) in enumerate(zip("ABC", widths))]
+              for index, (gate, width) in enumerate(zip("ABC", (420, neighbour, 420)))]
     y = generator.level_room("p", 0, [0, 460, 920], placed)
-    top = generator.band("p", 1420)[1]
-    assert y is None or y - generator.HALF_LICON - top >= generator.rules.POLY_LICON_DIFF_SPACE
+    top = generator.band("p", neighbour)[1]
+    assert y == (3230 if neighbour == 420 else 3570)
+    assert y - generator.HALF_LICON - top >= generator.rules.POLY_LICON_DIFF_SPACE
