@@ -22,6 +22,8 @@ Every listed cell with an output is characterised on the netlist that ``signoff 
      - 1.60 V
      - 100 C
 
+At ss and 1.6 V the cells are slower at 25 C and at -40 C than at 100 C (temperature inversion), so ss_100C_1v60 does not bound their delay at lower temperatures. No cold corner is characterised.
+
 Table 2 gives the measurement conventions, which are written into the Liberty header.
 
 .. list-table:: Table 2. Conventions
@@ -100,7 +102,7 @@ With ngspice's own charge tolerance, a largest step of 250 ps on the slowest row
 3. Tables
 ---------
 
-The delay of an arc (input, output, output edge) at a grid point is that of the slowest side state measured there, so the Liberty carries no ``when`` on timing. The slew table holds the largest slew over the same side states, which need not be the slowest delay's.
+The delay of an arc (input, output, output edge) at a grid point is that of the slowest side state measured there, so the Liberty carries no ``when`` on timing. The slew table holds the largest slew over the same side states, which need not be the slowest delay's. Every entry is simulated at its grid point. Interpolation between grid points is not checked, and it gives less than the simulated delay by more than 5 % at some points, most for INV_1 and INV_4 between the two largest slews, where their delay is not monotonic in slew.
 
 Internal energy follows the plan's table 7 and finding R2. For each change, the energy drawn from VPWR over its window is reduced by C V\ :sup:`2` of the load of every output that rises, and by leakage over the window (the mean of the start and end states' leakage). What is left is shared equally among the outputs that switch and stored in each one's table for that input, side state (``when``) and edge, so the tables of one change add up to its measured internal energy. Internal power is kept on the power template only, where every side state was walked, so the Liberty's power tables are 3 by 3 (``power_3x3``, and ``power_inputs_3`` for an input alone) against 5 by 5 for timing, and every entry of either is simulated. A change that switches no output is stored in the input pin's own table, taken at the middle load. Energies are in pJ (pF times V squared).
 
