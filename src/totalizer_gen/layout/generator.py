@@ -288,8 +288,8 @@ def by_stage(name, cells, inputs, count=BY_STAGE_ORDERS):
 
     joined = [(joins(parts), parts) for parts in itertools.product(*(options for options, _ in stages))]
     most = max(found for found, _ in joined)
-    ranked = sorted(((wiring(restored(parts), inputs), restored(parts)) for found, parts in joined if found == most),
-                    key=lambda pair: pair[0])
+    candidates = [restored(parts) for found, parts in joined if found == most]
+    ranked = sorted(((wiring(order, inputs), order) for order in candidates), key=lambda pair: pair[0])
     return [(order, spans, whole, f"stage by stage, {rank + 1} of {len(ranked)} by wiring")
             for rank, (spans, order) in enumerate(ranked[:count])]
 
